@@ -1,0 +1,44 @@
+# okaweave
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+LIBRARY := lib/okaweave.tcl $(wildcard lib/*.tcl lib/draw/*.tcl)
+PRIMS := \
+	pair_interdigitated_small pair_interdigitated_medium pair_interdigitated_large \
+	pair_centroid_small pair_centroid_medium pair_centroid_large
+CONFIGS := signoff/prims.toml
+
+.PHONY: all prims check test signoff clean $(PRIMS)
+.DELETE_ON_ERROR:
+
+all: prims
+
+prims: $(PRIMS)
+
+# one rule per library cell
+$(PRIMS): %: build/gds/%.gds
+
+# Magic ends with status 0 after a script error, so every view is
+# checked after the run.
+build/gds/%.gds: prims/build.tcl prims/sizes.tcl $(LIBRARY)
+	@mkdir -p build/log
+	@rm -f build/gds/$*.gds build/spice/$*.spice build/prims/$*.dict
+	OKAWEAVE_CELL=$* $(MAGIC) prims/build.tcl </dev/null >build/log/$*.log 2>&1 \
+		|| { cat build/log/$*.log; exit 1; }
+	@test -s build/spice/$*.spice && test -s build/prims/$*.dict && test -s $@ \
+		|| { cat build/log/$*.log; echo "build: $* left no views"; exit 1; }
+
+check: test signoff
+
+test: all
+	tclsh tests/all.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

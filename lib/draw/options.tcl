@@ -1,0 +1,53 @@
+# Generator options
+
+# Parse -name value pairs against a generator's defaults and check what
+# every generator shares: the kit, numbers on the grid, the kit's own W
+# and L minimums for the device, and whole positive counts. Stops with
+# an error naming the generator before anything is drawn.
+proc okaweave::draw::options {generator model defaults arguments} {
+    set options $defaults
+    if {[llength $arguments] % 2 != 0} {
+        error "$generator: missing value for [lindex $arguments end]"
+    }
+    foreach {name value} $arguments {
+        set key [string range $name 1 end]
+        if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
+            set known [lmap option [dict keys $defaults] {string cat - $option}]
+            error "$generator: unknown option $name (expected [join $known {, }])"
+        }
+        dict set options $key $value
+    }
+
+    # kit
+    set kit [dict get $options kit]
+    if {$kit ne $okaweave::kit} {
+        error "$generator: kit $kit is not supported (okaweave draws for $okaweave::kit)"
+    }
+    if {[info commands ::sky130::${model}_defaults] eq ""} {
+        error "$generator: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
+    }
+    set kit_defaults [::sky130::${model}_defaults]
+
+    # lengths
+    foreach {key limit} [list w [dict get $kit_defaults wmin] l [dict get $kit_defaults lmin]] {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$generator: -$key must be a length in um, got '$value'"
+        }
+        if {abs($value - [on_grid $value]) > 1e-9} {
+            error "$generator: -$key $value um is off the 0.005 um grid"
+        }
+        if {$value < $limit - 1e-9} {
+            error "$generator: -$key $value um is below the kit minimum $limit um for $model"
+        }
+    }
+
+    # counts
+    foreach key {fingers ratio} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$generator: -$key must be a whole number of at least 1, got '$value'"
+        }
+    }
+    return $options
+}

@@ -1,0 +1,124 @@
+# Matched nfet pair in rows
+
+# Draw a matched nfet_01v8 pair into the edit cell. Each row is one kit
+# device whose fingers come in units of two around a shared drain, side
+# A (D1, G1) or side B (D2, G2), with the sources shared between units
+# and a dummy finger at each end. rows lists every row's units as A or B
+# from left to right. Source and drain tracks run in metal2 under each
+# row, gate tracks above it, and each net rises on a metal1 spine at the
+# right. The substrate is tapped above and below the rows.
+proc okaweave::draw::pair_rows {cell options rows} {
+    set model sky130_fd_pr__nfet_01v8
+    set w [dict get $options w]
+    set l [dict get $options l]
+    set units [llength [lindex $rows 0]]
+    set fingers [expr {2 * $units + 2}]
+    set row_cell ${cell}_row
+    set shape [device $row_cell $model [list w $w l $l nf $fingers guard 0 topc 1 botc 0]]
+    dict with shape {}
+    if {abs($pitch - ($l + 0.29)) > 0.006} {
+        error "pair_rows: kit finger pitch $pitch um, expected [expr {$l + 0.29}] um for L = $l um"
+    }
+
+    set track_pitch 0.6
+    set drain {A D1 B D2}
+    set gate {A G1 B G2}
+    set devices {}
+    set tracks [dict create]
+    set y 0.0
+
+    foreach pattern $rows {
+        # tracks of this row
+        set sd_nets [list S]
+        set g_nets {}
+        foreach side {A B} {
+            if {$side in $pattern} {
+                lappend sd_nets [dict get $drain $side]
+                lappend g_nets [dict get $gate $side]
+            }
+        }
+        set origin [expr {$y + $track_pitch + ([llength $sd_nets] - 1) * $track_pitch + 0.45 - $ylo}]
+        set row_tracks [dict create]
+        foreach net $sd_nets index [lsearch -all $sd_nets *] {
+            dict set row_tracks $net [expr {$origin + $ylo - 0.45 - $index * $track_pitch}]
+        }
+        foreach net $g_nets index [lsearch -all $g_nets *] {
+            dict set row_tracks $net [expr {$origin + $pad_hi + 0.35 + $index * $track_pitch}]
+        }
+        getcell $row_cell child 0 0 parent 0um [on_grid $origin]um
+
+        # source and drain contacts down to their tracks
+        for {set contact 0} {$contact <= $fingers} {incr contact} {
+            set x [expr {$xlo + 0.145 + $contact * $pitch}]
+            if {$contact % 2 == 1 || $contact == 0 || $contact == $fingers} {
+                set net S
+            } else {
+                set net [dict get $drain [lindex $pattern [expr {$contact / 2 - 1}]]]
+            }
+            set track [dict get $row_tracks $net]
+            rect metal1 [expr {$x - 0.115}] $track [expr {$x + 0.115}] [expr {$origin + $ylo + 0.05}]
+            via $x $track metal1 metal2
+            dict lappend tracks $net [list $x $track]
+        }
+
+        # gates up to their tracks, dummies onto their outer contact
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set x [expr {$xlo + 0.145 + ($finger + 0.5) * $pitch}]
+            if {$finger == 0 || $finger == $fingers - 1} {
+                set outer [expr {$finger == 0 ? $x - $pitch / 2.0 : $x + $pitch / 2.0}]
+                rect metal1 [expr {$outer - 0.115}] [expr {$origin + $yhi - 0.05}] \
+                    [expr {$outer + 0.115}] [expr {$origin + $pad_hi}]
+                rect metal1 $outer [expr {$origin + $pad_lo}] $x [expr {$origin + $pad_hi}]
+                lappend devices [dict create model $model w $w l $l \
+                    d S g S s S b B role dummy]
+                continue
+            }
+            set side [lindex $pattern [expr {($finger - 1) / 2}]]
+            set net [dict get $gate $side]
+            set track [dict get $row_tracks $net]
+            rect metal1 [expr {$x - 0.16}] [expr {$origin + $pad_lo}] [expr {$x + 0.16}] $track
+            via $x $track metal1 metal2
+            dict lappend tracks $net [list $x $track]
+            lappend devices [dict create model $model w $w l $l \
+                d [dict get $drain $side] g $net s S b B role [string map {A side1 B side2} $side]]
+        }
+        set y [tcl::mathfunc::max {*}[dict values $row_tracks]]
+    }
+
+    # metal2 tracks onto metal1 spines, labelled as ports
+    set ports {D1 D2 G1 G2 S B}
+    set spine [expr {$xhi + 0.6}]
+    foreach net {G1 G2 D1 D2 S} {
+        if {![dict exists $tracks $net]} {
+            error "pair_rows: no device reaches $net"
+        }
+        set levels [lsort -real -unique [lmap point [dict get $tracks $net] {lindex $point 1}]]
+        foreach level $levels {
+            set left [tcl::mathfunc::min {*}[lmap point [dict get $tracks $net] {
+                expr {[lindex $point 1] == $level ? [lindex $point 0] : 1e9}
+            }]]
+            rect metal2 [expr {$left - 0.16}] [expr {$level - 0.16}] [expr {$spine + 0.16}] [expr {$level + 0.16}]
+            via $spine $level metal1 metal2
+        }
+        pin $net metal1 [expr {[lsearch $ports $net] + 1}] [expr {$spine - 0.16}] [expr {[lindex $levels 0] - 0.16}] \
+            [expr {$spine + 0.16}] [expr {[lindex $levels end] + 0.16}]
+        set spine [expr {$spine + 0.62}]
+    }
+
+    # substrate taps joined by a spine at the left
+    set left [expr {$xlo - 1.0}]
+    set right [expr {$spine + 0.3}]
+    set top [expr {$y + $track_pitch}]
+    ptap $left $right 0.0
+    ptap $left $right $top
+    rect metal1 [expr {$xlo - 0.86}] 0.0 [expr {$xlo - 0.54}] $top
+    pin B metal1 6 [expr {$left + 0.06}] -0.145 [expr {$right - 0.06}] 0.145
+
+    set area 0.0
+    foreach device $devices {
+        if {[dict get $device role] ne "dummy"} {
+            set area [expr {$area + $w * $l}]
+        }
+    }
+    return [dict create cell $cell ports $ports devices $devices device_area_um2 $area]
+}

@@ -1,0 +1,18 @@
+# okaweave library loader
+
+namespace eval okaweave {
+    variable root [file dirname [file normalize [info script]]]
+    variable kit sky130A
+    variable generators {pair_interdigitated pair_centroid}
+}
+
+namespace eval okaweave::draw {}
+
+# load helpers, then generators
+foreach okaweave_file [lsort [glob -directory [file join $okaweave::root draw] *.tcl]] {
+    source $okaweave_file
+}
+foreach okaweave_file $okaweave::generators {
+    source [file join $okaweave::root $okaweave_file.tcl]
+}
+unset okaweave_file

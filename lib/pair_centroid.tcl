@@ -1,0 +1,35 @@
+# Common-centroid nfet pair
+
+# Draw a common-centroid nfet_01v8 pair into the edit cell and return its
+# dict. -fingers is the active fingers in each row and -ratio the fingers
+# on each side. Units of two fingers run A B B A along even rows and
+# B A A B along odd ones, so every row holds both sides equally and each
+# pair of rows shares one centroid.
+proc okaweave::pair_centroid {args} {
+    set options [okaweave::draw::options pair_centroid sky130_fd_pr__nfet_01v8 \
+        [dict create w 2 l 0.5 fingers 4 ratio 4 kit $okaweave::kit] $args]
+    set row_count [okaweave::draw::pair_check pair_centroid $options]
+    set fingers [dict get $options fingers]
+    if {$fingers % 4 != 0} {
+        error "pair_centroid: -fingers $fingers per row must be a multiple of 4 to hold both sides equally"
+    }
+    if {$row_count % 2 != 0} {
+        error "pair_centroid: [dict get $options ratio] fingers per side give $row_count rows, and the centroid needs an even count"
+    }
+
+    # A B B A over B A A B
+    set rows {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        set pattern {}
+        for {set unit 0} {$unit < $fingers / 2} {incr unit} {
+            lappend pattern [lindex {A B} [expr {(($unit + 1) / 2 + $row) % 2}]]
+        }
+        lappend rows $pattern
+    }
+    return [okaweave::draw::pair_rows [cellname list self] $options $rows]
+}
+
+# write the subcircuit of a drawn common-centroid pair
+proc okaweave::pair_centroid_spice {layout} {
+    return [okaweave::draw::subckt $layout]
+}

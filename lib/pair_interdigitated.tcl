@@ -1,0 +1,28 @@
+# Interdigitated nfet pair
+
+# Draw an interdigitated nfet_01v8 pair into the edit cell and return its
+# dict. -fingers is the active fingers in each row and -ratio the fingers
+# on each side. Units of two fingers alternate A B A B along each row and
+# carry on into the next row.
+proc okaweave::pair_interdigitated {args} {
+    set options [okaweave::draw::options pair_interdigitated sky130_fd_pr__nfet_01v8 \
+        [dict create w 2 l 0.5 fingers 4 ratio 2 kit $okaweave::kit] $args]
+    set row_count [okaweave::draw::pair_check pair_interdigitated $options]
+    set units [expr {[dict get $options fingers] / 2}]
+
+    # A B A B, continuing from row to row
+    set rows {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        set pattern {}
+        for {set unit 0} {$unit < $units} {incr unit} {
+            lappend pattern [lindex {A B} [expr {($row * $units + $unit) % 2}]]
+        }
+        lappend rows $pattern
+    }
+    return [okaweave::draw::pair_rows [cellname list self] $options $rows]
+}
+
+# write the subcircuit of a drawn interdigitated pair
+proc okaweave::pair_interdigitated_spice {layout} {
+    return [okaweave::draw::subckt $layout]
+}

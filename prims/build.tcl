@@ -1,0 +1,43 @@
+# Library cell build
+
+# Runs inside Magic from the project root, for the cell named in
+# OKAWEAVE_CELL. Writes build/mag, build/gds, build/spice and the
+# generator's dict in build/prims, and nothing when the generator stops.
+set root [pwd]
+source [file join $root lib okaweave.tcl]
+source [file join $root prims sizes.tcl]
+
+set cell $env(OKAWEAVE_CELL)
+if {![dict exists $okaweave::sizes $cell]} {
+    puts stderr "build: no size $cell in prims/sizes.tcl"
+    quit 1 -noprompt
+}
+set call [dict get $okaweave::sizes $cell]
+set generator [lindex $call 0]
+puts "build: $cell from $call"
+
+# start from a clean cell
+foreach folder {mag gds spice prims} {
+    file mkdir [file join $root build $folder]
+}
+cd [file join $root build mag]
+foreach stale [glob -nocomplain ${cell}.mag ${cell}_*.mag] {
+    file delete $stale
+}
+load $cell -silent
+
+# draw, then write every view
+if {[catch {okaweave::$generator {*}[lrange $call 1 end]} layout]} {
+    puts stderr "build: $cell: $layout"
+    quit 1 -noprompt
+}
+save $cell
+gds write [file join $root build gds $cell.gds]
+set channel [open [file join $root build spice $cell.spice] w]
+puts -nonewline $channel [okaweave::${generator}_spice $layout]
+close $channel
+set channel [open [file join $root build prims $cell.dict] w]
+puts $channel $layout
+close $channel
+puts "build: $cell written"
+quit -noprompt

@@ -1,0 +1,130 @@
+# Pair generator tests
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib okaweave.tcl]
+source [file join $root prims sizes.tcl]
+
+# draw in a scratch folder so nothing lands in the project
+set scratch [file join [file normalize /tmp] okaweave_generators_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+cd $scratch
+set cell_count 0
+
+# call a generator in a fresh cell; returns ok or error, then the result
+proc draw {generator args} {
+    incr ::cell_count
+    load scratch_$::cell_count -silent
+    set status [catch {okaweave::$generator {*}$args} result]
+    return [list [expr {$status ? "error" : "ok"}] $result]
+}
+
+# what the last scratch cell and the folder hold
+proc scratch_state {} {
+    select top cell
+    set box [box values]
+    select clear
+    return [list box $box children [cellname list children] files [glob -nocomplain *]]
+}
+
+# a cell that was never drawn in, for comparison
+load scratch_empty -silent
+set empty_box [dict get [scratch_state] box]
+
+# option checks shared by both pairs
+foreach generator {pair_interdigitated pair_centroid} {
+    set fits [expr {$generator eq "pair_centroid" ? {-fingers 4 -ratio 4} : {-fingers 4 -ratio 2}}]
+    foreach {case arguments expected} {
+        w_below_kit    {-w 0.41}            {error {*-w 0.41 um is below the kit minimum 0.42 um*}}
+        l_below_kit    {-l 0.145}           {error {*-l 0.145 um is below the kit minimum 0.15 um*}}
+        l_below_rows   {-l 0.255}           {error {*-l 0.255 um is below 0.26 um*}}
+        w_garbled      {-w abc}             {error {*-w must be a length in um, got 'abc'*}}
+        w_empty        {-w {}}              {error {*-w must be a length in um, got ''*}}
+        w_negative     {-w -2}              {error {*-w must be a length*}}
+        w_off_grid     {-w 2.002}           {error {*-w 2.002 um is off the 0.005 um grid*}}
+        fingers_garbled {-fingers 2.5}      {error {*-fingers must be a whole number*}}
+        ratio_zero     {-ratio 0}           {error {*-ratio must be a whole number*}}
+        value_missing  {-l 0.5 -w}          {error {*missing value for -w*}}
+        option_unknown {-width 2}           {error {*unknown option -width*}}
+        kit_unknown    {-kit nokit}         {error {*kit nokit is not supported*}}
+        fingers_odd    {-fingers 3 -ratio 6} {error {*-fingers 3 per row must be even*}}
+    } {
+        test $generator-$case "$generator $arguments stops" -body {
+            set result [draw $generator {*}$fits {*}$arguments]
+            list [lindex $result 0] [string match [lindex $expected 1] [lindex $result 1]] [lindex $result 1]
+        } -match glob -result [list error 1 *]
+    }
+
+    # the smallest W and L that the kit and the rows allow
+    foreach {case arguments} {w_at_kit {-w 0.42} l_at_rows {-l 0.26}} {
+        test $generator-$case "$generator $arguments draws" -body {
+            set result [draw $generator {*}$fits {*}$arguments]
+            list [lindex $result 0] [llength [dict get [lindex $result 1] devices]]
+        } -result [list ok [expr {$generator eq "pair_centroid" ? 12 : 6}]]
+    }
+
+    test $generator-writes-nothing "$generator stops before drawing or saving" -body {
+        set before [glob -nocomplain *]
+        set result [draw $generator -w 0.41]
+        set state [scratch_state]
+        list [lindex $result 0] [dict get $state box] [dict get $state children] \
+            [expr {[lsort [dict get $state files]] eq [lsort $before]}]
+    } -result [list error $empty_box {} 1]
+
+    test $generator-kit-not-loaded "$generator stops without the kit's generators" -body {
+        rename ::sky130::sky130_fd_pr__nfet_01v8_defaults ::okaweave_saved_defaults
+        set result [draw $generator]
+        rename ::okaweave_saved_defaults ::sky130::sky130_fd_pr__nfet_01v8_defaults
+        list [lindex $result 0] [string match {*device generators are not loaded*} [lindex $result 1]]
+    } -result {error 1}
+}
+
+# layout limits of each arrangement
+foreach {generator arguments message} {
+    pair_interdigitated {-fingers 4 -ratio 3} {*-ratio 3 fingers per side must be even*}
+    pair_interdigitated {-fingers 8 -ratio 2} {*2 fingers per side don't fill whole rows of 8*}
+    pair_centroid       {-fingers 2 -ratio 2} {*-fingers 2 per row must be a multiple of 4*}
+    pair_centroid       {-fingers 4 -ratio 2} {*give 1 rows, and the centroid needs an even count*}
+} {
+    test $generator-layout-[join $arguments {}] "$generator $arguments stops" -body {
+        set result [draw $generator {*}$arguments]
+        list [lindex $result 0] [string match $message [lindex $result 1]] [lindex $result 1]
+    } -match glob -result {error 1 *}
+}
+
+# netlist writer against the drawn dict, for every size
+foreach {cell call} $okaweave::sizes {
+    set generator [lindex $call 0]
+    set options [lrange $call 1 end]
+    set ratio [dict get $options -ratio]
+    set rows [expr {2 * $ratio / [dict get $options -fingers]}]
+
+    test netlist-$cell "$cell netlist holds the drawn devices" -body {
+        lassign [draw $generator {*}$options] status layout
+        dict set layout cell $cell
+        set lines [split [okaweave::${generator}_spice $layout] \n]
+        set instances [lsearch -all -inline -regexp $lines {^X}]
+        set sizes [lmap line $instances {
+            regexp {W=(\S+) L=(\S+)} $line -> w l
+            list $w $l
+        }]
+        set drawn [lmap device [dict get $layout devices] {list [dict get $device w] [dict get $device l]}]
+        set roles [lmap device [dict get $layout devices] {dict get $device role}]
+        list $status [lsearch -inline $lines .subckt*] [expr {$sizes eq $drawn}] \
+            [llength [lsearch -all $roles side1]] [llength [lsearch -all $roles side2]] \
+            [llength [lsearch -all $roles dummy]]
+    } -result [list ok ".subckt $cell D1 D2 G1 G2 S B" 1 $ratio $ratio [expr {2 * $rows}]]
+
+    # gate area by hand: both sides, W times L for each finger
+    test area-$cell "$cell device area is 2 ratio W L" -body {
+        lassign [draw $generator {*}$options] status layout
+        expr {abs([dict get $layout device_area_um2] - 2 * $ratio * [dict get $options -w] * [dict get $options -l]) < 1e-9}
+    } -result 1
+}
+
+cd $root
+file delete -force $scratch
+cleanupTests
