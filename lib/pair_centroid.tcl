@@ -1,10 +1,7 @@
 # Common-centroid nfet pair
 
-# Draw a common-centroid nfet_01v8 pair into the edit cell and return its
-# dict. -fingers is the active fingers in each row and -ratio the fingers
-# on each side. Units of two fingers run A B B A along even rows and
-# B A A B along odd ones, so every row holds both sides equally and each
-# pair of rows shares one centroid.
+# draw a common-centroid pair into the edit cell
+# -fingers counts the active fingers of one row, -ratio those of one side.
 proc okaweave::pair_centroid {args} {
     set options [okaweave::draw::options pair_centroid sky130_fd_pr__nfet_01v8 \
         [dict create w 2 l 0.5 fingers 4 ratio 4 kit $okaweave::kit] $args]
@@ -17,7 +14,7 @@ proc okaweave::pair_centroid {args} {
         error "pair_centroid: [dict get $options ratio] fingers per side give $row_count rows, and the centroid needs an even count"
     }
 
-    # A B B A over B A A B
+    # lay units A B B A over B A A B
     set rows {}
     for {set row 0} {$row < $row_count} {incr row} {
         set pattern {}
@@ -26,7 +23,7 @@ proc okaweave::pair_centroid {args} {
         }
         lappend rows $pattern
     }
-    return [okaweave::draw::pair_rows [cellname list self] $options $rows]
+    return [okaweave::draw::pair_rows [cellname list window] $options $rows]
 }
 
 # write the subcircuit of a drawn common-centroid pair

@@ -1,16 +1,14 @@
 # Interdigitated nfet pair
 
-# Draw an interdigitated nfet_01v8 pair into the edit cell and return its
-# dict. -fingers is the active fingers in each row and -ratio the fingers
-# on each side. Units of two fingers alternate A B A B along each row and
-# carry on into the next row.
+# draw an interdigitated pair into the edit cell
+# -fingers counts the active fingers of one row, -ratio those of one side.
 proc okaweave::pair_interdigitated {args} {
     set options [okaweave::draw::options pair_interdigitated sky130_fd_pr__nfet_01v8 \
         [dict create w 2 l 0.5 fingers 4 ratio 2 kit $okaweave::kit] $args]
     set row_count [okaweave::draw::pair_check pair_interdigitated $options]
     set units [expr {[dict get $options fingers] / 2}]
 
-    # A B A B, continuing from row to row
+    # alternate units, carrying on from row to row
     set rows {}
     for {set row 0} {$row < $row_count} {incr row} {
         set pattern {}
@@ -19,7 +17,7 @@ proc okaweave::pair_interdigitated {args} {
         }
         lappend rows $pattern
     }
-    return [okaweave::draw::pair_rows [cellname list self] $options $rows]
+    return [okaweave::draw::pair_rows [cellname list window] $options $rows]
 }
 
 # write the subcircuit of a drawn interdigitated pair

@@ -1,8 +1,7 @@
 # Library cell build
 
-# Runs inside Magic from the project root, for the cell named in
-# OKAWEAVE_CELL. Writes build/mag, build/gds, build/spice and the
-# generator's dict in build/prims, and nothing when the generator stops.
+# Magic would load extra command-line names as cells, so the cell comes
+# in OKAWEAVE_CELL.
 set root [pwd]
 source [file join $root lib okaweave.tcl]
 source [file join $root prims sizes.tcl]

@@ -1,10 +1,8 @@
 # okaweave test runner
 
-# Runs every tests/*.test file in its own process, the *.magic.test files
-# inside Magic with the kit, and adds up tcltest's counts. A file that
-# ends without tcltest's summary counts as one failure. A failing case
-# listed as okaweave:test:NAME in signoff/pending is a listed miss, and a
-# listed case that passes fails the run, so the list stays true.
+# A file that ends without tcltest's summary counts as one failure. A case
+# listed as okaweave:test:NAME in signoff/pending may fail, and fails the
+# run when it passes, so the list stays true.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]

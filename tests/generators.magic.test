@@ -41,6 +41,7 @@ foreach generator {pair_interdigitated pair_centroid} {
         w_below_kit    {-w 0.41}            {error {*-w 0.41 um is below the kit minimum 0.42 um*}}
         l_below_kit    {-l 0.145}           {error {*-l 0.145 um is below the kit minimum 0.15 um*}}
         l_below_rows   {-l 0.255}           {error {*-l 0.255 um is below 0.26 um*}}
+        w_above_taps   {-w 25.005}          {error {*-w 25.005 um is above 25 um*}}
         w_garbled      {-w abc}             {error {*-w must be a length in um, got 'abc'*}}
         w_empty        {-w {}}              {error {*-w must be a length in um, got ''*}}
         w_negative     {-w -2}              {error {*-w must be a length*}}
@@ -58,12 +59,19 @@ foreach generator {pair_interdigitated pair_centroid} {
         } -match glob -result [list error 1 *]
     }
 
-    # the smallest W and L that the kit and the rows allow
-    foreach {case arguments} {w_at_kit {-w 0.42} l_at_rows {-l 0.26}} {
-        test $generator-$case "$generator $arguments draws" -body {
+    # The smallest and largest sizes the generator allows draw clean in
+    # Magic's full rules, which hold the latch-up distance too.
+    foreach {case arguments} {w_at_kit {-w 0.42} l_at_rows {-l 0.26} w_at_taps {-w 25}} {
+        test $generator-$case "$generator $arguments draws clean" -body {
             set result [draw $generator {*}$fits {*}$arguments]
-            list [lindex $result 0] [llength [dict get [lindex $result 1] devices]]
-        } -result [list ok [expr {$generator eq "pair_centroid" ? 12 : 6}]]
+            select top cell
+            drc style drc(full)
+            drc check
+            drc catchup
+            set errors [drc list count total]
+            select clear
+            list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] $errors
+        } -result [list ok [expr {$generator eq "pair_centroid" ? 12 : 6}] 0]
     }
 
     test $generator-writes-nothing "$generator stops before drawing or saving" -body {

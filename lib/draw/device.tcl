@@ -1,11 +1,10 @@
 # Kit device in its own cell
 
-# Draw one kit MOS device with the kit's generator into a new cell and
-# measure what the routing needs. The kit draws around the cell origin.
-# Returns the diffusion box, the gate contact pads' span above it and
-# the finger pitch, all in um in the cell's own frame.
+# draw a kit MOS device in a cell of its own and measure it
+# The kit always draws around the origin of the edit cell, so every row
+# gets its own cell. Lengths come back in um in that cell's frame.
 proc okaweave::draw::device {cell model parameters} {
-    set parent [cellname list self]
+    set parent [cellname list window]
     load $cell -silent
     box values 0 0 0 0
     set merged [dict merge [::sky130::${model}_defaults] $parameters]

@@ -1,9 +1,6 @@
 # Generator options
 
-# Parse -name value pairs against a generator's defaults and check what
-# every generator shares: the kit, numbers on the grid, the kit's own W
-# and L minimums for the device, and whole positive counts. Stops with
-# an error naming the generator before anything is drawn.
+# parse and check the options that every generator shares
 proc okaweave::draw::options {generator model defaults arguments} {
     set options $defaults
     if {[llength $arguments] % 2 != 0} {

@@ -1,12 +1,8 @@
 # Matched nfet pair in rows
 
-# Draw a matched nfet_01v8 pair into the edit cell. Each row is one kit
-# device whose fingers come in units of two around a shared drain, side
-# A (D1, G1) or side B (D2, G2), with the sources shared between units
-# and a dummy finger at each end. rows lists every row's units as A or B
-# from left to right. Source and drain tracks run in metal2 under each
-# row, gate tracks above it, and each net rises on a metal1 spine at the
-# right. The substrate is tapped above and below the rows.
+# draw matched nfet rows with their tracks, spines and taps
+# rows gives each row's two-finger units from the left, A for D1 and G1,
+# B for D2 and G2.
 proc okaweave::draw::pair_rows {cell options rows} {
     set model sky130_fd_pr__nfet_01v8
     set w [dict get $options w]
@@ -23,12 +19,22 @@ proc okaweave::draw::pair_rows {cell options rows} {
     set track_pitch 0.6
     set drain {A D1 B D2}
     set gate {A G1 B G2}
+    set spines [dict create]
+    foreach net {G1 G2 D1 D2 S} index {0 1 2 3 4} {
+        dict set spines $net [expr {$xhi + 0.6 + $index * 0.62}]
+    }
+    # Taps stop short of the spines, which cross the taps between rows.
+    set left [expr {$xlo - 1.0}]
+    set right [expr {$xhi + 0.36}]
     set devices {}
     set tracks [dict create]
     set y 0.0
 
     foreach pattern $rows {
-        # tracks of this row
+        # tap the substrate under the row
+        ptap $left $right $y
+
+        # place the row and its tracks
         set sd_nets [list S]
         set g_nets {}
         foreach side {A B} {
@@ -47,7 +53,7 @@ proc okaweave::draw::pair_rows {cell options rows} {
         }
         getcell $row_cell child 0 0 parent 0um [on_grid $origin]um
 
-        # source and drain contacts down to their tracks
+        # drop source and drain contacts to their tracks
         for {set contact 0} {$contact <= $fingers} {incr contact} {
             set x [expr {$xlo + 0.145 + $contact * $pitch}]
             if {$contact % 2 == 1 || $contact == 0 || $contact == $fingers} {
@@ -61,7 +67,7 @@ proc okaweave::draw::pair_rows {cell options rows} {
             dict lappend tracks $net [list $x $track]
         }
 
-        # gates up to their tracks, dummies onto their outer contact
+        # raise gates to their tracks, tie dummies to their outer contact
         for {set finger 0} {$finger < $fingers} {incr finger} {
             set x [expr {$xlo + 0.145 + ($finger + 0.5) * $pitch}]
             if {$finger == 0 || $finger == $fingers - 1} {
@@ -76,42 +82,36 @@ proc okaweave::draw::pair_rows {cell options rows} {
             set side [lindex $pattern [expr {($finger - 1) / 2}]]
             set net [dict get $gate $side]
             set track [dict get $row_tracks $net]
-            rect metal1 [expr {$x - 0.16}] [expr {$origin + $pad_lo}] [expr {$x + 0.16}] $track
+            strap metal1 0.32 $x [expr {$origin + $pad_lo + 0.16}] $x $track
             via $x $track metal1 metal2
             dict lappend tracks $net [list $x $track]
             lappend devices [dict create model $model w $w l $l \
                 d [dict get $drain $side] g $net s S b B role [string map {A side1 B side2} $side]]
         }
-        set y [tcl::mathfunc::max {*}[dict values $row_tracks]]
+        set y [expr {[tcl::mathfunc::max {*}[dict values $row_tracks]] + $track_pitch}]
     }
 
-    # metal2 tracks onto metal1 spines, labelled as ports
+    # join tracks on labelled spines
     set ports {D1 D2 G1 G2 S B}
-    set spine [expr {$xhi + 0.6}]
-    foreach net {G1 G2 D1 D2 S} {
+    dict for {net spine} $spines {
         if {![dict exists $tracks $net]} {
             error "pair_rows: no device reaches $net"
         }
         set levels [lsort -real -unique [lmap point [dict get $tracks $net] {lindex $point 1}]]
         foreach level $levels {
-            set left [tcl::mathfunc::min {*}[lmap point [dict get $tracks $net] {
+            set start [tcl::mathfunc::min {*}[lmap point [dict get $tracks $net] {
                 expr {[lindex $point 1] == $level ? [lindex $point 0] : 1e9}
             }]]
-            rect metal2 [expr {$left - 0.16}] [expr {$level - 0.16}] [expr {$spine + 0.16}] [expr {$level + 0.16}]
+            strap metal2 0.32 $start $level $spine $level
             via $spine $level metal1 metal2
         }
         pin $net metal1 [expr {[lsearch $ports $net] + 1}] [expr {$spine - 0.16}] [expr {[lindex $levels 0] - 0.16}] \
             [expr {$spine + 0.16}] [expr {[lindex $levels end] + 0.16}]
-        set spine [expr {$spine + 0.62}]
     }
 
-    # substrate taps joined by a spine at the left
-    set left [expr {$xlo - 1.0}]
-    set right [expr {$spine + 0.3}]
-    set top [expr {$y + $track_pitch}]
-    ptap $left $right 0.0
-    ptap $left $right $top
-    rect metal1 [expr {$xlo - 0.86}] 0.0 [expr {$xlo - 0.54}] $top
+    # close with a top tap and join the taps
+    ptap $left $right $y
+    strap metal1 0.32 [expr {$xlo - 0.7}] 0.0 [expr {$xlo - 0.7}] $y
     pin B metal1 6 [expr {$left + 0.06}] -0.145 [expr {$right - 0.06}] 0.145
 
     set area 0.0

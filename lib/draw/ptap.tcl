@@ -1,7 +1,8 @@
 # Substrate tap strip
 
-# Draw a horizontal p-tap from x1 to x2 centred on y, contacted up to
-# metal1. Magic cuts the contact areas into legal arrays on output.
+# draw a horizontal p-tap contacted up to metal1
+# The contact areas are painted whole; Magic cuts them into arrays on
+# output.
 proc okaweave::draw::ptap {x1 x2 y} {
     set left [expr {min($x1, $x2)}]
     set right [expr {max($x1, $x2)}]

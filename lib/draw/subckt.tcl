@@ -1,7 +1,6 @@
 # SPICE subcircuit from a generator's dict
 
-# Write the subcircuit of a drawn cell, one instance per drawn device,
-# dummies included, in the order of the dict.
+# write the subcircuit, one instance per drawn device
 proc okaweave::draw::subckt {layout} {
     set cell [dict get $layout cell]
     set lines [list "* $cell, written by okaweave from the generator's device list" \

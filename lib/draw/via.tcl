@@ -1,8 +1,8 @@
 # Contact and via stack
 
-# Stack cuts from one conductor up to another, centred on (x, y).
-# Every landing is a square wide enough for the cut and its enclosure
-# on all four sides, so the stack is legal in any routing direction.
+# stack cuts from one conductor up to another
+# Every landing is square with the enclosure on all four sides, so the
+# stack is legal in any routing direction.
 proc okaweave::draw::via {x y from to} {
     set order {locali metal1 metal2 metal3}
     set cuts {mcon via1 via2}

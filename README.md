@@ -71,12 +71,12 @@ and one dummy finger at each end of the row. `pair_interdigitated` runs the
 units A B A B along the rows. `pair_centroid` runs them A B B A over
 B A A B, so every two rows share one centroid. Source and drain tracks run
 in metal2 under each row and gate tracks above it, and every net rises on a
-metal1 spine at the right of the cell. The substrate is tapped above and
-below the rows and joined on the left.
+metal1 spine at the right of the cell. A substrate tap runs under every row
+and above the last, and the taps are joined on the left.
 
 | option | meaning | default |
 |---|---|---|
-| `-w` | finger width in um, on the 0.005 um grid, 0.42 um or more | 2 |
+| `-w` | finger width in um, on the 0.005 um grid, from 0.42 to 25 um | 2 |
 | `-l` | gate length in um, on the grid, 0.26 um or more | 0.5 |
 | `-fingers` | active fingers in each row, even (a multiple of 4 for the centroid) | 4 |
 | `-ratio` | fingers on each side, even, filling whole rows (an even row count for the centroid) | 2 (interdigitated), 4 (centroid) |
@@ -84,7 +84,9 @@ below the rows and joined on the left.
 
 The kit allows L down to 0.15 um, but below 0.26 um its generator
 alternates the gate contacts between the top and bottom of the row, where
-the gate tracks can't reach them. A bad option stops the generator with an
+the gate tracks can't reach them. Above W = 25 um the middle of a row
+would lie more than 15 um from its taps, against the latch-up rule. A bad
+option stops the generator with an
 error before anything is drawn.
 
 | port | description |
@@ -102,12 +104,12 @@ fingers for each side.
 
 | cell | fingers a side, W/L (um) | drawn area (um2) | utilisation (%) | offset after extraction (uV) |
 |---|---|---|---|---|
-| pair_interdigitated_small | 2 x 2/0.5 | 70.42 | 5.68 | 41.1 |
-| pair_interdigitated_medium | 4 x 5/1 | 181.63 | 22.02 | 15.7 |
-| pair_interdigitated_large | 8 x 10/1 | 524.43 | 30.51 | 9.3 |
-| pair_centroid_small | 4 x 2/0.5 | 127.88 | 6.26 | -0.02 |
-| pair_centroid_medium | 4 x 5/1 | 244.88 | 16.33 | -0.02 |
-| pair_centroid_large | 8 x 10/1 | 524.43 | 30.51 | -0.01 |
+| pair_interdigitated_small | 2 x 2/0.5 | 64.36 | 6.21 | 41.09 |
+| pair_interdigitated_medium | 4 x 5/1 | 172.92 | 23.13 | 15.68 |
+| pair_interdigitated_large | 8 x 10/1 | 509.80 | 31.39 | 9.31 |
+| pair_centroid_small | 4 x 2/0.5 | 122.51 | 6.53 | -0.02 |
+| pair_centroid_medium | 4 x 5/1 | 236.00 | 16.95 | -0.02 |
+| pair_centroid_large | 8 x 10/1 | 509.80 | 31.39 | -0.01 |
 
 Drawn area is the bounding box of the cell's GDS, including the implant
 around the taps. Utilisation is the summed gate area of the active devices
