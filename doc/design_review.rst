@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the
+Before design work the plan went to reviewers who saw only the
 requirements and the plan. Each finding below gives the failing case they
 showed, its severity, the change made to the plan, and the test or run that
 covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
@@ -97,6 +97,45 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
        mirror's ratio error (1 %) after extraction at three corners.
      - ``match`` bench in ``signoff/prims.toml`` for the pairs;
        the mirror rows stand in ``signoff/pending`` until the mirrors exist
+
+A second review of the plan found the cases below by reading it. The
+first was confirmed by a one-corner simulation; the second holds by
+reasoning on the plan's bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - At ss_cold_low with VDD = 1.62 V, a small transmission gate of
+       standard devices passing VCM reads 3.4 Mohm (27 kohm at tt), so the
+       column reset takes microseconds after a weight write, and a gain
+       switch on the FBDDA's input gates puts a pole near 0.4 MHz into a
+       loop meant to cross near 5 MHz. The gain rows would still pass,
+       because the gates draw no DC current.
+     - Breaks the readout at the slow cold corner.
+     - Reset and gain switches are low-threshold (46 kohm there) or have
+       boosted gates, with a resistance limit at VCM at ss_cold_low. Reset
+       is checked after a weight write, and the readout's loop phase
+       margin is probed at each gain setting.
+     - ``study/switch_at_vcm`` (run.sh); ``okaweave:cim:switch_at_vcm``,
+       ``okaweave:cim:readout_loop_per_gain``
+   * - 12
+     - Column N stores the complement of column P and the compute path
+       outputs only their difference. With every read device of column N
+       stuck, a row with weight 1 gives +u in place of +2u and one with
+       weight 0 gives -u, so all 16 rows read right and the pattern bench
+       counts no errors with 16 of 32 cells never seen.
+     - Hides dead cells.
+     - The pattern bench judges each of the 32 cells by its own column's
+       step from the reset level, by sign and least size, and writes and
+       reads both values in every cell.
+     - ``okaweave:cim:pattern_per_cell``
 
 The CI run time was not part of the review. The CMFB loop's phase margin
 was not computed, and it stands as a stretch row

@@ -146,5 +146,6 @@ above. Renew it when a pair's outline changes.
 | `prims/` | the size table, the build script and the library benches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
+| `study/` | short studies with their decks and reports |
 | `doc/` | the design review table |
 | `build/` | everything generated, never committed |
