@@ -43,7 +43,7 @@ proc okaweave::draw::pair_rows {cell options rows} {
                 lappend g_nets [dict get $gate $side]
             }
         }
-        set origin [expr {$y + $track_pitch + ([llength $sd_nets] - 1) * $track_pitch + 0.45 - $ylo}]
+        set origin [on_grid [expr {$y + $track_pitch + ([llength $sd_nets] - 1) * $track_pitch + 0.45 - $ylo}]]
         set row_tracks [dict create]
         foreach net $sd_nets index [lsearch -all $sd_nets *] {
             dict set row_tracks $net [expr {$origin + $ylo - 0.45 - $index * $track_pitch}]
@@ -51,7 +51,7 @@ proc okaweave::draw::pair_rows {cell options rows} {
         foreach net $g_nets index [lsearch -all $g_nets *] {
             dict set row_tracks $net [expr {$origin + $pad_hi + 0.35 + $index * $track_pitch}]
         }
-        getcell $row_cell child 0 0 parent 0um [on_grid $origin]um
+        getcell $row_cell child 0 0 parent 0um ${origin}um
 
         # drop source and drain contacts to their tracks
         for {set contact 0} {$contact <= $fingers} {incr contact} {
