@@ -3,7 +3,7 @@
 namespace eval okaweave {
     variable root [file dirname [file normalize [info script]]]
     variable kit sky130A
-    variable generators {pair_interdigitated pair_centroid}
+    variable generators {pair_interdigitated pair_centroid mirror_nfet mirror_pfet}
 }
 
 namespace eval okaweave::draw {}

@@ -23,7 +23,7 @@ proc okaweave::pair_centroid {args} {
         }
         lappend rows $pattern
     }
-    return [okaweave::draw::pair_rows [cellname list window] $options $rows]
+    return [okaweave::draw::rows [cellname list window] $options $rows $okaweave::draw::pair_wiring]
 }
 
 # write the subcircuit of a drawn common-centroid pair

@@ -2,7 +2,9 @@
 
 # Cell names are fixed by the library's limits. The small common-centroid
 # pair holds four fingers a side, because two rows of the centroid need
-# at least one unit of two fingers for each side in each row.
+# at least one unit of two fingers for each side in each row. The small
+# mirrors have four reference fingers, because a lone reference unit at
+# 1:1 can't share the output's centroid.
 set okaweave::sizes {
     pair_interdigitated_small  {pair_interdigitated -w 2 -l 0.5 -fingers 4 -ratio 2}
     pair_interdigitated_medium {pair_interdigitated -w 5 -l 1 -fingers 8 -ratio 4}
@@ -10,4 +12,10 @@ set okaweave::sizes {
     pair_centroid_small        {pair_centroid -w 2 -l 0.5 -fingers 4 -ratio 4}
     pair_centroid_medium       {pair_centroid -w 5 -l 1 -fingers 4 -ratio 4}
     pair_centroid_large        {pair_centroid -w 10 -l 1 -fingers 8 -ratio 8}
+    mirror_nfet_small          {mirror_nfet -w 2 -l 1 -fingers 4 -ratio 1}
+    mirror_nfet_medium         {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 2}
+    mirror_nfet_large          {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 8}
+    mirror_pfet_small          {mirror_pfet -w 2 -l 1 -fingers 4 -ratio 1}
+    mirror_pfet_medium         {mirror_pfet -w 4 -l 1 -fingers 2 -ratio 2}
+    mirror_pfet_large          {mirror_pfet -device pfet_01v8_lvt -w 2.5 -l 1 -fingers 2 -ratio 8}
 }

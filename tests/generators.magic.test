@@ -103,9 +103,12 @@ foreach {generator arguments message} {
     } -match glob -result {error 1 *}
 }
 
-# netlist writer against the drawn dict, for every size
+# netlist writer against the drawn dict, for every pair size
 foreach {cell call} $okaweave::sizes {
     set generator [lindex $call 0]
+    if {![string match pair_* $generator]} {
+        continue
+    }
     set options [lrange $call 1 end]
     set ratio [dict get $options -ratio]
     set rows [expr {2 * $ratio / [dict get $options -fingers]}]

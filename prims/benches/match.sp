@@ -1,4 +1,4 @@
-* okaweave library matching at equal drain currents
+* okaweave library matching
 * Each pair side carries 10 uA with its drain held at VDD/2 by a loop on
 * its gate, so the gate difference is the pair's systematic offset.
 
@@ -38,6 +38,33 @@ I2ccl vdd d2_ccl 10u
 E1ccl g1_ccl 0 d1_ccl mid 1e4
 E2ccl g2_ccl 0 d2_ccl mid 1e4
 
+* mirrors: 10 uA into the reference, output held at the reference's
+* voltage, so the output current over N times 10 uA is the ratio
+Xmn_small ref_mns out_mns 0 0 mirror_nfet_small
+Xmn_medium ref_mnm out_mnm 0 0 mirror_nfet_medium
+Xmn_large ref_mnl out_mnl 0 0 mirror_nfet_large
+Xmp_small ref_mps out_mps vdd vdd mirror_pfet_small
+Xmp_medium ref_mpm out_mpm vdd vdd mirror_pfet_medium
+Xmp_large ref_mpl out_mpl vdd vdd mirror_pfet_large
+Imns vdd ref_mns 10u
+Imnm vdd ref_mnm 10u
+Imnl vdd ref_mnl 10u
+Imps ref_mps 0 10u
+Impm ref_mpm 0 10u
+Impl ref_mpl 0 10u
+Emns hold_mns 0 ref_mns 0 1
+Emnm hold_mnm 0 ref_mnm 0 1
+Emnl hold_mnl 0 ref_mnl 0 1
+Emps hold_mps 0 ref_mps 0 1
+Empm hold_mpm 0 ref_mpm 0 1
+Empl hold_mpl 0 ref_mpl 0 1
+Vmns hold_mns out_mns 0
+Vmnm hold_mnm out_mnm 0
+Vmnl hold_mnl out_mnl 0
+Vmps out_mps hold_mps 0
+Vmpm out_mpm hold_mpm 0
+Vmpl out_mpl hold_mpl 0
+
 .control
 op
 let pair_interdigitated_small_uv = (v(g1_ids) - v(g2_ids)) * 1e6
@@ -48,5 +75,13 @@ let pair_centroid_medium_uv = (v(g1_ccm) - v(g2_ccm)) * 1e6
 let pair_centroid_large_uv = (v(g1_ccl) - v(g2_ccl)) * 1e6
 print pair_interdigitated_small_uv pair_interdigitated_medium_uv pair_interdigitated_large_uv
 print pair_centroid_small_uv pair_centroid_medium_uv pair_centroid_large_uv
+let mirror_nfet_small_error_pct = (i(vmns) / (1 * 10u) - 1) * 100
+let mirror_nfet_medium_error_pct = (i(vmnm) / (2 * 10u) - 1) * 100
+let mirror_nfet_large_error_pct = (i(vmnl) / (8 * 10u) - 1) * 100
+let mirror_pfet_small_error_pct = (i(vmps) / (1 * 10u) - 1) * 100
+let mirror_pfet_medium_error_pct = (i(vmpm) / (2 * 10u) - 1) * 100
+let mirror_pfet_large_error_pct = (i(vmpl) / (8 * 10u) - 1) * 100
+print mirror_nfet_small_error_pct mirror_nfet_medium_error_pct mirror_nfet_large_error_pct
+print mirror_pfet_small_error_pct mirror_pfet_medium_error_pct mirror_pfet_large_error_pct
 .endc
 .end

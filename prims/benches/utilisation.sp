@@ -1,6 +1,6 @@
 * okaweave library utilisation
-* Every cell sits with its drains on the supply and its other ports
-* grounded, so that signoff supplies its extracted netlist; the post step
+* Every cell is placed with its drains on one rail and its sources on the
+* other, so that signoff supplies its extracted netlist; the post step
 * reads that netlist with each cell's GDS.
 
 Vsupply vdd 0 {vdd}
@@ -10,6 +10,12 @@ Xpid_large vdd vdd 0 0 0 0 pair_interdigitated_large
 Xpcc_small vdd vdd 0 0 0 0 pair_centroid_small
 Xpcc_medium vdd vdd 0 0 0 0 pair_centroid_medium
 Xpcc_large vdd vdd 0 0 0 0 pair_centroid_large
+Xmn_small vdd vdd 0 0 mirror_nfet_small
+Xmn_medium vdd vdd 0 0 mirror_nfet_medium
+Xmn_large vdd vdd 0 0 mirror_nfet_large
+Xmp_small 0 0 vdd vdd mirror_pfet_small
+Xmp_medium 0 0 vdd vdd mirror_pfet_medium
+Xmp_large 0 0 vdd vdd mirror_pfet_large
 
 .control
 op

@@ -1,10 +1,18 @@
-# Matched nfet pair in rows
+# Matched MOS rows
 
-# draw matched nfet rows with their tracks, spines and taps
-# rows gives each row's two-finger units from the left, A for D1 and G1,
-# B for D2 and G2.
-proc okaweave::draw::pair_rows {cell options rows} {
-    set model sky130_fd_pr__nfet_01v8
+# draw rows of matched fingers with their tracks, spines and taps
+# rows gives each row's two-finger units from the left, as sides named in
+# wiring. wiring holds the kit model, the tap kind (ptap, or ntap in an
+# n-well drawn here), each side's drain, gate and role, the nets that get a
+# spine from left to right, and the port order. Dummies take the source
+# net S on every terminal.
+proc okaweave::draw::rows {cell options rows wiring} {
+    set model [dict get $wiring model]
+    set tap_kind [dict get $wiring tap]
+    set drain [dict get $wiring drain]
+    set gate [dict get $wiring gate]
+    set role [dict get $wiring role]
+    set ports [dict get $wiring ports]
     set w [dict get $options w]
     set l [dict get $options l]
     set units [llength [lindex $rows 0]]
@@ -13,14 +21,12 @@ proc okaweave::draw::pair_rows {cell options rows} {
     set shape [device $row_cell $model [list w $w l $l nf $fingers guard 0 topc 1 botc 0]]
     dict with shape {}
     if {abs($pitch - ($l + 0.29)) > 0.006} {
-        error "pair_rows: kit finger pitch $pitch um, expected [expr {$l + 0.29}] um for L = $l um"
+        error "rows: kit finger pitch $pitch um, expected [expr {$l + 0.29}] um for L = $l um"
     }
 
     set track_pitch 0.6
-    set drain {A D1 B D2}
-    set gate {A G1 B G2}
     set spines [dict create]
-    foreach net {G1 G2 D1 D2 S} index {0 1 2 3 4} {
+    foreach net [dict get $wiring spines] index [lsearch -all [dict get $wiring spines] *] {
         dict set spines $net [expr {$xhi + 0.6 + $index * 0.62}]
     }
     # Taps stop short of the spines, which cross the taps between rows.
@@ -31,25 +37,32 @@ proc okaweave::draw::pair_rows {cell options rows} {
     set y 0.0
 
     foreach pattern $rows {
-        # tap the substrate under the row
-        ptap $left $right $y
+        # tap under the row
+        tap $tap_kind $left $right $y
 
         # place the row and its tracks
         set sd_nets [list S]
         set g_nets {}
-        foreach side {A B} {
-            if {$side in $pattern} {
+        foreach side [dict keys $drain] {
+            if {$side ni $pattern} {
+                continue
+            }
+            if {[dict get $drain $side] ni $sd_nets} {
                 lappend sd_nets [dict get $drain $side]
+            }
+            if {[dict get $gate $side] ni $g_nets} {
                 lappend g_nets [dict get $gate $side]
             }
         }
         set origin [on_grid [expr {$y + $track_pitch + ([llength $sd_nets] - 1) * $track_pitch + 0.45 - $ylo}]]
         set row_tracks [dict create]
+        set sd_tracks [dict create]
         foreach net $sd_nets index [lsearch -all $sd_nets *] {
-            dict set row_tracks $net [expr {$origin + $ylo - 0.45 - $index * $track_pitch}]
+            dict set sd_tracks $net [expr {$origin + $ylo - 0.45 - $index * $track_pitch}]
         }
+        set g_tracks [dict create]
         foreach net $g_nets index [lsearch -all $g_nets *] {
-            dict set row_tracks $net [expr {$origin + $pad_hi + 0.35 + $index * $track_pitch}]
+            dict set g_tracks $net [expr {$origin + $pad_hi + 0.35 + $index * $track_pitch}]
         }
         getcell $row_cell child 0 0 parent 0um ${origin}um
 
@@ -61,7 +74,7 @@ proc okaweave::draw::pair_rows {cell options rows} {
             } else {
                 set net [dict get $drain [lindex $pattern [expr {$contact / 2 - 1}]]]
             }
-            set track [dict get $row_tracks $net]
+            set track [dict get $sd_tracks $net]
             rect metal1 [expr {$x - 0.115}] $track [expr {$x + 0.115}] [expr {$origin + $ylo + 0.05}]
             via $x $track metal1 metal2
             dict lappend tracks $net [list $x $track]
@@ -81,21 +94,20 @@ proc okaweave::draw::pair_rows {cell options rows} {
             }
             set side [lindex $pattern [expr {($finger - 1) / 2}]]
             set net [dict get $gate $side]
-            set track [dict get $row_tracks $net]
+            set track [dict get $g_tracks $net]
             strap metal1 0.32 $x [expr {$origin + $pad_lo + 0.16}] $x $track
             via $x $track metal1 metal2
             dict lappend tracks $net [list $x $track]
             lappend devices [dict create model $model w $w l $l \
-                d [dict get $drain $side] g $net s S b B role [string map {A side1 B side2} $side]]
+                d [dict get $drain $side] g $net s S b B role [dict get $role $side]]
         }
-        set y [expr {[tcl::mathfunc::max {*}[dict values $row_tracks]] + $track_pitch}]
+        set y [expr {[tcl::mathfunc::max {*}[dict values $g_tracks]] + $track_pitch}]
     }
 
     # join tracks on labelled spines
-    set ports {D1 D2 G1 G2 S B}
     dict for {net spine} $spines {
         if {![dict exists $tracks $net]} {
-            error "pair_rows: no device reaches $net"
+            error "rows: no device reaches $net"
         }
         set levels [lsort -real -unique [lmap point [dict get $tracks $net] {lindex $point 1}]]
         foreach level $levels {
@@ -110,9 +122,14 @@ proc okaweave::draw::pair_rows {cell options rows} {
     }
 
     # close with a top tap and join the taps
-    ptap $left $right $y
+    tap $tap_kind $left $right $y
     strap metal1 0.32 [expr {$xlo - 0.7}] 0.0 [expr {$xlo - 0.7}] $y
-    pin B metal1 6 [expr {$left + 0.06}] -0.145 [expr {$right - 0.06}] 0.145
+    pin B metal1 [expr {[lsearch $ports B] + 1}] [expr {$left + 0.06}] -0.145 [expr {$right - 0.06}] 0.145
+
+    # well around rows and taps
+    if {$tap_kind eq "ntap"} {
+        rect nwell [expr {$left - 0.18}] -0.385 [expr {$right + 0.18}] [expr {$y + 0.385}]
+    }
 
     set area 0.0
     foreach device $devices {
