@@ -3,7 +3,7 @@
 namespace eval okaweave {
     variable root [file dirname [file normalize [info script]]]
     variable kit sky130A
-    variable generators {pair_interdigitated pair_centroid}
+    variable generators {pair_interdigitated pair_centroid ring_ptap ring_nwell}
 }
 
 namespace eval okaweave::draw {}

@@ -1,0 +1,68 @@
+# Guard ring cell
+
+# parse and check a ring generator's options
+# Rows stop at 4, a 1.49 um tap: the tests draw up to that through Magic's
+# full rules, and no cell of the library takes more than 2.
+proc okaweave::draw::ring_options {generator kind arguments} {
+    set options [dict create w 10 l 10 fingers 1 ratio 1 kit $okaweave::kit]
+    set known [lmap option [dict keys $options] {string cat - $option}]
+    for {set index 0} {$index < [llength $arguments]} {incr index 2} {
+        set name [lindex $arguments $index]
+        if {$name ni $known} {
+            error "$generator: unknown option $name (expected [join $known {, }])"
+        }
+        if {$index + 1 >= [llength $arguments]} {
+            error "$generator: missing value for $name"
+        }
+        dict set options [string range $name 1 end] [lindex $arguments $index+1]
+    }
+
+    # kit
+    set kit [dict get $options kit]
+    if {$kit ne $okaweave::kit} {
+        error "$generator: -kit $kit is not supported (okaweave draws for $okaweave::kit)"
+    }
+    if {[info commands ::sky130::guard_ring] eq ""} {
+        error "$generator: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
+    }
+
+    # inner box
+    variable ring_hole
+    set hole [dict get $ring_hole $kind]
+    set reason [dict get {ptap "p+ implant spacing" nwell "n-well spacing"} $kind]
+    foreach key {w l} {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$generator: -$key must be a length in um, got '$value'"
+        }
+        if {abs($value - [on_grid $value]) > 1e-9} {
+            error "$generator: -$key $value um is off the 0.005 um grid"
+        }
+        if {$value < $hole - 1e-9} {
+            error "$generator: -$key $value um is below the minimum hole of $hole um ($reason across the hole)"
+        }
+    }
+
+    # rows and ratio
+    set rows [dict get $options fingers]
+    if {![string is integer -strict $rows] || $rows < 1 || $rows > 4} {
+        error "$generator: -fingers must be a whole number of contact rows from 1 to 4, got '$rows'"
+    }
+    if {[dict get $options ratio] ne "1"} {
+        error "$generator: -ratio [dict get $options ratio] is not accepted, a ring has no ratio (only 1)"
+    }
+    return $options
+}
+
+# draw a labelled guard ring into the edit cell and return its dict
+proc okaweave::draw::ring_cell {generator kind arguments} {
+    set options [ring_options $generator $kind $arguments]
+    set cell [cellname list window]
+    set ring [ring $kind 0 0 [dict get $options w] [dict get $options l] [dict get $options fingers]]
+
+    # label the bottom side's metal
+    lassign [dict get $ring centre] - bottom
+    set half [expr {[dict get $ring metal_width] / 2.0}]
+    pin B metal1 1 0 [expr {$bottom - $half}] [dict get $options w] [expr {$bottom + $half}]
+    return [dict create cell $cell ports {B} devices {} device_area_um2 0.0 ring $ring]
+}
