@@ -7,7 +7,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LIBRARY := lib/okaweave.tcl $(wildcard lib/*.tcl lib/draw/*.tcl)
 PRIMS := \
 	pair_interdigitated_small pair_interdigitated_medium pair_interdigitated_large \
-	pair_centroid_small pair_centroid_medium pair_centroid_large
+	pair_centroid_small pair_centroid_medium pair_centroid_large \
+	ring_ptap_small ring_ptap_medium ring_ptap_large \
+	ring_nwell_small ring_nwell_medium ring_nwell_large
 CONFIGS := signoff/prims.toml
 
 .PHONY: all prims check test signoff clean $(PRIMS)

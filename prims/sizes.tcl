@@ -10,4 +10,10 @@ set okaweave::sizes {
     pair_centroid_small        {pair_centroid -w 2 -l 0.5 -fingers 4 -ratio 4}
     pair_centroid_medium       {pair_centroid -w 5 -l 1 -fingers 4 -ratio 4}
     pair_centroid_large        {pair_centroid -w 10 -l 1 -fingers 8 -ratio 8}
+    ring_ptap_small            {ring_ptap -w 10 -l 10 -fingers 1}
+    ring_ptap_medium           {ring_ptap -w 30 -l 20 -fingers 1}
+    ring_ptap_large            {ring_ptap -w 60 -l 40 -fingers 2}
+    ring_nwell_small           {ring_nwell -w 10 -l 10 -fingers 1}
+    ring_nwell_medium          {ring_nwell -w 30 -l 20 -fingers 1}
+    ring_nwell_large           {ring_nwell -w 60 -l 40 -fingers 2}
 }
