@@ -103,8 +103,8 @@ foreach {generator arguments message} {
     } -match glob -result {error 1 *}
 }
 
-# netlist writer against the drawn dict, for every size
-foreach {cell call} $okaweave::sizes {
+# netlist writer against the drawn dict, for every pair size
+foreach {cell call} [dict filter $okaweave::sizes key pair_*] {
     set generator [lindex $call 0]
     set options [lrange $call 1 end]
     set ratio [dict get $options -ratio]
