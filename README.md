@@ -4,8 +4,8 @@ okaweave is a small analog IP kit for SKY130 at 1.8 V. It holds a library of
 Magic Tcl layout generators for matched devices, and it will hold a fully
 balanced differential difference amplifier (FBDDA) built from that library
 and a 16-row charge-domain compute-in-memory column pair read out by the
-FBDDA. Today the library has its two matched-pair generators at three sizes
-each. Everything else that the project plans is listed in `signoff/pending`.
+FBDDA. Today the library has its two matched-pair generators and its two
+guard-ring generators at three sizes each. Everything else that the project plans is listed in `signoff/pending`.
 
 ## Tools
 
@@ -96,6 +96,40 @@ error before anything is drawn.
 | S | shared source, also the dummies' drain, gate and source |
 | B | substrate tap |
 
+### Ring generators
+
+`ring_ptap` draws a p+ tap ring on the substrate and `ring_nwell` an n-well
+band carrying an n+ tap, each contacted up to metal1 all round, around a
+hole of `-w` by `-l` um whose lower left corner is the cell's origin. The
+hole is the inner edge of the tap in `ring_ptap` and of the n-well in
+`ring_nwell`. Each side is one straight strip of every layer, and the
+strips overlap in the corner squares. The contact rows stop 0.1 um short
+of the corner squares, so no contact area turns a corner.
+
+| option | meaning | default |
+|---|---|---|
+| `-w`, `-l` | hole width and height in um, on the grid, at least 0.63 um (`ring_ptap`) or 1.27 um (`ring_nwell`) | 10 |
+| `-fingers` | contact rows across the ring, 1 to 4 | 1 |
+| `-ratio` | only 1, as a ring has no ratio | 1 |
+| `-kit` | process kit | sky130A |
+
+Magic's GDS grows the p+ implant 0.125 um past the tap, so the p-tap
+ring's hole holds the kit's 0.38 um implant spacing only from 0.63 um up.
+Magic's own rules see the tap alone and pass a 0.625 um hole, which the
+kit's KLayout deck refuses. The n-well ring's hole is the n-well spacing.
+The tap is 0.41 um wide with one row and 0.36 um wider for each further
+row, and the n-well band holds it 0.18 um in from each edge and is at
+least 0.84 um wide.
+
+The only port is B, the ring's net, labelled on the metal1 of the bottom
+side. A ring has no devices, so its netlist is an empty subcircuit on B.
+signoff's LVS refuses such a schematic ("the schematic holds no device"),
+so it matches no ring.
+
+The helper `okaweave::draw::ring` draws the same ring around any box of
+the edit cell and returns its outer box and the centre line and width of
+its metal1, for a generator that places a ring around its own drawing.
+
 ### Cells
 
 The sizes are set in `prims/sizes.tcl`. The small common-centroid pair has
@@ -120,6 +154,18 @@ magnitude over tt, ss_hot_low and ff_cold_high. All figures come from
 `area_um2`, `utilisation` and `match` figures. The small cells are mostly
 routing: the five spines and the taps take more area than the gates.
 
+| cell | hole (um) | contact rows | drawn area (um2) |
+|---|---|---|---|
+| ring_ptap_small | 10 x 10 | 1 | 122.54 |
+| ring_ptap_medium | 30 x 20 | 1 | 654.64 |
+| ring_ptap_large | 60 x 40 | 2 | 2582.20 |
+| ring_nwell_small | 10 x 10 | 1 | 136.42 |
+| ring_nwell_medium | 30 x 20 | 1 | 686.82 |
+| ring_nwell_large | 60 x 40 | 2 | 2631.11 |
+
+The rings' drawn areas come from `signoff run signoff/prims.toml` on
+2026-12-24 as well, and their utilisation is 0.
+
 ## Tests
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own process,
@@ -131,7 +177,8 @@ from elsewhere in `tests/fixtures/`.
 
 | file | what it holds |
 |---|---|
-| `generators.magic.test` | option checks just past each kit and layout limit, garbled and missing values, the kit name `nokit`, nothing drawn after an error, and the netlist against the drawn dict for every size |
+| `generators.magic.test` | option checks just past each kit and layout limit, garbled and missing values, the kit name `nokit`, nothing drawn after an error, and the netlist against the drawn dict for every pair size |
+| `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`
