@@ -1,10 +1,11 @@
 # Common-centroid nfet pair
 
 # draw a common-centroid pair into the edit cell
-# -fingers counts the active fingers of one row, -ratio those of one side.
+# -fingers counts the active fingers of one row, -ratio those of one side,
+# -ring the contact rows of a p-tap guard ring (0 for none).
 proc okaweave::pair_centroid {args} {
     set options [okaweave::draw::options pair_centroid sky130_fd_pr__nfet_01v8 \
-        [dict create w 2 l 0.5 fingers 4 ratio 4 kit $okaweave::kit] $args]
+        [dict create w 2 l 0.5 fingers 4 ratio 4 ring 0 kit $okaweave::kit] $args]
     set row_count [okaweave::draw::pair_check pair_centroid $options]
     set fingers [dict get $options fingers]
     if {$fingers % 4 != 0} {

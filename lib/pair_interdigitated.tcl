@@ -1,10 +1,11 @@
 # Interdigitated nfet pair
 
 # draw an interdigitated pair into the edit cell
-# -fingers counts the active fingers of one row, -ratio those of one side.
+# -fingers counts the active fingers of one row, -ratio those of one side,
+# -ring the contact rows of a p-tap guard ring (0 for none).
 proc okaweave::pair_interdigitated {args} {
     set options [okaweave::draw::options pair_interdigitated sky130_fd_pr__nfet_01v8 \
-        [dict create w 2 l 0.5 fingers 4 ratio 2 kit $okaweave::kit] $args]
+        [dict create w 2 l 0.5 fingers 4 ratio 2 ring 0 kit $okaweave::kit] $args]
     set row_count [okaweave::draw::pair_check pair_interdigitated $options]
     set units [expr {[dict get $options fingers] / 2}]
 

@@ -12,10 +12,17 @@ set okaweave::sizes {
     pair_centroid_small        {pair_centroid -w 2 -l 0.5 -fingers 4 -ratio 4}
     pair_centroid_medium       {pair_centroid -w 5 -l 1 -fingers 4 -ratio 4}
     pair_centroid_large        {pair_centroid -w 10 -l 1 -fingers 8 -ratio 8}
+    pair_centroid_medium_ring  {pair_centroid -w 5 -l 1 -fingers 4 -ratio 4 -ring 1}
     mirror_nfet_small          {mirror_nfet -w 2 -l 1 -fingers 4 -ratio 1}
     mirror_nfet_medium         {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 2}
     mirror_nfet_large          {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 8}
     mirror_pfet_small          {mirror_pfet -w 2 -l 1 -fingers 4 -ratio 1}
     mirror_pfet_medium         {mirror_pfet -w 4 -l 1 -fingers 2 -ratio 2}
     mirror_pfet_large          {mirror_pfet -device pfet_01v8_lvt -w 2.5 -l 1 -fingers 2 -ratio 8}
+    ring_ptap_small            {ring_ptap -w 10 -l 10 -fingers 1}
+    ring_ptap_medium           {ring_ptap -w 30 -l 20 -fingers 1}
+    ring_ptap_large            {ring_ptap -w 60 -l 40 -fingers 2}
+    ring_nwell_small           {ring_nwell -w 10 -l 10 -fingers 1}
+    ring_nwell_medium          {ring_nwell -w 30 -l 20 -fingers 1}
+    ring_nwell_large           {ring_nwell -w 60 -l 40 -fingers 2}
 }

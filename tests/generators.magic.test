@@ -52,6 +52,9 @@ foreach generator {pair_interdigitated pair_centroid} {
         option_unknown {-width 2}           {error {*unknown option -width*}}
         kit_unknown    {-kit nokit}         {error {*kit nokit is not supported*}}
         fingers_odd    {-fingers 3 -ratio 6} {error {*-fingers 3 per row must be even*}}
+        ring_above     {-ring 5}            {error {*-ring must be a whole number of contact rows from 0 (no ring) to 4, got '5'*}}
+        ring_negative  {-ring -1}           {error {*-ring must be a whole number*}}
+        ring_garbled   {-ring yes}          {error {*-ring must be a whole number*}}
     } {
         test $generator-$case "$generator $arguments stops" -body {
             set result [draw $generator {*}$fits {*}$arguments]
@@ -72,6 +75,23 @@ foreach generator {pair_interdigitated pair_centroid} {
             select clear
             list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] $errors
         } -result [list ok [expr {$generator eq "pair_centroid" ? 12 : 6}] 0]
+    }
+
+    # The guard ring is clean in Magic's full rules at both ends of its
+    # row count and is the cell's outline.
+    foreach rows {1 4} {
+        test $generator-ring-$rows "$generator -ring $rows draws clean inside its ring" -body {
+            set result [draw $generator {*}$fits -ring $rows]
+            select top cell
+            set outline [lmap value [select bbox] {format %.3f [expr {$value * 0.005}]}]
+            drc style drc(full)
+            drc check
+            drc catchup
+            set errors [drc list count total]
+            select clear
+            set layout [lindex $result 1]
+            list [lindex $result 0] $errors [expr {[dict get $layout ring outer] eq $outline}]
+        } -result {ok 0 1}
     }
 
     test $generator-writes-nothing "$generator stops before drawing or saving" -body {
@@ -104,11 +124,8 @@ foreach {generator arguments message} {
 }
 
 # netlist writer against the drawn dict, for every pair size
-foreach {cell call} $okaweave::sizes {
+foreach {cell call} [dict filter $okaweave::sizes key pair_*] {
     set generator [lindex $call 0]
-    if {![string match pair_* $generator]} {
-        continue
-    }
     set options [lrange $call 1 end]
     set ratio [dict get $options -ratio]
     set rows [expr {2 * $ratio / [dict get $options -fingers]}]

@@ -11,6 +11,10 @@ proc okaweave::draw::pair_check {generator options} {
     if {$ratio % 2 != 0} {
         error "$generator: -ratio $ratio fingers per side must be even (two fingers share each drain)"
     }
+    set ring [dict get $options ring]
+    if {![string is integer -strict $ring] || $ring < 0 || $ring > 4} {
+        error "$generator: -ring must be a whole number of contact rows from 0 (no ring) to 4, got '$ring'"
+    }
     if {(2 * $ratio) % $fingers != 0} {
         error "$generator: $ratio fingers per side don't fill whole rows of $fingers"
     }

@@ -36,9 +36,11 @@ proc okaweave::draw::rows {cell options rows wiring} {
     set tracks [dict create]
     set y 0.0
 
+    set tap_levels {}
     foreach pattern $rows {
         # tap under the row
         tap $tap_kind $left $right $y
+        lappend tap_levels $y
 
         # place the row and its tracks
         set sd_nets [list S]
@@ -123,6 +125,7 @@ proc okaweave::draw::rows {cell options rows wiring} {
 
     # close with a top tap and join the taps
     tap $tap_kind $left $right $y
+    lappend tap_levels $y
     strap metal1 0.32 [expr {$xlo - 0.7}] 0.0 [expr {$xlo - 0.7}] $y
     pin B metal1 [expr {[lsearch $ports B] + 1}] [expr {$left + 0.06}] -0.145 [expr {$right - 0.06}] 0.145
 
@@ -131,11 +134,31 @@ proc okaweave::draw::rows {cell options rows wiring} {
         rect nwell [expr {$left - 0.18}] -0.385 [expr {$right + 0.18}] [expr {$y + 0.385}]
     }
 
+    # Guard ring 0.7 um clear of everything drawn, which keeps the p+
+    # implants that Magic grows on output 0.45 um apart. Each tap joins the
+    # ring on the left.
+    set guard {}
+    if {[dict exists $options ring] && [dict get $options ring] > 0} {
+        select top cell
+        lassign [lmap value [select bbox] {expr {$value * 0.005}}] cell_left cell_bottom cell_right cell_top
+        select clear
+        set guard [ring ptap [expr {$cell_left - 0.7}] [expr {$cell_bottom - 0.7}] \
+            [expr {$cell_right + 0.7}] [expr {$cell_top + 0.7}] [dict get $options ring]]
+        set ring_x [lindex [dict get $guard centre] 0]
+        foreach level $tap_levels {
+            rect metal1 $ring_x [expr {$level - 0.145}] [expr {$left + 0.06}] [expr {$level + 0.145}]
+        }
+    }
+
     set area 0.0
     foreach device $devices {
         if {[dict get $device role] ne "dummy"} {
             set area [expr {$area + $w * $l}]
         }
     }
-    return [dict create cell $cell ports $ports devices $devices device_area_um2 $area]
+    set layout [dict create cell $cell ports $ports devices $devices device_area_um2 $area]
+    if {$guard ne ""} {
+        dict set layout ring $guard
+    }
+    return $layout
 }

@@ -1,6 +1,7 @@
 * okaweave library utilisation
 * Every cell is placed with its drains on one rail and its sources on the
-* other, so that signoff supplies its extracted netlist; the post step
+* other, every n-well ring on the supply and every p-tap ring on ground,
+* so that signoff supplies its extracted netlist; the post step
 * reads that netlist with each cell's GDS.
 
 Vsupply vdd 0 {vdd}
@@ -10,12 +11,19 @@ Xpid_large vdd vdd 0 0 0 0 pair_interdigitated_large
 Xpcc_small vdd vdd 0 0 0 0 pair_centroid_small
 Xpcc_medium vdd vdd 0 0 0 0 pair_centroid_medium
 Xpcc_large vdd vdd 0 0 0 0 pair_centroid_large
+Xpcc_medium_ring vdd vdd 0 0 0 0 pair_centroid_medium_ring
 Xmn_small vdd vdd 0 0 mirror_nfet_small
 Xmn_medium vdd vdd 0 0 mirror_nfet_medium
 Xmn_large vdd vdd 0 0 mirror_nfet_large
 Xmp_small 0 0 vdd vdd mirror_pfet_small
 Xmp_medium 0 0 vdd vdd mirror_pfet_medium
 Xmp_large 0 0 vdd vdd mirror_pfet_large
+Xrpt_small 0 ring_ptap_small
+Xrpt_medium 0 ring_ptap_medium
+Xrpt_large 0 ring_ptap_large
+Xrnw_small vdd ring_nwell_small
+Xrnw_medium vdd ring_nwell_medium
+Xrnw_large vdd ring_nwell_large
 
 .control
 op

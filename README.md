@@ -4,8 +4,9 @@ okaweave is a small analog IP kit for SKY130 at 1.8 V. It holds a library of
 Magic Tcl layout generators for matched devices, and it will hold a fully
 balanced differential difference amplifier (FBDDA) built from that library
 and a 16-row charge-domain compute-in-memory column pair read out by the
-FBDDA. Today the library has its two matched-pair generators at three sizes
-each. Everything else that the project plans is listed in `signoff/pending`.
+FBDDA. Today the library has its matched pairs, current mirrors and guard
+rings, each at three sizes. Everything else that the project plans is
+listed in `signoff/pending`.
 
 ## Tools
 
@@ -80,7 +81,12 @@ and above the last, and the taps are joined on the left.
 | `-l` | gate length in um, on the grid, 0.26 um or more | 0.5 |
 | `-fingers` | active fingers in each row, even (a multiple of 4 for the centroid) | 4 |
 | `-ratio` | fingers on each side, even, filling whole rows (an even row count for the centroid) | 2 (interdigitated), 4 (centroid) |
+| `-ring` | contact rows of a p-tap guard ring around the whole pair, 0 for none, up to 4 | 0 |
 | `-kit` | process kit | sky130A |
+
+With `-ring`, the ring of the ring generators below is drawn 0.7 um
+clear of the pair's outline and joined to every tap row on the left, so
+it becomes part of B.
 
 The kit allows L down to 0.15 um, but below 0.26 um its generator
 alternates the gate contacts between the top and bottom of the row, where
@@ -96,29 +102,118 @@ error before anything is drawn.
 | S | shared source, also the dummies' drain, gate and source |
 | B | substrate tap |
 
+### Mirror generators
+
+`mirror_nfet` and `mirror_pfet` draw a 1:N current mirror in one row, with
+the same units of two fingers, tracks, spines and taps as the pairs. The
+reference is diode-connected inside the cell. Its units are spread through
+the row so that the pattern reads the same from both ends (B A B at 1:2,
+B B B B A B B B B at 1:8), which puts the reference and the output on one
+centroid. The pfet mirror sits in its own n-well with an n-tap under and
+above the row, and the n-well is its B port.
+
+| option | meaning | default |
+|---|---|---|
+| `-w` | finger width in um, as for the pairs | 2 |
+| `-l` | gate length in um, 0.26 um or more, and at least the kit minimum of the device (0.35 um for pfet_01v8_lvt) | 1 |
+| `-fingers` | fingers of the reference, even | 2 |
+| `-ratio` | N, the output's fingers over the reference's | 2 |
+| `-device` | `nfet_01v8` or `nfet_01v8_lvt`; `pfet_01v8` or `pfet_01v8_lvt` | `nfet_01v8`, `pfet_01v8` |
+| `-kit` | process kit | sky130A |
+
+An odd number of reference units at an odd ratio has no pattern with a
+shared centroid, so `-fingers 2 -ratio 1` stops with an error. Use
+`-fingers 4` for a 1:1 mirror.
+
+| port | description |
+|---|---|
+| REF | reference drain and the shared gate |
+| OUT | output drain |
+| S | shared source, also the dummies' drain, gate and source |
+| B | substrate tap (nfet) or n-well tap (pfet) |
+
+### Ring generators
+
+`ring_ptap` draws a p+ tap ring on the substrate and `ring_nwell` an n-well
+band carrying an n+ tap, each contacted up to metal1 all round, around a
+hole of `-w` by `-l` um whose lower left corner is the cell's origin. The
+hole is the inner edge of the tap in `ring_ptap` and of the n-well in
+`ring_nwell`. Each side is one straight strip of every layer, and the
+strips overlap in the corner squares. The contact rows stop 0.1 um short
+of the corner squares, so no contact area turns a corner.
+
+| option | meaning | default |
+|---|---|---|
+| `-w`, `-l` | hole width and height in um, on the grid, at least 0.63 um (`ring_ptap`) or 1.27 um (`ring_nwell`) | 10 |
+| `-fingers` | contact rows across the ring, 1 to 4 | 1 |
+| `-ratio` | only 1, as a ring has no ratio | 1 |
+| `-kit` | process kit | sky130A |
+
+Magic's GDS grows the p+ implant 0.125 um past the tap, so the p-tap
+ring's hole holds the kit's 0.38 um implant spacing only from 0.63 um up.
+Magic's own rules see the tap alone and pass a 0.625 um hole, which the
+kit's KLayout deck refuses. The n-well ring's hole is the n-well spacing.
+The tap is 0.41 um wide with one row and 0.36 um wider for each further
+row, and the n-well band holds it 0.18 um in from each edge and is at
+least 0.84 um wide.
+
+The only port is B, the ring's net, labelled on the metal1 of the bottom
+side. A ring has no devices, so its netlist is an empty subcircuit on B.
+
+The helper `okaweave::draw::ring` draws the same ring around any box of
+the edit cell and returns its outer box and the centre line and width of
+its metal1, for a generator that places a ring around its own drawing.
+
 ### Cells
 
 The sizes are set in `prims/sizes.tcl`. The small common-centroid pair has
 four fingers a side, because each of its two rows needs a unit of two
-fingers for each side.
+fingers for each side, and the small mirrors have four reference fingers,
+because a lone reference unit at 1:1 can't share the output's centroid.
+`pair_centroid_medium_ring` is the medium centroid pair inside a one-row
+guard ring, as the FBDDA's input pairs will be. It has no row of its own
+in the limits and is signed off for DRC, LVS and extraction with the rest.
 
-| cell | fingers a side, W/L (um) | drawn area (um2) | utilisation (%) | offset after extraction (uV) |
+| cell | devices, W/L (um) | drawn area (um2) | utilisation (%) | after extraction |
 |---|---|---|---|---|
-| pair_interdigitated_small | 2 x 2/0.5 | 64.36 | 6.21 | 41.09 |
-| pair_interdigitated_medium | 4 x 5/1 | 172.92 | 23.13 | 15.68 |
-| pair_interdigitated_large | 8 x 10/1 | 509.80 | 31.39 | 9.31 |
-| pair_centroid_small | 4 x 2/0.5 | 122.51 | 6.53 | -0.02 |
-| pair_centroid_medium | 4 x 5/1 | 236.00 | 16.95 | -0.02 |
-| pair_centroid_large | 8 x 10/1 | 509.80 | 31.39 | -0.01 |
+| pair_interdigitated_small | 2 + 2 fingers of 2/0.5 | 64.36 | 6.21 | 41.09 uV |
+| pair_interdigitated_medium | 4 + 4 of 5/1 | 172.92 | 23.13 | 15.68 uV |
+| pair_interdigitated_large | 8 + 8 of 10/1 | 509.80 | 31.39 | 9.31 uV |
+| pair_centroid_small | 4 + 4 of 2/0.5 | 122.51 | 6.53 | -0.02 uV |
+| pair_centroid_medium | 4 + 4 of 5/1 | 236.00 | 16.95 | -0.02 uV |
+| pair_centroid_large | 8 + 8 of 10/1 | 509.80 | 31.39 | -0.01 uV |
+| pair_centroid_medium_ring | 4 + 4 of 5/1, one-row ring | 313.37 | 12.76 | |
+| mirror_nfet_small | 1:1, 4 + 4 of 2/1 | 101.97 | 15.69 | 0.14 % |
+| mirror_nfet_medium | 1:2, 2 + 4 of 4/1 | 113.31 | 21.18 | 0.18 % |
+| mirror_nfet_large | 1:8, 2 + 16 of 4/1 | 241.02 | 29.87 | 0.12 % |
+| mirror_pfet_small | 1:1, 4 + 4 of 2/1 | 104.85 | 15.26 | 0.22 % |
+| mirror_pfet_medium | 1:2, 2 + 4 of 4/1 | 115.90 | 20.71 | 0.27 % |
+| mirror_pfet_large | 1:8, 2 + 16 of 2.5/1, pfet_01v8_lvt | 202.11 | 22.27 | 0.10 % |
+| ring_ptap_small | 10 x 10 hole, one row | 122.54 | 0 | |
+| ring_ptap_medium | 30 x 20 hole, one row | 654.64 | 0 | |
+| ring_ptap_large | 60 x 40 hole, two rows | 2582.20 | 0 | |
+| ring_nwell_small | 10 x 10 hole, one row | 136.42 | 0 | |
+| ring_nwell_medium | 30 x 20 hole, one row | 686.82 | 0 | |
+| ring_nwell_large | 60 x 40 hole, two rows | 2631.11 | 0 | |
 
 Drawn area is the bounding box of the cell's GDS, including the implant
 around the taps. Utilisation is the summed gate area of the active devices
-over the drawn area. The offset is the gate difference of the two sides at
-10 uA each with both drains held at VDD/2, and the column gives the largest
-magnitude over tt, ss_hot_low and ff_cold_high. All figures come from
+over the drawn area, so a ring, which has no device, reads 0. The last
+column is the `match` bench's figure, the largest magnitude over tt,
+ss_hot_low and ff_cold_high. For a pair it is the systematic offset, the
+gate difference of the two sides at 10 uA each with both drains held at
+VDD/2. For a mirror it is the systematic ratio error, with 10 uA into REF
+and OUT held at the voltage of REF. All figures come from
 `signoff run signoff/prims.toml` on 2026-12-24, which printed them as the
 `area_um2`, `utilisation` and `match` figures. The small cells are mostly
-routing: the five spines and the taps take more area than the gates.
+routing, because the spines and the taps take more area than the gates.
+
+signoff's LVS stops on every ring with "the schematic holds no device"
+before netgen runs, so no ring is matched by signoff. That item stands in
+`signoff/pending` as a `tool:` row, and `tests/ring_extract.magic.test`
+stands in for it: Magic's extraction of each built ring must give the port
+B alone and no device, and the paint connected to the B label must span
+the whole ring.
 
 ## Tests
 
@@ -131,7 +226,11 @@ from elsewhere in `tests/fixtures/`.
 
 | file | what it holds |
 |---|---|
-| `generators.magic.test` | option checks just past each kit and layout limit, garbled and missing values, the kit name `nokit`, nothing drawn after an error, and the netlist against the drawn dict for every size |
+| `generators.magic.test` | option checks just past each kit and layout limit, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the guard ring at one and four rows, and the netlist against the drawn dict for every pair size |
+| `mirrors.magic.test` | the same option checks for both mirrors, unknown and empty `-device` values, a ratio without a shared centroid, each device flavour drawn clean, the unit pattern's centroid for 1 to 6 reference units at 1:1 to 1:10, and the netlist against the drawn dict for every mirror size |
+| `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
+| `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
+| `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
 | `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`
