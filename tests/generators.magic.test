@@ -49,6 +49,7 @@ foreach generator {pair_interdigitated pair_centroid} {
         fingers_garbled {-fingers 2.5}      {error {*-fingers must be a whole number*}}
         ratio_zero     {-ratio 0}           {error {*-ratio must be a whole number*}}
         value_missing  {-l 0.5 -w}          {error {*missing value for -w*}}
+        value_skipped  {-w -l 0.5}          {error {*missing value for -w*}}
         option_unknown {-width 2}           {error {*unknown option -width*}}
         kit_unknown    {-kit nokit}         {error {*kit nokit is not supported*}}
         fingers_odd    {-fingers 3 -ratio 6} {error {*-fingers 3 per row must be even*}}

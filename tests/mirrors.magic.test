@@ -59,6 +59,8 @@ foreach {generator lvt other} {
         ratio_garbled   {-ratio x}           {*-ratio must be a whole number*} \
         no_centroid     {-fingers 2 -ratio 1} {*2 reference fingers at 1:1 can't share one centroid*} \
         value_missing   {-l 0.5 -w}          {*missing value for -w*} \
+        value_skipped   {-w -l 0.5}          {*missing value for -w*} \
+        device_skipped  {-device -w 2}       {*missing value for -device*} \
         device_missing  {-w 2 -device}       {*missing value for -device*} \
         option_unknown  {-width 2}           {*unknown option -width*} \
         kit_unknown     {-kit nokit}         {*kit nokit is not supported*} \

@@ -109,6 +109,7 @@ foreach {generator kind hole} {ring_ptap ptap 0.63 ring_nwell nwell 1.27} {
         w_negative      {-w -10}          {*-w must be a length in um, got '-10'*} \
         w_off_grid      {-w 10.002}       {*-w 10.002 um is off the 0.005 um grid*} \
         value_missing   {-l 10 -w}        {*missing value for -w*} \
+        value_skipped   {-w -l 10}        {*missing value for -w*} \
         option_unknown  {-width 10}       {*unknown option -width*} \
         kit_unknown     {-kit nokit}      {*-kit nokit is not supported*} \
         ratio_two       {-ratio 2}        {*-ratio 2 is not accepted, a ring has no ratio*} \

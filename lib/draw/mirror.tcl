@@ -19,21 +19,12 @@ proc okaweave::draw::mirror_pattern {generator reference_units ratio} {
 
 # parse a mirror's options, check them and draw the row
 proc okaweave::draw::mirror {generator devices tap_kind arguments} {
-    if {[llength $arguments] % 2 != 0} {
-        error "$generator: missing value for [lindex $arguments end]"
-    }
-    set device [lindex $devices 0]
-    foreach {name value} $arguments {
-        if {$name eq "-device"} {
-            set device $value
-        }
-    }
+    set defaults [dict create w 2 l 1 fingers 2 ratio 2 device [lindex $devices 0] kit $okaweave::kit]
+    set device [dict get [arguments $generator $defaults $arguments] device]
     if {$device ni $devices} {
         error "$generator: unknown -device '$device' (expected [join $devices { or }])"
     }
-    set model sky130_fd_pr__$device
-    set options [options $generator $model \
-        [dict create w 2 l 1 fingers 2 ratio 2 device $device kit $okaweave::kit] $arguments]
+    set options [options $generator sky130_fd_pr__$device $defaults $arguments]
     row_check $generator $options
 
     # reference units of two fingers
@@ -43,7 +34,7 @@ proc okaweave::draw::mirror {generator devices tap_kind arguments} {
     }
     set pattern [mirror_pattern $generator [expr {$fingers / 2}] [dict get $options ratio]]
 
-    set wiring [dict create model $model tap $tap_kind \
+    set wiring [dict create model sky130_fd_pr__$device tap $tap_kind \
         drain {A REF B OUT} gate {A REF B REF} role {A reference B output} \
         spines {REF OUT S} ports {REF OUT S B}]
     return [rows [cellname list window] $options [list $pattern] $wiring]

@@ -2,18 +2,7 @@
 
 # parse and check the options that every generator shares
 proc okaweave::draw::options {generator model defaults arguments} {
-    set options $defaults
-    if {[llength $arguments] % 2 != 0} {
-        error "$generator: missing value for [lindex $arguments end]"
-    }
-    foreach {name value} $arguments {
-        set key [string range $name 1 end]
-        if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
-            set known [lmap option [dict keys $defaults] {string cat - $option}]
-            error "$generator: unknown option $name (expected [join $known {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [arguments $generator $defaults $arguments]
 
     # kit
     set kit [dict get $options kit]

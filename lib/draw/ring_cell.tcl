@@ -4,18 +4,8 @@
 # Rows stop at 4, a 1.49 um tap: the tests draw up to that through Magic's
 # full rules, and no cell of the library takes more than 2.
 proc okaweave::draw::ring_options {generator kind arguments} {
-    set options [dict create w 10 l 10 fingers 1 ratio 1 kit $okaweave::kit]
-    set known [lmap option [dict keys $options] {string cat - $option}]
-    for {set index 0} {$index < [llength $arguments]} {incr index 2} {
-        set name [lindex $arguments $index]
-        if {$name ni $known} {
-            error "$generator: unknown option $name (expected [join $known {, }])"
-        }
-        if {$index + 1 >= [llength $arguments]} {
-            error "$generator: missing value for $name"
-        }
-        dict set options [string range $name 1 end] [lindex $arguments $index+1]
-    }
+    set options [arguments $generator \
+        [dict create w 10 l 10 fingers 1 ratio 1 kit $okaweave::kit] $arguments]
 
     # kit
     set kit [dict get $options kit]
