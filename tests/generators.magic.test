@@ -70,6 +70,7 @@ foreach generator {pair_interdigitated pair_centroid} {
             set result [draw $generator {*}$fits {*}$arguments]
             select top cell
             drc style drc(full)
+            drc euclidean on
             drc check
             drc catchup
             set errors [drc list count total]
@@ -86,6 +87,7 @@ foreach generator {pair_interdigitated pair_centroid} {
             select top cell
             set outline [lmap value [select bbox] {format %.3f [expr {$value * 0.005}]}]
             drc style drc(full)
+            drc euclidean on
             drc check
             drc catchup
             set errors [drc list count total]

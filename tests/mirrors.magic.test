@@ -26,6 +26,7 @@ proc draw {generator args} {
 proc full_drc_errors {} {
     select top cell
     drc style drc(full)
+    drc euclidean on
     drc check
     drc catchup
     set errors [drc list count total]

@@ -34,6 +34,7 @@ proc scratch_state {} {
 proc drc_errors {} {
     select top cell
     drc style drc(full)
+    drc euclidean on
     drc check
     drc catchup
     set errors [drc list count total]
