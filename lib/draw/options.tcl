@@ -16,16 +16,7 @@ proc okaweave::draw::options {generator model defaults arguments} {
 
     # lengths
     foreach {key limit} [list w [dict get $kit_defaults wmin] l [dict get $kit_defaults lmin]] {
-        set value [dict get $options $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$generator: -$key must be a length in um, got '$value'"
-        }
-        if {abs($value - [on_grid $value]) > 1e-9} {
-            error "$generator: -$key $value um is off the 0.005 um grid"
-        }
-        if {$value < $limit - 1e-9} {
-            error "$generator: -$key $value um is below the kit minimum $limit um for $model"
-        }
+        length_check $generator $key [dict get $options $key] $limit "the kit minimum $limit um for $model"
     }
 
     # counts
@@ -36,4 +27,17 @@ proc okaweave::draw::options {generator model defaults arguments} {
         }
     }
     return $options
+}
+
+# check a length in um: a number on the grid and at least the least value
+proc okaweave::draw::length_check {generator key value least meaning} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$generator: -$key must be a length in um, got '$value'"
+    }
+    if {abs($value - [on_grid $value]) > 1e-9} {
+        error "$generator: -$key $value um is off the 0.005 um grid"
+    }
+    if {$value < $least - 1e-9} {
+        error "$generator: -$key $value um is below $meaning"
+    }
 }

@@ -21,16 +21,7 @@ proc okaweave::draw::ring_options {generator kind arguments} {
     set hole [dict get $ring_hole $kind]
     set reason [dict get {ptap "p+ implant spacing" nwell "n-well spacing"} $kind]
     foreach key {w l} {
-        set value [dict get $options $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$generator: -$key must be a length in um, got '$value'"
-        }
-        if {abs($value - [on_grid $value]) > 1e-9} {
-            error "$generator: -$key $value um is off the 0.005 um grid"
-        }
-        if {$value < $hole - 1e-9} {
-            error "$generator: -$key $value um is below the minimum hole of $hole um ($reason across the hole)"
-        }
+        length_check $generator $key [dict get $options $key] $hole "the minimum hole of $hole um ($reason across the hole)"
     }
 
     # rows and ratio
