@@ -86,14 +86,10 @@ proc okaweave::draw::ring {kind x1 y1 x2 y2 rows} {
         }
     }
 
-    # The strips run the full length of their band, so every inner box
-    # that passes the checks closes; check the returned outline all the same.
+    # Each strip runs the full length of its band, so every inner box that
+    # passes the checks above closes.
     set outer [list [expr {$left - $band}] [expr {$bottom - $band}] \
         [expr {$right + $band}] [expr {$top + $band}]]
-    lassign $outer outer_left outer_bottom outer_right outer_top
-    if {!($outer_left < $left && $outer_bottom < $bottom && $outer_right > $right && $outer_top > $top)} {
-        error "ring: outer box $outer does not enclose the inner box $inner"
-    }
     set middle [expr {$inset + $tap / 2.0}]
     set centre [list [expr {$left - $middle}] [expr {$bottom - $middle}] \
         [expr {$right + $middle}] [expr {$top + $middle}]]

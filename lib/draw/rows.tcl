@@ -57,7 +57,6 @@ proc okaweave::draw::rows {cell options rows wiring} {
             }
         }
         set origin [on_grid [expr {$y + $track_pitch + ([llength $sd_nets] - 1) * $track_pitch + 0.45 - $ylo}]]
-        set row_tracks [dict create]
         set sd_tracks [dict create]
         foreach net $sd_nets index [lsearch -all $sd_nets *] {
             dict set sd_tracks $net [expr {$origin + $ylo - 0.45 - $index * $track_pitch}]
