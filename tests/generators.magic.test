@@ -6,6 +6,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib okaweave.tcl]
 source [file join $root prims sizes.tcl]
+source [file join $root tests magic_helpers.tcl]
 
 # draw in a scratch folder so nothing lands in the project
 set scratch [file join [file normalize /tmp] okaweave_generators_[pid]]
@@ -13,22 +14,6 @@ file delete -force $scratch
 file mkdir $scratch
 cd $scratch
 set cell_count 0
-
-# call a generator in a fresh cell; returns ok or error, then the result
-proc draw {generator args} {
-    incr ::cell_count
-    load scratch_$::cell_count -silent
-    set status [catch {okaweave::$generator {*}$args} result]
-    return [list [expr {$status ? "error" : "ok"}] $result]
-}
-
-# what the last scratch cell and the folder hold
-proc scratch_state {} {
-    select top cell
-    set box [box values]
-    select clear
-    return [list box $box children [cellname list children] files [glob -nocomplain *]]
-}
 
 # a cell that was never drawn in, for comparison
 load scratch_empty -silent
@@ -68,14 +53,7 @@ foreach generator {pair_interdigitated pair_centroid} {
     foreach {case arguments} {w_at_kit {-w 0.42} l_at_rows {-l 0.26} w_at_taps {-w 25}} {
         test $generator-$case "$generator $arguments draws clean" -body {
             set result [draw $generator {*}$fits {*}$arguments]
-            select top cell
-            drc style drc(full)
-            drc euclidean on
-            drc check
-            drc catchup
-            set errors [drc list count total]
-            select clear
-            list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] $errors
+            list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] [drc_errors]
         } -result [list ok [expr {$generator eq "pair_centroid" ? 12 : 6}] 0]
     }
 
@@ -86,14 +64,9 @@ foreach generator {pair_interdigitated pair_centroid} {
             set result [draw $generator {*}$fits -ring $rows]
             select top cell
             set outline [lmap value [select bbox] {format %.3f [expr {$value * 0.005}]}]
-            drc style drc(full)
-            drc euclidean on
-            drc check
-            drc catchup
-            set errors [drc list count total]
             select clear
             set layout [lindex $result 1]
-            list [lindex $result 0] $errors [expr {[dict get $layout ring outer] eq $outline}]
+            list [lindex $result 0] [drc_errors] [expr {[dict get $layout ring outer] eq $outline}]
         } -result {ok 0 1}
     }
 

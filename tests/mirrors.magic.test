@@ -6,6 +6,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib okaweave.tcl]
 source [file join $root prims sizes.tcl]
+source [file join $root tests magic_helpers.tcl]
 
 # draw in a scratch folder so nothing lands in the project
 set scratch [file join [file normalize /tmp] okaweave_mirrors_[pid]]
@@ -14,31 +15,9 @@ file mkdir $scratch
 cd $scratch
 set cell_count 0
 
-# call a generator in a fresh cell; returns ok or error, then the result
-proc draw {generator args} {
-    incr ::cell_count
-    load scratch_$::cell_count -silent
-    set status [catch {okaweave::$generator {*}$args} result]
-    return [list [expr {$status ? "error" : "ok"}] $result]
-}
-
-# run Magic's full rules on the edit cell and count the errors
-proc full_drc_errors {} {
-    select top cell
-    drc style drc(full)
-    drc euclidean on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    select clear
-    return $errors
-}
-
 # a cell that was never drawn in, for comparison
 load scratch_empty -silent
-select top cell
-set empty_box [box values]
-select clear
+set empty_box [dict get [scratch_state] box]
 
 # option checks shared by both mirrors
 foreach {generator lvt other} {
@@ -85,18 +64,16 @@ foreach {generator lvt other} {
     ] {
         test $generator-$case "$generator $arguments draws clean" -body {
             set result [draw $generator -fingers 2 -ratio 2 {*}$arguments]
-            list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] [full_drc_errors]
+            list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] [drc_errors]
         } -result [list ok 8 0]
     }
 
     test $generator-writes-nothing "$generator stops before drawing or saving" -body {
         set before [glob -nocomplain *]
         set result [draw $generator -w 0.415]
-        select top cell
-        set box [box values]
-        select clear
-        list [lindex $result 0] $box [cellname list children] \
-            [expr {[lsort [glob -nocomplain *]] eq [lsort $before]}]
+        set state [scratch_state]
+        list [lindex $result 0] [dict get $state box] [dict get $state children] \
+            [expr {[dict get $state files] eq [lsort $before]}]
     } -result [list error $empty_box {} 1]
 }
 

@@ -6,6 +6,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib okaweave.tcl]
 source [file join $root prims sizes.tcl]
+source [file join $root tests magic_helpers.tcl]
 
 # draw in a scratch folder so nothing lands in the project
 set scratch [file join [file normalize /tmp] okaweave_rings_[pid]]
@@ -13,34 +14,6 @@ file delete -force $scratch
 file mkdir $scratch
 cd $scratch
 set cell_count 0
-
-# call a generator in a fresh cell; returns ok or error, then the result
-proc draw {generator args} {
-    incr ::cell_count
-    load scratch_$::cell_count -silent
-    set status [catch {okaweave::$generator {*}$args} result]
-    return [list [expr {$status ? "error" : "ok"}] $result]
-}
-
-# what the last scratch cell and the folder hold
-proc scratch_state {} {
-    select top cell
-    set box [box values]
-    select clear
-    return [list box $box children [cellname list children] files [lsort [glob -nocomplain *]]]
-}
-
-# errors in Magic's full rules over the whole edit cell
-proc drc_errors {} {
-    select top cell
-    drc style drc(full)
-    drc euclidean on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    select clear
-    return $errors
-}
 
 # Magic's names for what it finds under a 10 nm box at a point
 proc types_at {x y} {
