@@ -36,12 +36,16 @@ build/gds/%.gds: prims/build.tcl prims/sizes.tcl $(LIBRARY)
 
 check: test signoff
 
+# print each step's time for the run budget
 test: all
-	tclsh tests/all.tcl
+	@started=$$(date +%s); status=0; tclsh tests/all.tcl || status=$$?; \
+		echo "test: $$(( $$(date +%s) - started )) s"; exit $$status
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
+		started=$$(date +%s); \
 		signoff run $$config || status=1; \
+		echo "signoff: $$config $$(( $$(date +%s) - started )) s"; \
 	done; exit $$status
 
 clean:
