@@ -25,4 +25,7 @@ set okaweave::sizes {
     ring_nwell_small           {ring_nwell -w 10 -l 10 -fingers 1}
     ring_nwell_medium          {ring_nwell -w 30 -l 20 -fingers 1}
     ring_nwell_large           {ring_nwell -w 60 -l 40 -fingers 2}
+    pnp_array_small            {pnp_array -w 0.68 -l 0.68 -ratio 8}
+    pnp_array_medium           {pnp_array -w 3.40 -l 3.40 -ratio 8}
+    pnp_array_large            {pnp_array -w 3.40 -l 3.40 -ratio 8 -dummies 1}
 }

@@ -105,6 +105,11 @@ test dict-garbled "a dict without the device area stops" -body {
 test extracted-areas "gate areas per cell, dummies left out" -body {
     utilisation_extracted_areas [file join $root tests cases extracted_pair.spice]
 } -result {case_pair 2.5 case_other 1.0}
+test extracted-pnp "pnp emitter areas per cell, the dummy left out" -body {
+    dict map {cell area} [utilisation_extracted_areas [file join $root tests cases extracted_pnp.spice]] {
+        format %.4f $area
+    }
+} -result {case_pnp 1.3872 case_pnp_large 11.5600}
 test extracted-garbled "a width that isn't a number stops" -body {
     utilisation_extracted_areas [file join $root tests cases extracted_garbled.spice]
 } -returnCodes error -match glob -result {*can't read W and L*}

@@ -1,8 +1,8 @@
 * okaweave library utilisation
 * Every cell is placed with its drains on one rail and its sources on the
-* other, every n-well ring on the supply and every p-tap ring on ground,
-* so that signoff supplies its extracted netlist; the post step
-* reads that netlist with each cell's GDS.
+* other, every n-well ring on the supply, and every p-tap ring and pnp
+* array with all its ports on ground, so that signoff supplies its
+* extracted netlist; the post step reads that netlist with each cell's GDS.
 
 Vsupply vdd 0 {vdd}
 Xpid_small vdd vdd 0 0 0 0 pair_interdigitated_small
@@ -24,6 +24,9 @@ Xrpt_large 0 ring_ptap_large
 Xrnw_small vdd ring_nwell_small
 Xrnw_medium vdd ring_nwell_medium
 Xrnw_large vdd ring_nwell_large
+Xpnp_small 0 0 0 0 pnp_array_small
+Xpnp_medium 0 0 0 0 pnp_array_medium
+Xpnp_large 0 0 0 0 pnp_array_large
 
 .control
 op

@@ -44,7 +44,9 @@ proc utilisation_device_area {root cell} {
 # Summed gate area of each subcircuit of an extracted netlist, in um2.
 # A transistor whose drain, gate and source lie on one net is a tied-off
 # dummy and is left out; a node's net is its name up to the first "__",
-# as signoff's extraction names the pieces of a net.
+# as signoff's extraction names the pieces of a net. A kit pnp counts its
+# emitter, whose size is only in the model name, and is a dummy when its
+# emitter lies on the base's net.
 proc utilisation_extracted_areas {file} {
     if {![file readable $file]} {
         error "utilisation: can't read the extracted netlist $file"
@@ -66,6 +68,16 @@ proc utilisation_extracted_areas {file} {
                 set cell ""
             }
             x* {
+                set pnp [lsearch -inline -regexp $words {^sky130_fd_pr__pnp_05v5_w\d+p\d+l\d+p\d+$}]
+                if {$pnp ne "" && $cell ne ""} {
+                    regexp {_w(\d+)p(\d+)l(\d+)p(\d+)$} $pnp -> w_whole w_part l_whole l_part
+                    set nets [lmap node [lrange $words 1 3] {lindex [split [string map {__ \x01} $node] \x01] 0}]
+                    if {[lindex $nets 1] ne [lindex $nets 2]} {
+                        set emitter [expr {"$w_whole.$w_part" * "$l_whole.$l_part"}]
+                        dict set areas $cell [expr {[dict get $areas $cell] + $emitter}]
+                    }
+                    continue
+                }
                 set model [lsearch -inline -glob $words sky130_fd_pr__*fet*]
                 if {$model eq "" || $cell eq ""} {
                     continue
