@@ -164,6 +164,56 @@ The helper `okaweave::draw::ring` draws the same ring around any box of
 the edit cell and returns its outer box and the centre line and width of
 its metal1, for a generator that places a ring around its own drawing.
 
+### PNP array generators
+
+`pnp_array` draws a 1:N array of the kit's vertical pnp_05v5, whose
+emitter is p+ in an n-well base and whose collector is the p-substrate.
+The kit offers this device only as two fixed cells, with a square emitter
+of 0.68 um or 3.40 um, and `sky130::*_draw` places that cell unchanged.
+Each cell holds its own n-well, base ring and collector ring, so every
+device keeps its own well and no two devices share a base region. The
+devices are stepped at the kit's own pitch (3.72 um and 6.44 um), where
+neighbouring collector rings abut and the n-wells are 1.27 um apart.
+
+The unit is placed in the middle of a 3 x 3 block and the outer group of
+N devices around it. Positions that the outer group does not use hold
+dummies, and `-dummies 1` adds a ring of dummies all round, 5 x 5 in all.
+A dummy's emitter is tied to its base. The outer group shares the unit's
+centroid at every ratio except 1:1 and 1:7, where no choice of positions
+can. There its centroid lies one pitch (1:1) or a seventh of a pitch
+(1:7) to the side of the unit, along the middle row.
+
+A metal1 strap runs along the bottom side of each row's base rings and
+contacts every ring, and the straps meet on a metal2 bar on the left. The
+collector is strapped on metal1 over the abutting collector rings at the
+bottom, at each seam between rows and at the top, and these straps meet
+on metal2 on the right. The outer group's emitters are joined by a metal2
+ring through their centres, which leaves on metal3 to the left. The
+unit's emitter rises to metal3 and leaves to the right.
+
+| option | meaning | default |
+|---|---|---|
+| `-w`, `-l` | emitter side in um, 0.68 or 3.40, the same for both | 0.68 |
+| `-fingers` | only 1, because each device is one fixed kit cell | 1 |
+| `-ratio` | N, the devices of the outer group, 1 to 8 | 8 |
+| `-dummies` | 1 for a ring of dummy devices all round, else 0 | 0 |
+| `-kit` | process kit | sky130A |
+
+| port | description |
+|---|---|
+| EU | emitter of the unit |
+| EN | emitters of the outer group |
+| B | base, the n-well of every device, also the dummies' emitters |
+| C | collector, the substrate, through the kit cells' own p+ rings |
+
+In a bandgap, B and C normally both go to ground. Note that C is the
+substrate, so it is joined to every other substrate tap of the chip.
+
+The device area in the dict, and in the utilisation figure, is the
+emitter area of the active devices. Magic copies the kit cell
+(`sky130_fd_pr__rf_pnp_05v5_W0p68L0p68` or `_W3p40L3p40`) from the kit's
+GDS library into the cell's GDS, where it stands as a subcell.
+
 ### Cells
 
 The sizes are set in `prims/sizes.tcl`. The small common-centroid pair has
@@ -195,6 +245,9 @@ in the limits and is signed off for DRC, LVS and extraction with the rest.
 | ring_nwell_small | 10 x 10 hole, one row | 136.42 | 0 | |
 | ring_nwell_medium | 30 x 20 hole, one row | 686.82 | 0 | |
 | ring_nwell_large | 60 x 40 hole, two rows | 2631.11 | 0 | |
+| pnp_array_small | 1:8, 9 of 0.68 x 0.68 | 171.64 | 2.42 | |
+| pnp_array_medium | 1:8, 9 of 3.40 x 3.40 | 454.06 | 22.91 | |
+| pnp_array_large | 1:8, 9 of 3.40 x 3.40 in a ring of 16 dummies | 1170.83 | 8.89 | |
 
 Drawn area is the bounding box of the cell's GDS, including the implant
 around the taps. Utilisation is the summed gate area of the active devices
@@ -233,7 +286,9 @@ from elsewhere in `tests/fixtures/`.
 | `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
-| `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
+| `pnp_array.magic.test` | option checks just past each limit (mixed and near-miss sizes, `-ratio` 0 and 9, `-dummies 2`, `-fingers 2`), garbled and missing values, the kit name `nokit`, nothing drawn after an error, both sizes and the dummy ring drawn clean, the placement at 1:1 to 1:8 with and without the ring against Magic's extraction, and the netlist against the drawn dict for every size |
+| `pnp_ratio.test` | each built array's outer over unit emitter current from ngspice `.op` at tt with both emitters at 0.65 V, within 1 % of N, an array with EU and EN swapped reading 1/N, both edges of the band, and missing or garbled netlists |
+| `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, pnp emitter areas in an extracted netlist, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`
 figures copied from `build/signoff/prims/report.json` of the run named
