@@ -25,4 +25,7 @@ set okaweave::sizes {
     ring_nwell_small           {ring_nwell -w 10 -l 10 -fingers 1}
     ring_nwell_medium          {ring_nwell -w 30 -l 20 -fingers 1}
     ring_nwell_large           {ring_nwell -w 60 -l 40 -fingers 2}
+    res_array_small            {res_array -w 1.41 -l 5 -fingers 4}
+    res_array_medium           {res_array -w 0.69 -l 10 -fingers 8 -ratio 2}
+    res_array_large            {res_array -w 0.35 -l 20 -fingers 16 -ratio 8}
 }
