@@ -105,6 +105,18 @@ test dict-garbled "a dict without the device area stops" -body {
 test extracted-areas "gate areas per cell, dummies left out" -body {
     utilisation_extracted_areas [file join $root tests cases extracted_pair.spice]
 } -result {case_pair 2.5 case_other 1.0}
+test extracted-res "resistor body areas, widths from the model name, dummies left out" -body {
+    dict map {cell area} [utilisation_extracted_areas [file join $root tests cases extracted_res.spice]] {
+        format %.3f $area
+    }
+} -result {case_res 16.620}
+test extracted-res-no-width "a generic res_high_po without a width stops" -body {
+    set file [file join $scratch res_no_width.spice]
+    set channel [open $file w]
+    puts $channel ".subckt case_res P N B\nX0 P N B sky130_fd_pr__res_high_po l=2\n.ends"
+    close $channel
+    utilisation_extracted_areas $file
+} -returnCodes error -match glob -result {*can't read W and L*}
 test extracted-garbled "a width that isn't a number stops" -body {
     utilisation_extracted_areas [file join $root tests cases extracted_garbled.spice]
 } -returnCodes error -match glob -result {*can't read W and L*}

@@ -1,6 +1,7 @@
 * okaweave library utilisation
 * Every cell is placed with its drains on one rail and its sources on the
 * other, every n-well ring on the supply and every p-tap ring on ground,
+* every resistor array across the supply with its tap left to the array,
 * so that signoff supplies its extracted netlist; the post step
 * reads that netlist with each cell's GDS.
 
@@ -24,6 +25,9 @@ Xrpt_large 0 ring_ptap_large
 Xrnw_small vdd ring_nwell_small
 Xrnw_medium vdd ring_nwell_medium
 Xrnw_large vdd ring_nwell_large
+Xres_small vdd 0 0 res_array_small
+Xres_medium vdd 0 tap_res_medium 0 res_array_medium
+Xres_large vdd 0 tap_res_large 0 res_array_large
 
 .control
 op

@@ -41,10 +41,11 @@ proc utilisation_device_area {root cell} {
     return $area
 }
 
-# Summed gate area of each subcircuit of an extracted netlist, in um2.
-# A transistor whose drain, gate and source lie on one net is a tied-off
-# dummy and is left out; a node's net is its name up to the first "__",
-# as signoff's extraction names the pieces of a net.
+# Summed gate and resistor body area of each subcircuit of an extracted
+# netlist, in um2. A transistor whose drain, gate and source lie on one
+# net, or a resistor whose two ends do, is a tied-off dummy and is left
+# out; a node's net is its name up to the first "__", as signoff's
+# extraction names the pieces of a net.
 proc utilisation_extracted_areas {file} {
     if {![file readable $file]} {
         error "utilisation: can't read the extracted netlist $file"
@@ -66,15 +67,27 @@ proc utilisation_extracted_areas {file} {
                 set cell ""
             }
             x* {
-                set model [lsearch -inline -glob $words sky130_fd_pr__*fet*]
+                set model [lsearch -inline -regexp $words {^sky130_fd_pr__(\S*fet\S*|res_high_po(_\d+p\d+)?)$}]
                 if {$model eq "" || $cell eq ""} {
                     continue
                 }
-                if {![regexp {\sw=(\S+)} $line -> w] || ![regexp {\sl=(\S+)} $line -> l]
+                set terminals 3
+                set found_w [regexp {\sw=(\S+)} $line -> w]
+
+                # Magic writes a res_high_po of fixed width with its length
+                # alone, so the width comes from the model name.
+                if {[string match *res_high_po* $model]} {
+                    set terminals 2
+                    if {!$found_w && [regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
+                        set w $whole.$fraction
+                        set found_w 1
+                    }
+                }
+                if {!$found_w || ![regexp {\sl=(\S+)} $line -> l]
                     || ![string is double -strict $w] || ![string is double -strict $l]} {
                     error "utilisation: can't read W and L of '$line' in $file"
                 }
-                set nets [lmap node [lrange $words 1 3] {lindex [split [string map {__ \x01} $node] \x01] 0}]
+                set nets [lmap node [lrange $words 1 $terminals] {lindex [split [string map {__ \x01} $node] \x01] 0}]
                 if {[llength [lsort -unique $nets]] == 1} {
                     continue
                 }
