@@ -164,6 +164,65 @@ The helper `okaweave::draw::ring` draws the same ring around any box of
 the edit cell and returns its outer box and the centre line and width of
 its metal1, for a generator that places a ring around its own drawing.
 
+### Resistor array generator
+
+`res_array` draws a row of res_high_po (p+ poly) segments joined end to
+end in metal1, so that the current runs up one segment and down the
+next. Each segment is one call of the kit's generator without a guard
+ring of its own, and the segments keep the kit's 0.48 um spacing. A dummy
+segment of the same size is placed at each end of the row, with both of
+its ends tied to the guard ring. The p-tap ring of the ring generators is
+drawn 0.48 um clear of the segments and labelled B, so B is the substrate
+under the array and the body of every segment. P, N and TAP each rise to
+metal2 at the end of their segment and run out over the ring to the edge
+of the cell, where they are labelled.
+
+| option | meaning | default |
+|---|---|---|
+| `-w` | segment width in um, one of the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73 | 1.41 |
+| `-l` | segment length in um, a multiple of 0.01 um, 0.51 um or more | 5 |
+| `-fingers` | active segments in series | 4 |
+| `-ratio` | segments from P to TAP, below `-fingers`, or 0 for no tap | 0 |
+| `-kit` | process kit | sky130A |
+
+The kit draws the body 0.16 um shorter than L and centres it, so an L
+that is an odd multiple of 0.005 um would be drawn 0.005 um long, and
+such a length stops with an error. At the kit's minimum L of 0.5 um the
+body is 0.34 um long, which Magic's rules refuse (P+ poly.1a, 0.35 um),
+so L starts at 0.51 um. Each segment reaches 2.08 um past L at both ends
+for its contact heads.
+
+| port | description |
+|---|---|
+| P | free end of the first segment |
+| N | free end of the last segment |
+| TAP | junction of segment `-ratio` and the next, counted from P (only with `-ratio` above 0) |
+| B | guard ring, which is also the substrate, the segments' body and both ends of each dummy |
+
+The netlist gives each segment its model and L alone, because the kit's
+fixed-width models take no W. In the utilisation bench a segment counts
+with the W by L of its body, and a resistor with both ends on one net is
+left out as a dummy.
+
+ngspice simulates each fixed-width model as the kit's scalable
+res_high_po in the combined models, with 325 ohm per square on the body
+and a contact head for each segment. At W = 0.35 um the per-width model
+files in `libs.ref` read 9% higher than that and Magic's defaults 7%
+lower, so `tests/res_value.test` takes its hand value from the combined
+models.
+
+The three sizes are meant for the FBDDA. The small array is its Miller
+zero resistor. The large array holds both CMFB resistors, with the two
+outputs on P and N and the sense node on TAP. The medium array divides
+at a quarter. The values below come from `tclsh tests/res_value.test` on
+2026-12-24, at tt and 27 C.
+
+| cell | P to N (kohm) | P to TAP (kohm) |
+|---|---|---|
+| res_array_small | 5.72 | |
+| res_array_medium | 41.88 | 10.47 |
+| res_array_large | 333.79 | 166.90 |
+
 ### Cells
 
 The sizes are set in `prims/sizes.tcl`. The small common-centroid pair has
@@ -195,6 +254,9 @@ in the limits and is signed off for DRC, LVS and extraction with the rest.
 | ring_nwell_small | 10 x 10 hole, one row | 136.42 | 0 | |
 | ring_nwell_medium | 30 x 20 hole, one row | 686.82 | 0 | |
 | ring_nwell_large | 60 x 40 hole, two rows | 2631.11 | 0 | |
+| res_array_small | 4 segments of 1.41/5 in series | 144.24 | 19.55 | |
+| res_array_medium | 8 segments of 0.69/10, TAP after 2 | 214.52 | 25.73 | |
+| res_array_large | 16 segments of 0.35/20, TAP after 8 | 431.87 | 25.93 | |
 
 Drawn area is the bounding box of the cell's GDS, including the implant
 around the taps. Utilisation is the summed gate area of the active devices
@@ -233,6 +295,8 @@ from elsewhere in `tests/fixtures/`.
 | `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
+| `res_array.magic.test` | option checks just past each limit for the resistor array, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the narrowest and widest width, the shortest L, one segment and a tap at each end of its range drawn clean, the drawn body at three values of L, the netlist against the drawn dict for every size, and every built array extracted by Magic and followed from P to N |
+| `res_value.test` | each built array's resistance from ngspice `.op` at tt, from P to N and from P to TAP, within 1% of the hand value, both edges of the band, planted netlists with a segment missing, added or dropped, and missing or garbled netlists |
 | `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`
