@@ -12,6 +12,7 @@ PRIMS := \
 	mirror_pfet_small mirror_pfet_medium mirror_pfet_large \
 	ring_ptap_small ring_ptap_medium ring_ptap_large \
 	ring_nwell_small ring_nwell_medium ring_nwell_large \
+	res_array_small res_array_medium res_array_large \
 	pnp_array_small pnp_array_medium pnp_array_large
 CONFIGS := signoff/prims.toml
 

@@ -25,6 +25,9 @@ set okaweave::sizes {
     ring_nwell_small           {ring_nwell -w 10 -l 10 -fingers 1}
     ring_nwell_medium          {ring_nwell -w 30 -l 20 -fingers 1}
     ring_nwell_large           {ring_nwell -w 60 -l 40 -fingers 2}
+    res_array_small            {res_array -w 1.41 -l 5 -fingers 4}
+    res_array_medium           {res_array -w 0.69 -l 10 -fingers 8 -ratio 2}
+    res_array_large            {res_array -w 0.35 -l 20 -fingers 16 -ratio 8}
     pnp_array_small            {pnp_array -w 0.68 -l 0.68 -ratio 8}
     pnp_array_medium           {pnp_array -w 3.40 -l 3.40 -ratio 8}
     pnp_array_large            {pnp_array -w 3.40 -l 3.40 -ratio 8 -dummies 1}

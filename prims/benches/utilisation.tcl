@@ -41,12 +41,12 @@ proc utilisation_device_area {root cell} {
     return $area
 }
 
-# Summed gate area of each subcircuit of an extracted netlist, in um2.
-# A transistor whose drain, gate and source lie on one net is a tied-off
-# dummy and is left out; a node's net is its name up to the first "__",
-# as signoff's extraction names the pieces of a net. A kit pnp counts its
-# emitter, whose size is only in the model name, and is a dummy when its
-# emitter lies on the base's net.
+# Summed device area of each subcircuit of an extracted netlist, in um2:
+# gates, resistor bodies and pnp emitters. A tied-off dummy (a transistor
+# with drain, gate and source on one net, a resistor with both ends on one
+# net, a pnp with its emitter on the base) is left out. A node's net is
+# its name up to the first "__", as signoff's extraction names the pieces
+# of a net.
 proc utilisation_extracted_areas {file} {
     if {![file readable $file]} {
         error "utilisation: can't read the extracted netlist $file"
@@ -68,33 +68,55 @@ proc utilisation_extracted_areas {file} {
                 set cell ""
             }
             x* {
-                set pnp [lsearch -inline -regexp $words {^sky130_fd_pr__pnp_05v5_w\d+p\d+l\d+p\d+$}]
-                if {$pnp ne "" && $cell ne ""} {
-                    regexp {_w(\d+)p(\d+)l(\d+)p(\d+)$} $pnp -> w_whole w_part l_whole l_part
-                    set nets [lmap node [lrange $words 1 3] {lindex [split [string map {__ \x01} $node] \x01] 0}]
-                    if {[lindex $nets 1] ne [lindex $nets 2]} {
-                        set emitter [expr {"$w_whole.$w_part" * "$l_whole.$l_part"}]
-                        dict set areas $cell [expr {[dict get $areas $cell] + $emitter}]
-                    }
+                if {$cell eq ""} {
                     continue
                 }
-                set model [lsearch -inline -glob $words sky130_fd_pr__*fet*]
-                if {$model eq "" || $cell eq ""} {
+                set device [utilisation_device $line $words $file]
+                if {$device eq ""} {
                     continue
                 }
-                if {![regexp {\sw=(\S+)} $line -> w] || ![regexp {\sl=(\S+)} $line -> l]
-                    || ![string is double -strict $w] || ![string is double -strict $l]} {
-                    error "utilisation: can't read W and L of '$line' in $file"
-                }
-                set nets [lmap node [lrange $words 1 3] {lindex [split [string map {__ \x01} $node] \x01] 0}]
+                lassign $device tied area
+                set nets [lmap node $tied {lindex [split [string map {__ \x01} $node] \x01] 0}]
                 if {[llength [lsort -unique $nets]] == 1} {
                     continue
                 }
-                dict set areas $cell [expr {[dict get $areas $cell] + $w * $l}]
+                dict set areas $cell [expr {[dict get $areas $cell] + $area}]
             }
         }
     }
     return $areas
+}
+
+# nodes that tie a dummy off, and the area, of one device line
+# Magic writes a fixed-width res_high_po with its length alone and a pnp
+# with no size at all, so those sizes come from the model name.
+proc utilisation_device {line words file} {
+    set model [lsearch -inline -regexp $words {^sky130_fd_pr__(\S*fet\S*|res_high_po(_\d+p\d+)?|pnp_05v5_w\d+p\d+l\d+p\d+)$}]
+    switch -glob -- $model {
+        "" {
+            return ""
+        }
+        *pnp_05v5* {
+            regexp {_w(\d+)p(\d+)l(\d+)p(\d+)$} $model -> w_whole w_part l_whole l_part
+            return [list [lrange $words 2 3] [expr {"$w_whole.$w_part" * "$l_whole.$l_part"}]]
+        }
+        *res_high_po* {
+            set tied [lrange $words 1 2]
+            if {![regexp {\sw=(\S+)} $line -> w]} {
+                regexp {_(\d+)p(\d+)$} $model -> whole fraction
+                set w $whole.$fraction
+            }
+        }
+        default {
+            set tied [lrange $words 1 3]
+            regexp {\sw=(\S+)} $line -> w
+        }
+    }
+    if {![info exists w] || ![regexp {\sl=(\S+)} $line -> l]
+        || ![string is double -strict $w] || ![string is double -strict $l]} {
+        error "utilisation: can't read W and L of '$line' in $file"
+    }
+    return [list $tied [expr {$w * $l}]]
 }
 
 # Utilisation of one cell: device area from the extracted netlist, which
