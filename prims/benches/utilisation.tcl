@@ -102,8 +102,8 @@ proc utilisation_device {line words file} {
         }
         *res_high_po* {
             set tied [lrange $words 1 2]
-            if {![regexp {\sw=(\S+)} $line -> w]} {
-                regexp {_(\d+)p(\d+)$} $model -> whole fraction
+            if {![regexp {\sw=(\S+)} $line -> w]
+                && [regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
                 set w $whole.$fraction
             }
         }
