@@ -4,14 +4,7 @@
 proc okaweave::draw::options {generator model defaults arguments} {
     set options [arguments $generator $defaults $arguments]
 
-    # kit
-    set kit [dict get $options kit]
-    if {$kit ne $okaweave::kit} {
-        error "$generator: kit $kit is not supported (okaweave draws for $okaweave::kit)"
-    }
-    if {[info commands ::sky130::${model}_defaults] eq ""} {
-        error "$generator: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
-    }
+    kit_check $generator $model $options
     set kit_defaults [::sky130::${model}_defaults]
 
     # lengths
@@ -27,6 +20,17 @@ proc okaweave::draw::options {generator model defaults arguments} {
         }
     }
     return $options
+}
+
+# check the kit name and that its generator for the model is loaded
+proc okaweave::draw::kit_check {generator model options} {
+    set kit [dict get $options kit]
+    if {$kit ne $okaweave::kit} {
+        error "$generator: kit $kit is not supported (okaweave draws for $okaweave::kit)"
+    }
+    if {[info commands ::sky130::${model}_defaults] eq ""} {
+        error "$generator: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
+    }
 }
 
 # check a length in um: a number on the grid and at least the least value
