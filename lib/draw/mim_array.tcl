@@ -1,0 +1,131 @@
+# MIM capacitor array
+
+# parse and check the options of a MIM array
+# The kit draws a unit centred on its origin, so a width or length that is
+# an odd multiple of 0.005 um comes out rounded up to the 0.01 um grid.
+proc okaweave::draw::mim_options {generator arguments} {
+    set model sky130_fd_pr__cap_mim_m3_1
+    set options [arguments $generator \
+        [dict create w 5 l 5 fingers 2 rows 2 ratio 0 kit $okaweave::kit] $arguments]
+    kit_check $generator $model $options
+    set kit_defaults [::sky130::${model}_defaults]
+
+    # unit size
+    foreach key {w l} {
+        set value [dict get $options $key]
+        set least [dict get $kit_defaults ${key}min]
+        set most [dict get $kit_defaults ${key}max]
+        length_check $generator $key $value $least "the kit minimum $least um for $model"
+        if {$value > $most + 1e-9} {
+            error "$generator: -$key $value um is above the kit maximum $most um for $model"
+        }
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            error "$generator: -$key $value um is off the 0.01 um grid, and the kit would draw it as [format %.2f [expr {ceil($value * 100 - 1e-6) / 100.0}]] um"
+        }
+    }
+
+    # grid and ratio
+    foreach key {fingers rows} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$generator: -$key must be a whole number of at least 1, got '$value'"
+        }
+    }
+    set units [expr {[dict get $options fingers] * [dict get $options rows]}]
+    set ratio [dict get $options ratio]
+    if {![string is integer -strict $ratio] || $ratio < 0} {
+        error "$generator: -ratio must be a whole number of units of B, or 0 for one capacitor, got '$ratio'"
+    }
+    if {$ratio >= $units} {
+        error "$generator: -ratio $ratio must leave A at least one of the $units active units"
+    }
+    return $options
+}
+
+# place B's units about the centre of the active grid
+# Returns the rows from the bottom, each a list of A and B from the left.
+# B takes pairs of units that mirror each other through the centre, chosen
+# evenly from the lower half in raster order. An odd count takes the centre
+# unit, or where the grid has none, the unit nearest the centre.
+proc okaweave::draw::mim_pattern {rows fingers ratio} {
+    set total [expr {$rows * $fingers}]
+    set pairs {}
+    for {set index 0} {$index < $total - 1 - $index} {incr index} {
+        lappend pairs [list $index [expr {$total - 1 - $index}]]
+    }
+    set chosen {}
+
+    # unit without a partner
+    if {$ratio % 2 == 1} {
+        if {$total % 2 == 1} {
+            lappend chosen [expr {$total / 2}]
+        } else {
+            set centre_row [expr {($rows - 1) / 2.0}]
+            set centre_column [expr {($fingers - 1) / 2.0}]
+            set nearest 0
+            set least 1e9
+            foreach pair $pairs position [lsearch -all $pairs *] {
+                set index [lindex $pair 0]
+                set distance [expr {hypot($index / $fingers - $centre_row, $index % $fingers - $centre_column)}]
+                if {$distance < $least - 1e-9} {
+                    set least $distance
+                    set nearest $position
+                }
+            }
+            lappend chosen [lindex $pairs $nearest 0]
+            set pairs [lreplace $pairs $nearest $nearest]
+        }
+    }
+
+    # mirrored pairs spread over the rest
+    set count [expr {$ratio / 2}]
+    for {set pick 0} {$pick < $count} {incr pick} {
+        lappend chosen {*}[lindex $pairs [expr {int(($pick + 0.5) * [llength $pairs] / $count)}]]
+    }
+
+    set pattern {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $fingers} {incr column} {
+            lappend line [expr {$row * $fingers + $column in $chosen ? "B" : "A"}]
+        }
+        lappend pattern $line
+    }
+    return $pattern
+}
+
+# bounding box in um of one layer inside a box given in um
+proc okaweave::draw::layer_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    select area $layer
+    set bounds [select bbox]
+    select clear
+    if {[llength $bounds] != 4} {
+        error "layer_box: no $layer in ($x1, $y1) to ($x2, $y2)"
+    }
+    return [lmap value $bounds {expr {round($value) * 0.005}}]
+}
+
+# draw one kit MIM unit in a cell of its own and measure it
+# Returns the boxes of the capm, the bottom plate (metal3), the top plate
+# (metal4 over the capm) and the metal4 strip that the kit raises from the
+# bottom plate at the right of the unit, in the unit's own frame.
+proc okaweave::draw::mim_unit {cell w l} {
+    set model sky130_fd_pr__cap_mim_m3_1
+    set parent [cellname list window]
+    load $cell -silent
+    box values 0 0 0 0
+    ::sky130::${model}_draw [dict merge [::sky130::${model}_defaults] [list w $w l $l nx 1 ny 1]]
+
+    set capm [layer_box mimcap -500 -500 500 500]
+    set bottom [layer_box metal3 -500 -500 500 500]
+    lassign $capm left - right -
+    set plate [layer_box metal4 $left -500 $right 500]
+    set strip [layer_box metal4 [expr {$right + 0.01}] -500 500 500]
+    if {abs([lindex $capm 2] - [lindex $capm 0] - $w) > 1e-6 || abs([lindex $capm 3] - [lindex $capm 1] - $l) > 1e-6} {
+        error "mim_unit: the kit drew a $w by $l um unit as capm $capm"
+    }
+    save $cell
+    load $parent -silent
+    return [dict create capm $capm bottom $bottom plate $plate strip $strip]
+}
