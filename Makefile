@@ -11,7 +11,8 @@ PRIMS := \
 	mirror_nfet_small mirror_nfet_medium mirror_nfet_large \
 	mirror_pfet_small mirror_pfet_medium mirror_pfet_large \
 	ring_ptap_small ring_ptap_medium ring_ptap_large \
-	ring_nwell_small ring_nwell_medium ring_nwell_large
+	ring_nwell_small ring_nwell_medium ring_nwell_large \
+	mim_array_small mim_array_medium mim_array_large
 CONFIGS := signoff/prims.toml
 
 .PHONY: all prims check test signoff clean $(PRIMS)

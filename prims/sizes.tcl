@@ -25,4 +25,7 @@ set okaweave::sizes {
     ring_nwell_small           {ring_nwell -w 10 -l 10 -fingers 1}
     ring_nwell_medium          {ring_nwell -w 30 -l 20 -fingers 1}
     ring_nwell_large           {ring_nwell -w 60 -l 40 -fingers 2}
+    mim_array_small            {mim_array -w 5 -l 5 -fingers 2 -rows 2}
+    mim_array_medium           {mim_array -w 5 -l 5 -fingers 4 -rows 4 -ratio 4}
+    mim_array_large            {mim_array -w 6 -l 6 -fingers 6 -rows 6 -ratio 12}
 }

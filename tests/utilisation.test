@@ -105,6 +105,9 @@ test dict-garbled "a dict without the device area stops" -body {
 test extracted-areas "gate areas per cell, dummies left out" -body {
     utilisation_extracted_areas [file join $root tests cases extracted_pair.spice]
 } -result {case_pair 2.5 case_other 1.0}
+test extracted-mim "MIM plate areas, the dummy with both plates on BOT left out" -body {
+    utilisation_extracted_areas [file join $root tests cases extracted_mim.spice]
+} -result {case_mim 49.0}
 test extracted-garbled "a width that isn't a number stops" -body {
     utilisation_extracted_areas [file join $root tests cases extracted_garbled.spice]
 } -returnCodes error -match glob -result {*can't read W and L*}

@@ -1,6 +1,7 @@
 * okaweave library utilisation
 * Every cell is placed with its drains on one rail and its sources on the
-* other, every n-well ring on the supply and every p-tap ring on ground,
+* other, every n-well ring on the supply, every p-tap ring on ground and
+* every capacitor's top plates on the supply,
 * so that signoff supplies its extracted netlist; the post step
 * reads that netlist with each cell's GDS.
 
@@ -24,6 +25,9 @@ Xrpt_large 0 ring_ptap_large
 Xrnw_small vdd ring_nwell_small
 Xrnw_medium vdd ring_nwell_medium
 Xrnw_large vdd ring_nwell_large
+Xmim_small vdd 0 0 mim_array_small
+Xmim_medium vdd vdd 0 0 mim_array_medium
+Xmim_large vdd vdd 0 0 mim_array_large
 
 .control
 op

@@ -41,10 +41,11 @@ proc utilisation_device_area {root cell} {
     return $area
 }
 
-# Summed gate area of each subcircuit of an extracted netlist, in um2.
-# A transistor whose drain, gate and source lie on one net is a tied-off
-# dummy and is left out; a node's net is its name up to the first "__",
-# as signoff's extraction names the pieces of a net.
+# Summed gate and MIM plate area of each subcircuit of an extracted
+# netlist, in um2. A transistor whose drain, gate and source lie on one
+# net, or a capacitor with both plates on one, is a tied-off dummy and is
+# left out; a node's net is its name up to the first "__", as signoff's
+# extraction names the pieces of a net.
 proc utilisation_extracted_areas {file} {
     if {![file readable $file]} {
         error "utilisation: can't read the extracted netlist $file"
@@ -66,15 +67,16 @@ proc utilisation_extracted_areas {file} {
                 set cell ""
             }
             x* {
-                set model [lsearch -inline -glob $words sky130_fd_pr__*fet*]
+                set model [lsearch -inline -regexp $words {^sky130_fd_pr__(.*fet.*|cap_mim.*)$}]
                 if {$model eq "" || $cell eq ""} {
                     continue
                 }
+                set last [expr {[string match *cap_mim* $model] ? 2 : 3}]
                 if {![regexp {\sw=(\S+)} $line -> w] || ![regexp {\sl=(\S+)} $line -> l]
                     || ![string is double -strict $w] || ![string is double -strict $l]} {
                     error "utilisation: can't read W and L of '$line' in $file"
                 }
-                set nets [lmap node [lrange $words 1 3] {lindex [split [string map {__ \x01} $node] \x01] 0}]
+                set nets [lmap node [lrange $words 1 $last] {lindex [split [string map {__ \x01} $node] \x01] 0}]
                 if {[llength [lsort -unique $nets]] == 1} {
                     continue
                 }
