@@ -4,8 +4,8 @@ okaweave is a small analog IP kit for SKY130 at 1.8 V. It holds a library of
 Magic Tcl layout generators for matched devices, and it will hold a fully
 balanced differential difference amplifier (FBDDA) built from that library
 and a 16-row charge-domain compute-in-memory column pair read out by the
-FBDDA. Today the library has its matched pairs, current mirrors and guard
-rings, each at three sizes. Everything else that the project plans is
+FBDDA. Today the library has its matched pairs, current mirrors, guard
+rings and MIM capacitor arrays, each at three sizes. Everything else that the project plans is
 listed in `signoff/pending`.
 
 ## Tools
@@ -164,6 +164,61 @@ The helper `okaweave::draw::ring` draws the same ring around any box of
 the edit cell and returns its outer box and the centre line and width of
 its metal1, for a generator that places a ring around its own drawing.
 
+### MIM array generator
+
+`mim_array` draws a grid of sky130_fd_pr__cap_mim_m3_1 units inside a ring
+of dummy units of the same size, all drawn by the kit's generator, and
+puts a p-tap guard ring around the whole array. The bottom plate is metal3
+and the top plate is the capm layer, reached from metal4. The units of a
+row abut, so their bottom plates form one metal3 band, and the bands are
+joined across the channels between the rows. With `-ratio 0` every active
+unit belongs to one capacitor. With `-ratio N`, N units form capacitor B
+and the rest capacitor A, and both share the bottom plate, as a Miller
+capacitor and a CMFB capacitor on one output node do.
+
+Each top plate rises on metal4 into the channel above its row (A) or
+below it (B), and the tracks run to a metal4 spine at the left (A) or
+right (B) of the array, so no route crosses another top plate. Between
+two active rows a metal4 line on BOT runs between A's track and B's to
+screen one from the other. The dummies have both plates on BOT. The
+bottom plate lies nearest the substrate and carries nearly all of the
+array's substrate capacitance, so connect it to the node that can drive
+it, such as the amplifier output for a Miller capacitor.
+
+| option | meaning | default |
+|---|---|---|
+| `-w`, `-l` | unit width and length in um, on the 0.01 um grid, from 2 to 30 um | 5 |
+| `-fingers` | active units in each row | 2 |
+| `-rows` | active rows | 2 |
+| `-ratio` | units of B, from 0 for one capacitor up to one less than the active units | 0 |
+| `-kit` | process kit | sky130A |
+
+The kit draws a unit centred on its origin, so a length that is an odd
+multiple of 0.005 um would come out 0.005 um longer. Such a length stops
+the generator with an error, as does any other bad option, before
+anything is drawn.
+
+B's units are taken in pairs that mirror each other through the centre of
+the active grid, spread evenly over it in rows from the bottom left. A and
+B then have their centroid exactly at the centre whenever N is even or
+the grid has a centre unit (odd `-rows` and odd `-fingers`), and the
+centre unit goes to B when N is odd. Otherwise one unit of B has no
+partner and is placed next to the centre, which moves B's centroid off
+the centre by at most half a pitch in each direction divided by N. At `-rows 4 -fingers 4 -ratio 4` the
+rows read A A B A, A A B A, A B A A, A B A A from the bottom.
+
+| port | description |
+|---|---|
+| TOP | top plates, with `-ratio 0` |
+| TOPA, TOPB | top plates of A and B, with `-ratio N` |
+| BOT | shared bottom plate, also both plates of every dummy |
+| B | substrate guard ring |
+
+The hand value of n units is n (carea w l + 2 cperi (w + l)), with the
+kit's carea of 2 fF/um2 and cperi of 0.19 fF/um. The kit's SPICE model
+adds 0.15 um to each edge and has no perimeter term, so it reads 1.2 %
+(6 um units) to 1.4 % (5 um units) below the hand value.
+
 ### Cells
 
 The sizes are set in `prims/sizes.tcl`. The small common-centroid pair has
@@ -173,6 +228,9 @@ because a lone reference unit at 1:1 can't share the output's centroid.
 `pair_centroid_medium_ring` is the medium centroid pair inside a one-row
 guard ring, as the FBDDA's input pairs will be. It has no row of its own
 in the limits and is signed off for DRC, LVS and extraction with the rest.
+The MIM arrays span the range of a Miller capacitor, from 215 fF in the
+small array to 2.76 pF in the large one, and the medium and large arrays
+split it 3:1 and 2:1 between A and B.
 
 | cell | devices, W/L (um) | drawn area (um2) | utilisation (%) | after extraction |
 |---|---|---|---|---|
@@ -195,10 +253,14 @@ in the limits and is signed off for DRC, LVS and extraction with the rest.
 | ring_nwell_small | 10 x 10 hole, one row | 136.42 | 0 | |
 | ring_nwell_medium | 30 x 20 hole, one row | 686.82 | 0 | |
 | ring_nwell_large | 60 x 40 hole, two rows | 2631.11 | 0 | |
+| mim_array_small | 2 x 2 units of 5 x 5, one capacitor | 882.85 | 11.33 | |
+| mim_array_medium | 4 x 4 units of 5 x 5, 12 in A and 4 in B | 2333.23 | 17.14 | |
+| mim_array_large | 6 x 6 units of 6 x 6, 24 in A and 12 in B | 5141.78 | 25.21 | |
 
 Drawn area is the bounding box of the cell's GDS, including the implant
 around the taps. Utilisation is the summed gate area of the active devices
-over the drawn area, so a ring, which has no device, reads 0. The last
+(the capm area of the active units in a MIM array) over the drawn area,
+so a ring, which has no device, reads 0. The last
 column is the `match` bench's figure, the largest magnitude over tt,
 ss_hot_low and ff_cold_high. For a pair it is the systematic offset, the
 gate difference of the two sides at 10 uA each with both drains held at
@@ -207,6 +269,24 @@ and OUT held at the voltage of REF. All figures come from
 `signoff run signoff/prims.toml` on 2026-12-24, which printed them as the
 `area_um2`, `utilisation` and `match` figures. The small cells are mostly
 routing, because the spines and the taps take more area than the gates.
+
+Extraction adds wiring capacitance to every MIM array. The table sums
+the wiring capacitors in the netlists that the same run extracted
+(`build/signoff/prims/netlists`), and gives the share of each capacitor's
+value in the kit's SPICE model.
+
+| cell | top plates to BOT | BOT to B | top plates to B | TOPA to TOPB |
+|---|---|---|---|---|
+| mim_array_small | 18.01 fF (8.5 % of TOP) | 20.45 fF | 1.20 fF | |
+| mim_array_medium | 59.32 fF (9.3 % of A), 29.37 fF (13.8 % of B) | 44.55 fF | 6.80 fF | 3.10 fF |
+| mim_array_large | 154.21 fF (8.5 % of A), 97.75 fF (10.8 % of B) | 90.36 fF | 14.19 fF | 11.30 fF |
+
+Of the top plates' share, 2.61 fF a unit is what Magic extracts between
+the plates of a lone kit unit, from the metal4 over the metal3 under the
+capm. The rest comes from the routing around the units. Every row with a
+unit of B has a track of B, so B has more track for each unit than A,
+and the ratio of A to B is about 4 % lower after extraction than drawn in
+the medium array and 2 % lower in the large one.
 
 signoff's LVS stops on every ring with "the schematic holds no device"
 before netgen runs, so no ring is matched by signoff. That item stands in
@@ -233,7 +313,9 @@ from elsewhere in `tests/fixtures/`.
 | `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
-| `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
+| `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size |
+| `mim_value.test` | each built array's capacitance at every top plate from ngspice `.ac` at 1 MHz, within 2 % of the hand value, an array with every unit written twice, a ratioed array with TOPA and BOT swapped, both edges of the band, missing or garbled netlists and missing kit figures |
+| `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, MIM units in an extracted netlist, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`
 figures copied from `build/signoff/prims/report.json` of the run named
