@@ -121,5 +121,5 @@ proc okaweave::pnp_array {args} {
 # write the subcircuit of a drawn pnp array
 # Nodes follow the kit's subcircuit: collector, base, emitter.
 proc okaweave::pnp_array_spice {layout} {
-    return [okaweave::draw::subckt $layout {c b e} 0]
+    return [okaweave::draw::subckt $layout {c b e} {} XQ]
 }

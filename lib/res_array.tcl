@@ -160,19 +160,7 @@ proc okaweave::res_array {args} {
 }
 
 # write the subcircuit of a drawn resistor array
+# The kit's fixed-width models take no W, so each segment gets L alone.
 proc okaweave::res_array_spice {layout} {
-    set cell [dict get $layout cell]
-    set lines [list "* $cell, written by okaweave from the generator's device list" \
-        ".subckt $cell [join [dict get $layout ports]]"]
-    set count [dict create dummy 0 active 0]
-    foreach device [dict get $layout devices] {
-        set role [dict get $device role]
-        dict incr count $role
-        set name [expr {$role eq "dummy" ? "XD" : "XR"}][dict get $count $role]
-        set terminals [lmap terminal {r0 r1 b} {dict get $device $terminal}]
-        lappend lines [format "%s %s %s L=%s" $name [join $terminals] \
-            [dict get $device model] [dict get $device l]]
-    }
-    lappend lines ".ends $cell" ""
-    return [join $lines \n]
+    return [okaweave::draw::subckt $layout {r0 r1 b} {L l} XR]
 }

@@ -105,6 +105,9 @@ test dict-garbled "a dict without the device area stops" -body {
 test extracted-areas "gate areas per cell, dummies left out" -body {
     utilisation_extracted_areas [file join $root tests cases extracted_pair.spice]
 } -result {case_pair 2.5 case_other 1.0}
+test extracted-mim "MIM plate areas, the dummy with both plates on BOT left out" -body {
+    utilisation_extracted_areas [file join $root tests cases extracted_mim.spice]
+} -result {case_mim 49.0}
 test extracted-pnp "pnp emitter areas per cell, the dummy left out" -body {
     dict map {cell area} [utilisation_extracted_areas [file join $root tests cases extracted_pnp.spice]] {
         format %.4f $area

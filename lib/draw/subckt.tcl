@@ -1,9 +1,10 @@
 # SPICE subcircuit from a generator's dict
 
 # write the subcircuit, one instance per drawn device
-# terminals names the device keys in the model's node order. A fixed kit
-# device takes no W and L, so sized 0 leaves them out.
-proc okaweave::draw::subckt {layout {terminals {d g s b}} {sized 1}} {
+# terminals names the device keys in the model's node order, parameters
+# pairs each netlist parameter with its device key, and prefix starts the
+# active instances' names.
+proc okaweave::draw::subckt {layout {terminals {d g s b}} {parameters {W w L l}} {prefix XM}} {
     set cell [dict get $layout cell]
     set lines [list "* $cell, written by okaweave from the generator's device list" \
         ".subckt $cell [join [dict get $layout ports]]"]
@@ -11,13 +12,12 @@ proc okaweave::draw::subckt {layout {terminals {d g s b}} {sized 1}} {
     foreach device [dict get $layout devices] {
         set kind [expr {[dict get $device role] eq "dummy" ? "dummy" : "active"}]
         dict incr count $kind
-        set name [expr {$kind eq "dummy" ? "XD" : "XM"}][dict get $count $kind]
-        set nodes [lmap terminal $terminals {dict get $device $terminal}]
-        set line [format "%s %s %s" $name [join $nodes] [dict get $device model]]
-        if {$sized} {
-            append line [format " W=%s L=%s" [dict get $device w] [dict get $device l]]
+        set name [expr {$kind eq "dummy" ? "XD" : $prefix}][dict get $count $kind]
+        set words [list $name {*}[lmap terminal $terminals {dict get $device $terminal}] [dict get $device model]]
+        foreach {parameter key} $parameters {
+            lappend words $parameter=[dict get $device $key]
         }
-        lappend lines $line
+        lappend lines [join $words]
     }
     lappend lines ".ends $cell" ""
     return [join $lines \n]

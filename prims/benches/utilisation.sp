@@ -1,9 +1,10 @@
 * okaweave library utilisation
 * Every cell is placed with its drains on one rail and its sources on the
 * other, every n-well ring on the supply, every p-tap ring on ground,
-* every resistor array across the supply with its tap left open and every
-* pnp array with all its ports on ground, so that signoff supplies its
-* extracted netlist; the post step reads that netlist with each cell's GDS.
+* every capacitor's top plates on the supply, every resistor array across
+* the supply with its tap left open and every pnp array with all its ports
+* on ground, so that signoff supplies its extracted netlist; the post step
+* reads that netlist with each cell's GDS.
 
 Vsupply vdd 0 {vdd}
 Xpid_small vdd vdd 0 0 0 0 pair_interdigitated_small
@@ -25,6 +26,9 @@ Xrpt_large 0 ring_ptap_large
 Xrnw_small vdd ring_nwell_small
 Xrnw_medium vdd ring_nwell_medium
 Xrnw_large vdd ring_nwell_large
+Xmim_small vdd 0 0 mim_array_small
+Xmim_medium vdd vdd 0 0 mim_array_medium
+Xmim_large vdd vdd 0 0 mim_array_large
 Xres_small vdd 0 0 res_array_small
 Xres_medium vdd 0 tap_res_medium 0 res_array_medium
 Xres_large vdd 0 tap_res_large 0 res_array_large

@@ -42,11 +42,11 @@ proc utilisation_device_area {root cell} {
 }
 
 # Summed device area of each subcircuit of an extracted netlist, in um2:
-# gates, resistor bodies and pnp emitters. A tied-off dummy (a transistor
-# with drain, gate and source on one net, a resistor with both ends on one
-# net, a pnp with its emitter on the base) is left out. A node's net is
-# its name up to the first "__", as signoff's extraction names the pieces
-# of a net.
+# gates, MIM plates, resistor bodies and pnp emitters. A tied-off dummy (a
+# transistor with drain, gate and source on one net, a capacitor or a
+# resistor with both ends on one net, a pnp with its emitter on the base)
+# is left out. A node's net is its name up to the first "__", as
+# signoff's extraction names the pieces of a net.
 proc utilisation_extracted_areas {file} {
     if {![file readable $file]} {
         error "utilisation: can't read the extracted netlist $file"
@@ -91,7 +91,7 @@ proc utilisation_extracted_areas {file} {
 # Magic writes a fixed-width res_high_po with its length alone and a pnp
 # with no size at all, so those sizes come from the model name.
 proc utilisation_device {line words file} {
-    set model [lsearch -inline -regexp $words {^sky130_fd_pr__(\S*fet\S*|res_high_po(_\d+p\d+)?|pnp_05v5_w\d+p\d+l\d+p\d+)$}]
+    set model [lsearch -inline -regexp $words {^sky130_fd_pr__(\S*fet\S*|cap_mim\S*|res_high_po(_\d+p\d+)?|pnp_05v5_w\d+p\d+l\d+p\d+)$}]
     switch -glob -- $model {
         "" {
             return ""
@@ -99,6 +99,10 @@ proc utilisation_device {line words file} {
         *pnp_05v5* {
             regexp {_w(\d+)p(\d+)l(\d+)p(\d+)$} $model -> w_whole w_part l_whole l_part
             return [list [lrange $words 2 3] [expr {"$w_whole.$w_part" * "$l_whole.$l_part"}]]
+        }
+        *cap_mim* {
+            set tied [lrange $words 1 2]
+            regexp {\sw=(\S+)} $line -> w
         }
         *res_high_po* {
             set tied [lrange $words 1 2]
