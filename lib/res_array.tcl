@@ -10,14 +10,7 @@ proc okaweave::draw::res_options {arguments} {
     set options [arguments res_array \
         [dict create w 1.41 l 5 fingers 4 ratio 0 kit $okaweave::kit] $arguments]
 
-    # kit
-    set kit [dict get $options kit]
-    if {$kit ne $okaweave::kit} {
-        error "res_array: -kit $kit is not supported (okaweave draws for $okaweave::kit)"
-    }
-    if {[info commands ::sky130::sky130_fd_pr__res_high_po_0p35_draw] eq ""} {
-        error "res_array: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
-    }
+    kit_check res_array ::sky130::sky130_fd_pr__res_high_po_0p35_draw $options
 
     # width from the kit's list
     set w [dict get $options w]

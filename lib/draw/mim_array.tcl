@@ -7,7 +7,7 @@ proc okaweave::draw::mim_options {generator arguments} {
     set model sky130_fd_pr__cap_mim_m3_1
     set options [arguments $generator \
         [dict create w 5 l 5 fingers 2 rows 2 ratio 0 kit $okaweave::kit] $arguments]
-    kit_check $generator $model $options
+    kit_check $generator ::sky130::${model}_defaults $options
     set kit_defaults [::sky130::${model}_defaults]
 
     # unit size

@@ -4,7 +4,7 @@
 proc okaweave::draw::options {generator model defaults arguments} {
     set options [arguments $generator $defaults $arguments]
 
-    kit_check $generator $model $options
+    kit_check $generator ::sky130::${model}_defaults $options
     set kit_defaults [::sky130::${model}_defaults]
 
     # lengths
@@ -22,13 +22,13 @@ proc okaweave::draw::options {generator model defaults arguments} {
     return $options
 }
 
-# check the kit name and that its generator for the model is loaded
-proc okaweave::draw::kit_check {generator model options} {
+# check the kit name, and that the kit command the generator needs is loaded
+proc okaweave::draw::kit_check {generator command options} {
     set kit [dict get $options kit]
     if {$kit ne $okaweave::kit} {
-        error "$generator: kit $kit is not supported (okaweave draws for $okaweave::kit)"
+        error "$generator: -kit $kit is not supported (okaweave draws for $okaweave::kit)"
     }
-    if {[info commands ::sky130::${model}_defaults] eq ""} {
+    if {[info commands $command] eq ""} {
         error "$generator: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
     }
 }

@@ -16,14 +16,7 @@ proc okaweave::draw::pnp_options {generator arguments} {
     set options [arguments $generator \
         [dict create w 0.68 l 0.68 fingers 1 ratio 8 dummies 0 kit $okaweave::kit] $arguments]
 
-    # kit
-    set kit [dict get $options kit]
-    if {$kit ne $okaweave::kit} {
-        error "$generator: -kit $kit is not supported (okaweave draws for $okaweave::kit)"
-    }
-    if {[info commands ::sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68_draw] eq ""} {
-        error "$generator: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
-    }
+    kit_check $generator ::sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68_draw $options
 
     # emitter size, one of the kit's two
     foreach key {w l} {

@@ -7,14 +7,7 @@ proc okaweave::draw::ring_options {generator kind arguments} {
     set options [arguments $generator \
         [dict create w 10 l 10 fingers 1 ratio 1 kit $okaweave::kit] $arguments]
 
-    # kit
-    set kit [dict get $options kit]
-    if {$kit ne $okaweave::kit} {
-        error "$generator: -kit $kit is not supported (okaweave draws for $okaweave::kit)"
-    }
-    if {[info commands ::sky130::guard_ring] eq ""} {
-        error "$generator: the $kit device generators are not loaded (run inside Magic with the kit's magicrc)"
-    }
+    kit_check $generator ::sky130::guard_ring $options
 
     # inner box
     variable ring_hole
