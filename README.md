@@ -416,7 +416,9 @@ the whole ring.
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own process,
 the `*.magic.test` files inside Magic, and ends with a line
-`N passed, N failed`. The Magic tests share `tests/magic_helpers.tcl`,
+`N passed, N failed`. Files run side by side, one for each core, or as
+many as `OKAWEAVE_JOBS` gives, and the ngspice files start first because
+they take longest. The Magic tests share `tests/magic_helpers.tcl`,
 which draws into a fresh scratch cell and counts errors in Magic's full
 rules. A failing case named in `signoff/pending` as
 `okaweave:test:NAME` is counted as a listed miss, and CI fails if such a
