@@ -13,6 +13,8 @@ set scratch [file join [file normalize /tmp] okaweave_mim_value_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
+source [file join $root tests ngspice_helpers.tcl]
+
 # carea in fF/um2 and cperi in fF/um from the kit's MIM defaults
 proc kit_figures {file} {
     if {![file readable $file]} {
@@ -34,46 +36,41 @@ proc hand_value {units w l} {
     return [expr {$units * ($carea * $w * $l + $cperi * 2 * ($w + $l))}]
 }
 
-# Capacitance in fF seen at one port of an array subcircuit at tt, from
-# the current into that port at 1 MHz with 1 V AC on it and every other
-# port held at 0 V. Anything short of a clean run with one printed value
-# is an error.
+# Capacitance in fF seen at one port of array subcircuits at tt, all in
+# one deck, from the current into that port at 1 MHz with 1 V AC on it and
+# every other port held at 0 V. Each measurement is a name, a netlist, the
+# cell, its ports and the port measured, and its instance has sources of
+# its own.
+proc port_capacitances {measurements} {
+    set netlists {}
+    set circuit {}
+    set measures [dict create]
+    set k 0
+    foreach measurement $measurements {
+        lassign $measurement name netlist cell ports port
+        if {![file readable $netlist]} {
+            error "mim_value: can't read $netlist"
+        }
+        if {$port ni $ports} {
+            error "mim_value: $cell has no port $port (ports $ports)"
+        }
+        incr k
+        set nodes [lmap port_name $ports {string cat [string tolower $port_name] $k}]
+        lappend circuit "X$k [join $nodes] $cell"
+        foreach port_name $ports node $nodes {
+            lappend circuit "V$node $node 0 dc 0 ac [expr {$port_name eq $port ? 1 : 0}]"
+        }
+        lappend netlists $netlist
+        set drive v[string tolower $port]$k
+        dict set measures $name "-imag(i($drive)) / (2 * pi * 1e6) * 1e15"
+    }
+    return [ngspice_values mim_value capacitance $netlists $circuit "ac lin 1 1meg 1meg" $measures]
+}
+
+# one port in a deck of its own
 proc port_capacitance {netlist cell ports port} {
-    if {![file readable $netlist]} {
-        error "mim_value: can't read $netlist"
-    }
-    if {$port ni $ports} {
-        error "mim_value: $cell has no port $port (ports $ports)"
-    }
-    set folder [file join $::scratch ${cell}_$port[incr ::run_count]]
-    file mkdir $folder
-
-    # one thread for each ngspice run
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set nodes [lmap name $ports {string tolower $name}]
-    set sources {}
-    foreach name $ports node $nodes {
-        lappend sources "V$node $node 0 dc 0 ac [expr {$name eq $port ? 1 : 0}]"
-    }
-    set drive v[string tolower $port]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [list "* $cell capacitance at $port" \
-        ".lib $::models tt" ".include $netlist" ".temp 27" \
-        "X1 [join $nodes] $cell" {*}$sources \
-        ".control" "ac lin 1 1meg 1meg" \
-        "let capacitance = -imag(i($drive)) / (2 * pi * 1e6) * 1e15" \
-        "print capacitance" ".endc" ".end"] \n]
-    close $channel
-
-    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b deck.sp" 2>@1} output]
-    if {[regexp -line {^\s*capacitance = (\S+)\s*$} $output -> value] == 0
-        || ![string is double -strict $value] || [regexp -nocase {error} $output]} {
-        error "mim_value: ngspice gave no capacitance for $cell at $port (exit status $status)\n$output"
-    }
-    return $value
+    set measurement [list value $netlist $cell $ports $port]
+    return [dict get [port_capacitances [list $measurement]] value]
 }
 
 # measured value within a fraction of the hand value
@@ -81,12 +78,12 @@ proc value_holds {measured hand tolerance} {
     return [expr {abs($measured / $hand - 1) <= $tolerance + 1e-12}]
 }
 
-# copy a built netlist with a change made to its text
+# copy a built netlist with a change made to its text, under a new name
 proc planted_netlist {cell name change} {
     set channel [open [file join $::root build spice $cell.spice]]
     set text [read $channel]
     close $channel
-    set text [$change $text]
+    set text [renamed_subckt [$change $text] $cell ${cell}_$name]
     set file [file join $::scratch ${cell}_$name.spice]
     set channel [open $file w]
     puts -nonewline $channel $text
@@ -104,7 +101,33 @@ proc swapped {text} {
     return [regsub -line {^(\.subckt \S+) (\S+) (\S+) (\S+) (\S+)$} $text {\1 \4 \3 \2 \5}]
 }
 
-set run_count 0
+# ports of an array, then the active units behind each top plate
+proc top_plates {options} {
+    set active [expr {[dict get $options -rows] * [dict get $options -fingers]}]
+    set ratio [expr {[dict exists $options -ratio] ? [dict get $options -ratio] : 0}]
+    if {$ratio == 0} {
+        return [list {TOP BOT B} [list TOP $active]]
+    }
+    return [list {TOPA TOPB BOT B} [list TOPA [expr {$active - $ratio}] TOPB $ratio]]
+}
+
+# Measure every top plate of every built array and both planted arrays in
+# one deck, because each run spends about 6 s loading the kit's models.
+proc shared_deck {} {
+    set measurements {}
+    foreach {cell call} [dict filter $::okaweave::sizes key mim_array_*] {
+        set netlist [file join $::root build spice $cell.spice]
+        lassign [top_plates [lrange $call 1 end]] ports counts
+        foreach port [dict keys $counts] {
+            lappend measurements [list [string tolower ${cell}_$port] $netlist $cell $ports $port]
+        }
+    }
+    set doubled [planted_netlist mim_array_small doubled doubled]
+    lappend measurements [list doubled $doubled mim_array_small_doubled {TOP BOT B} TOP]
+    set swapped [planted_netlist mim_array_medium swapped swapped]
+    lappend measurements [list swapped $swapped mim_array_medium_swapped {TOPA TOPB BOT B} TOPA]
+    return [port_capacitances $measurements]
+}
 
 # The kit's SPICE model adds 0.15 um to each edge and has no perimeter
 # term, so it reads 1.2 to 1.4 % below the hand value for the 5 and 6 um
@@ -116,19 +139,10 @@ foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
     set options [lrange $call 1 end]
     set w [dict get $options -w]
     set l [dict get $options -l]
-    set active [expr {[dict get $options -rows] * [dict get $options -fingers]}]
-    set ratio [expr {[dict exists $options -ratio] ? [dict get $options -ratio] : 0}]
-    set netlist [file join $root build spice $cell.spice]
-    if {$ratio == 0} {
-        set ports {TOP BOT B}
-        set counts [list TOP $active]
-    } else {
-        set ports {TOPA TOPB BOT B}
-        set counts [list TOPA [expr {$active - $ratio}] TOPB $ratio]
-    }
+    lassign [top_plates $options] ports counts
     foreach {port units} $counts {
         test value-$cell-$port "$cell reads $units units at $port in ngspice" -body {
-            set measured [port_capacitance $netlist $cell $ports $port]
+            set measured [shared_value shared_deck [string tolower ${cell}_$port]]
             set hand [hand_value $units $w $l]
             puts [format "mim_value: %s %s %.2f fF against %.2f fF by hand (%+.2f %%)" \
                 $cell $port $measured $hand [expr {100 * ($measured / $hand - 1)}]]
@@ -139,14 +153,15 @@ foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
 
 # the check itself
 test value-doubled "a cell with every unit written twice reads twice its value and fails" -body {
-    set measured [port_capacitance [planted_netlist mim_array_small doubled doubled] \
-        mim_array_small {TOP BOT B} TOP]
+    set measured [shared_value shared_deck doubled]
     set hand [hand_value 4 5 5]
+    puts [format "mim_value: doubled mim_array_small TOP %.2f fF against %.2f fF by hand" $measured $hand]
     list [value_holds $measured $hand $tolerance] [value_holds [expr {$measured / 2}] $hand $tolerance]
 } -result {0 1}
 test value-swapped "a ratioed cell with TOPA and BOT swapped reads A and B together at TOPA and fails" -body {
-    set measured [port_capacitance [planted_netlist mim_array_medium swapped swapped] \
-        mim_array_medium {TOPA TOPB BOT B} TOPA]
+    set measured [shared_value shared_deck swapped]
+    puts [format "mim_value: swapped mim_array_medium TOPA %.2f fF against %.2f fF by hand for 16 units" \
+        $measured [hand_value 16 5 5]]
     list [value_holds $measured [hand_value 12 5 5] $tolerance] \
         [value_holds $measured [hand_value 16 5 5] $tolerance]
 } -result {0 1}
@@ -166,6 +181,9 @@ test value-garbled "a garbled netlist stops" -body {
 test value-port "a port the cell doesn't have stops" -body {
     port_capacitance [file join $root build spice mim_array_small.spice] mim_array_small {TOP BOT B} TOPA
 } -returnCodes error -match glob -result {*has no port TOPA*}
+test value-deck-short "a deck that prints one value fewer than it measures stops" -body {
+    ngspice_read mim_value capacitance {small_top large_topb} "capacitance_small_top = 2.121800e+02\n" 0
+} -returnCodes error -match glob -result {*ngspice gave no capacitance, no number printed for large_topb*}
 test value-kit-missing "missing kit figures stop" -body {
     kit_figures [file join $scratch none.tcl]
 } -returnCodes error -match glob -result {*can't read the kit's device generators*}

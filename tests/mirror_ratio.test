@@ -12,48 +12,46 @@ set scratch [file join [file normalize /tmp] okaweave_mirror_ratio_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# Output over reference current of a mirror subcircuit at tt, 1.8 V and
-# 27 C, with 10 uA into the reference and the output held at the
-# reference's voltage. Anything short of a clean run with one printed
-# ratio is an error.
+source [file join $root tests ngspice_helpers.tcl]
+
+# Output over reference current of mirror subcircuits at tt, 1.8 V and
+# 27 C, all in one deck. Each measurement is a name, a netlist, the cell
+# and its polarity, and its instance has sources of its own, with 10 uA
+# into the reference and the output held at the reference's voltage.
+proc mirror_ratios {measurements} {
+    set netlists {}
+    set circuit {}
+    set measures [dict create]
+    set k 0
+    foreach measurement $measurements {
+        lassign $measurement name netlist cell polarity
+        if {![file readable $netlist]} {
+            error "mirror_ratio: can't read $netlist"
+        }
+        incr k
+        switch -- $polarity {
+            n {
+                lappend circuit "X$k ref$k out$k 0 0 $cell" \
+                    "Iref$k vdd$k ref$k 10u" "Vout$k hold$k out$k 0"
+            }
+            p {
+                lappend circuit "X$k ref$k out$k vdd$k vdd$k $cell" \
+                    "Iref$k ref$k 0 10u" "Vout$k out$k hold$k 0"
+            }
+            default {
+                error "mirror_ratio: polarity must be n or p, got '$polarity'"
+            }
+        }
+        lappend circuit "Vsupply$k vdd$k 0 1.8" "Ehold$k hold$k 0 ref$k 0 1"
+        lappend netlists $netlist
+        dict set measures $name "i(vout$k) / 10u"
+    }
+    return [ngspice_values mirror_ratio ratio $netlists $circuit op $measures]
+}
+
+# one mirror in a deck of its own
 proc mirror_ratio {netlist cell polarity} {
-    if {![file readable $netlist]} {
-        error "mirror_ratio: can't read $netlist"
-    }
-    switch -- $polarity {
-        n {
-            set instance "X1 ref out 0 0 $cell"
-            set sources "Iref vdd ref 10u\nVout hold out 0"
-        }
-        p {
-            set instance "X1 ref out vdd vdd $cell"
-            set sources "Iref ref 0 10u\nVout out hold 0"
-        }
-        default {
-            error "mirror_ratio: polarity must be n or p, got '$polarity'"
-        }
-    }
-    set folder [file join $::scratch $cell]
-    file mkdir $folder
-
-    # one thread for each ngspice run
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [list "* $cell ratio" \
-        ".lib $::models tt" ".include $netlist" ".temp 27" \
-        "Vsupply vdd 0 1.8" $instance $sources "Ehold hold 0 ref 0 1" \
-        ".control" "op" "let ratio = i(vout) / 10u" "print ratio" ".endc" ".end"] \n]
-    close $channel
-
-    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b deck.sp" 2>@1} output]
-    if {[regexp -line {^\s*ratio = (\S+)\s*$} $output -> ratio] == 0
-        || ![string is double -strict $ratio] || [regexp -nocase {error} $output]} {
-        error "mirror_ratio: ngspice gave no ratio for $cell (exit status $status)\n$output"
-    }
-    return $ratio
+    return [dict get [mirror_ratios [list [list ratio $netlist $cell $polarity]]] ratio]
 }
 
 # measured ratio within a fraction of the hand ratio N
@@ -61,17 +59,33 @@ proc ratio_holds {measured hand tolerance} {
     return [expr {abs($measured / $hand - 1) <= $tolerance + 1e-12}]
 }
 
-# swap the reference and output ports of a subcircuit
+# swap the reference and output ports of a subcircuit, under a new name
 proc swapped_netlist {netlist cell} {
     set channel [open $netlist]
     set text [read $channel]
     close $channel
     set text [string map [list ".subckt $cell REF OUT S B" ".subckt $cell OUT REF S B"] $text]
+    set text [renamed_subckt $text $cell ${cell}_swapped]
     set file [file join $::scratch ${cell}_swapped.spice]
     set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
     return $file
+}
+
+# Measure every built mirror and the swapped one in one deck, because
+# each run spends about 6 s loading the kit's models.
+proc shared_deck {} {
+    set measurements {}
+    foreach {cell call} $::okaweave::sizes {
+        if {[string match mirror_* $cell]} {
+            set netlist [file join $::root build spice $cell.spice]
+            lappend measurements [list $cell $netlist $cell [string index $cell 7]]
+        }
+    }
+    set swapped [swapped_netlist [file join $::root build spice mirror_nfet_medium.spice] mirror_nfet_medium]
+    lappend measurements [list swapped $swapped mirror_nfet_medium_swapped n]
+    return [mirror_ratios $measurements]
 }
 
 # Each built mirror against its hand ratio N. The 2% band holds the
@@ -82,10 +96,8 @@ foreach {cell call} $okaweave::sizes {
         continue
     }
     set ratio [dict get [lrange $call 1 end] -ratio]
-    set polarity [string index $cell 7]
-    set netlist [file join $root build spice $cell.spice]
     test ratio-$cell "$cell reads 1:$ratio in ngspice" -body {
-        set measured [mirror_ratio $netlist $cell $polarity]
+        set measured [shared_value shared_deck $cell]
         puts "mirror_ratio: $cell [format %.4f $measured] against $ratio"
         ratio_holds $measured $ratio 0.02
     } -result 1
@@ -93,8 +105,8 @@ foreach {cell call} $okaweave::sizes {
 
 # the check itself
 test ratio-swapped "a mirror with reference and output swapped fails its ratio" -body {
-    set netlist [swapped_netlist [file join $root build spice mirror_nfet_medium.spice] mirror_nfet_medium]
-    set measured [mirror_ratio $netlist mirror_nfet_medium n]
+    set measured [shared_value shared_deck swapped]
+    puts "mirror_ratio: swapped mirror_nfet_medium [format %.4f $measured] against 0.5"
     list [ratio_holds $measured 2 0.02] [expr {abs($measured - 0.5) < 0.02}]
 } -result {0 1}
 test ratio-band-edges "2% of the hand ratio holds, just past it fails, in both directions" -body {
@@ -110,6 +122,22 @@ test ratio-garbled "a garbled netlist stops" -body {
 test ratio-polarity "an unknown polarity stops" -body {
     mirror_ratio [file join $root build spice mirror_nfet_medium.spice] mirror_nfet_medium x
 } -returnCodes error -match glob -result {*polarity must be n or p*}
+test ratio-deck-short "a deck that prints one ratio fewer than it measures stops" -body {
+    ngspice_read mirror_ratio ratio {small large} "ratio_small = 1.000000e+00\n" 0
+} -returnCodes error -match glob -result {*ngspice gave no ratio, no number printed for large*}
+test ratio-deck-nan "a ratio printed as nan stops" -body {
+    ngspice_read mirror_ratio ratio {small} "ratio_small = nan\n" 0
+} -returnCodes error -match glob -result {*ngspice gave no ratio, no number printed for small*}
+test ratio-deck-twice "a planted copy that keeps the built cell's name stops before ngspice runs" -body {
+    set netlist [file join $root build spice mirror_nfet_medium.spice]
+    set copy [file join $scratch mirror_nfet_medium_copy.spice]
+    file copy -force $netlist $copy
+    mirror_ratios [list [list built $netlist mirror_nfet_medium n] [list copy $copy mirror_nfet_medium n]]
+} -returnCodes error -match glob -result {*subcircuit mirror_nfet_medium is defined in both*}
+test ratio-rename-none "a planted copy without the cell's subcircuit stops" -body {
+    renamed_subckt ".subckt mirror_nfet_small REF OUT S B\n.ends mirror_nfet_small\n" \
+        mirror_nfet_medium mirror_nfet_medium_swapped
+} -returnCodes error -match glob -result {*0 subcircuits named mirror_nfet_medium*}
 
 file delete -force $scratch
 cleanupTests

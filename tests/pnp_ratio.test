@@ -12,37 +12,35 @@ set scratch [file join [file normalize /tmp] okaweave_pnp_ratio_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
+source [file join $root tests ngspice_helpers.tcl]
+
 # Emitter current of the outer group over that of the unit, from .op at
-# tt and 27 C. Base and collector sit at 0 V, and one 0.65 V source drives
-# both emitters through its own 0 V sense source, so both groups see the
-# same emitter-base voltage. Anything short of a clean run with one
-# printed ratio is an error.
+# tt and 27 C, for array subcircuits all in one deck. Base and collector
+# sit at 0 V, and one 0.65 V source for each array drives both emitters
+# through its own 0 V sense source, so both groups see the same
+# emitter-base voltage. Each measurement is a name, a netlist and the cell.
+proc pnp_ratios {measurements} {
+    set netlists {}
+    set circuit {}
+    set measures [dict create]
+    set k 0
+    foreach measurement $measurements {
+        lassign $measurement name netlist cell
+        if {![file readable $netlist]} {
+            error "pnp_ratio: can't read $netlist"
+        }
+        incr k
+        lappend circuit "Vemitter$k emitter$k 0 0.65" "Vunit$k emitter$k eu$k 0" \
+            "Vouter$k emitter$k en$k 0" "X$k eu$k en$k 0 0 $cell"
+        lappend netlists $netlist
+        dict set measures $name "i(vouter$k) / i(vunit$k)"
+    }
+    return [ngspice_values pnp_ratio ratio $netlists $circuit op $measures]
+}
+
+# one array in a deck of its own
 proc pnp_ratio {netlist cell} {
-    if {![file readable $netlist]} {
-        error "pnp_ratio: can't read $netlist"
-    }
-    set folder [file join $::scratch $cell]
-    file mkdir $folder
-
-    # one thread for each ngspice run
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [list "* $cell emitter ratio" \
-        ".lib $::models tt" ".include $netlist" ".temp 27" \
-        "Vemitter emitter 0 0.65" "Vunit emitter eu 0" "Vouter emitter en 0" \
-        "X1 eu en 0 0 $cell" \
-        ".control" "op" "let ratio = i(vouter) / i(vunit)" "print ratio" ".endc" ".end"] \n]
-    close $channel
-
-    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b deck.sp" 2>@1} output]
-    if {[regexp -line {^\s*ratio = (\S+)\s*$} $output -> ratio] == 0
-        || ![string is double -strict $ratio] || [regexp -nocase {error} $output]} {
-        error "pnp_ratio: ngspice gave no ratio for $cell (exit status $status)\n$output"
-    }
-    return $ratio
+    return [dict get [pnp_ratios [list [list ratio $netlist $cell]]] ratio]
 }
 
 # measured ratio within a fraction of the hand ratio
@@ -50,17 +48,32 @@ proc ratio_holds {measured hand tolerance} {
     return [expr {abs($measured / $hand - 1) <= $tolerance + 1e-12}]
 }
 
-# swap the unit and outer emitter ports of a subcircuit
+# swap the unit and outer emitter ports of a subcircuit, under a new name
 proc swapped_netlist {netlist cell} {
     set channel [open $netlist]
     set text [read $channel]
     close $channel
     set text [string map [list ".subckt $cell EU EN B C" ".subckt $cell EN EU B C"] $text]
+    set text [renamed_subckt $text $cell ${cell}_swapped]
     set file [file join $::scratch ${cell}_swapped.spice]
     set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
     return $file
+}
+
+# Measure every built array and the swapped one in one deck, because each
+# run spends about 6 s loading the kit's models.
+proc shared_deck {} {
+    set measurements {}
+    foreach {cell call} $::okaweave::sizes {
+        if {[string match pnp_array_* $cell]} {
+            lappend measurements [list $cell [file join $::root build spice $cell.spice] $cell]
+        }
+    }
+    set swapped [swapped_netlist [file join $::root build spice pnp_array_small.spice] pnp_array_small]
+    lappend measurements [list swapped $swapped pnp_array_small_swapped]
+    return [pnp_ratios $measurements]
 }
 
 # Each built array against its outer unit count. The generated netlist
@@ -72,9 +85,8 @@ foreach {cell call} $okaweave::sizes {
         continue
     }
     set ratio [dict get [lrange $call 1 end] -ratio]
-    set netlist [file join $root build spice $cell.spice]
     test ratio-$cell "$cell reads 1:$ratio in ngspice" -body {
-        set measured [pnp_ratio $netlist $cell]
+        set measured [shared_value shared_deck $cell]
         puts "pnp_ratio: $cell [format %.4f $measured] against $ratio"
         ratio_holds $measured $ratio 0.01
     } -result 1
@@ -82,8 +94,8 @@ foreach {cell call} $okaweave::sizes {
 
 # the check itself
 test ratio-swapped "an array with its emitters swapped reads 1/8 and fails" -body {
-    set netlist [swapped_netlist [file join $root build spice pnp_array_small.spice] pnp_array_small]
-    set measured [pnp_ratio $netlist pnp_array_small]
+    set measured [shared_value shared_deck swapped]
+    puts "pnp_ratio: swapped pnp_array_small [format %.4f $measured] against 0.125"
     list [ratio_holds $measured 8 0.01] [expr {abs($measured - 0.125) < 0.00125}]
 } -result {0 1}
 test ratio-band-edges "1% of the hand ratio holds, just past it fails, in both directions" -body {
@@ -96,6 +108,9 @@ test ratio-missing "a missing netlist stops" -body {
 test ratio-garbled "a garbled netlist stops" -body {
     pnp_ratio [file join $root tests cases pnp_garbled.spice] pnp_array_small
 } -returnCodes error -match glob -result {*ngspice gave no ratio*}
+test ratio-deck-short "a deck that prints one ratio fewer than it measures stops" -body {
+    ngspice_read pnp_ratio ratio {pnp_array_small swapped} "ratio_pnp_array_small = 8.000000e+00\n" 0
+} -returnCodes error -match glob -result {*ngspice gave no ratio, no number printed for swapped*}
 
 file delete -force $scratch
 cleanupTests

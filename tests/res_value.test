@@ -12,6 +12,8 @@ set scratch [file join [file normalize /tmp] okaweave_res_value_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
+source [file join $root tests ngspice_helpers.tcl]
+
 # Hand value from the scalable res_high_po of the kit's combined models
 # (libs.tech/combined/continuous/models_resistors.spice), which ngspice
 # simulates here, because each fixed-width model is a wrapper onto it.
@@ -31,37 +33,35 @@ proc res_hand {w l segments} {
     return [expr {$segments * ($head + $body)}]
 }
 
-# Resistance between two ports of an array subcircuit at tt, 27 C, with
-# 0.1 V across them and B on ground. Other ports are left open. Anything
-# short of a clean run with one printed value is an error.
+# Resistance between two ports of array subcircuits at tt, all in one
+# deck, with 0.1 V across them and B on ground. Other ports are left open.
+# Each measurement is a name, a netlist, the cell, its ports and the two
+# ports measured, and its instance has a source of its own.
+proc res_values {measurements} {
+    set netlists {}
+    set circuit {}
+    set measures [dict create]
+    set k 0
+    foreach measurement $measurements {
+        lassign $measurement name netlist cell ports from to
+        if {![file readable $netlist]} {
+            error "res_value: can't read $netlist"
+        }
+        incr k
+        set nodes [lmap port $ports {
+            expr {$port eq "B" || $port eq $to ? 0 : "[string tolower $port]$k"}
+        }]
+        lappend circuit "X$k [join $nodes] $cell" "Vprobe$k [string tolower $from]$k 0 0.1"
+        lappend netlists $netlist
+        dict set measures $name "-0.1 / i(vprobe$k)"
+    }
+    return [ngspice_values res_value resistance $netlists $circuit op $measures]
+}
+
+# one pair of ports in a deck of its own
 proc res_value {netlist cell ports from to} {
-    if {![file readable $netlist]} {
-        error "res_value: can't read $netlist"
-    }
-    set nodes [lmap port $ports {
-        expr {$port eq "B" || $port eq $to ? 0 : [string tolower $port]}
-    }]
-    set folder [file join $::scratch [file rootname [file tail $netlist]]-$from-$to]
-    file mkdir $folder
-
-    # one thread for each ngspice run
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [list "* $cell from $from to $to" \
-        ".lib $::models tt" ".include $netlist" ".temp 27" \
-        "X1 [join $nodes] $cell" "Vprobe [string tolower $from] 0 0.1" \
-        ".control" "op" "let ohms = -0.1 / i(vprobe)" "print ohms" ".endc" ".end"] \n]
-    close $channel
-
-    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b deck.sp" 2>@1} output]
-    if {[regexp -line {^\s*ohms = (\S+)\s*$} $output -> ohms] == 0
-        || ![string is double -strict $ohms] || [regexp -nocase {error} $output]} {
-        error "res_value: ngspice gave no resistance for $cell (exit status $status)\n$output"
-    }
-    return $ohms
+    set measurement [list value $netlist $cell $ports $from $to]
+    return [dict get [res_values [list $measurement]] value]
 }
 
 # measured value within a fraction of the hand value
@@ -69,7 +69,8 @@ proc value_holds {measured hand tolerance} {
     return [expr {abs(double($measured) / $hand - 1) <= $tolerance + 1e-12}]
 }
 
-# copy a built netlist with one text change, into the scratch folder
+# copy a built netlist with one text change into the scratch folder, as
+# a subcircuit of the planted name
 proc planted_netlist {cell name changes} {
     set channel [open [file join $::root build spice $cell.spice]]
     set text [read $channel]
@@ -78,6 +79,7 @@ proc planted_netlist {cell name changes} {
     if {$planted eq $text} {
         error "planted_netlist: nothing changed in $cell"
     }
+    set planted [renamed_subckt $planted $cell $name]
     set file [file join $::scratch $name.spice]
     set channel [open $file w]
     puts -nonewline $channel $planted
@@ -90,25 +92,66 @@ proc planted_netlist {cell name changes} {
 # still fails one segment dropped from 16.
 set band 0.01
 
+# ports of an array, then the segments from P to N and to TAP where it
+# has one
+proc spans {options} {
+    set spans [list N [dict get $options -fingers]]
+    if {[dict exists $options -ratio] && [dict get $options -ratio] > 0} {
+        return [list {P N TAP B} [lappend spans TAP [dict get $options -ratio]]]
+    }
+    return [list {P N B} $spans]
+}
+
+# Planted faults, each as its cell, the port measured from P and the text
+# changes. Removing the segment next to TAP in the medium array halves P
+# to TAP, the factor of 2 that the test must catch, and shortens P to N
+# by one segment in eight. An extra segment in the small array lengthens
+# it by a quarter, and one dropped from the large array shortens it by 1/16.
+set plants [dict create]
+dict set plants medium_missing [list res_array_medium TAP \
+    [list "XR2 net1 TAP" "*XR2 net1 TAP" "XR1 P net1" "XR1 P TAP"]]
+dict set plants medium_missing_n [list res_array_medium N \
+    [list "XR2 net1 TAP" "*XR2 net1 TAP" "XR1 P net1" "XR1 P TAP"]]
+dict set plants small_doubled [list res_array_small N \
+    [list "XR1 P net1 B" "XR1 P extra B sky130_fd_pr__res_high_po_1p41 L=5\nXR9 extra net1 B"]]
+dict set plants large_dropped [list res_array_large N \
+    [list "XR16 net15 N" "*XR16 net15 N" "XR15 net14 net15" "XR15 net14 N"]]
+
+# Measure every built array and every planted fault in one deck, because
+# each run spends about 6 s loading the kit's models.
+proc shared_deck {} {
+    set measurements {}
+    foreach {cell call} $::okaweave::sizes {
+        if {[lindex $call 0] ne "res_array"} {
+            continue
+        }
+        set netlist [file join $::root build spice $cell.spice]
+        lassign [spans [lrange $call 1 end]] ports spans
+        foreach to [dict keys $spans] {
+            lappend measurements [list [string tolower ${cell}_$to] $netlist $cell $ports P $to]
+        }
+    }
+    dict for {name plant} $::plants {
+        lassign $plant cell to changes
+        set netlist [planted_netlist $cell $name $changes]
+        set ports [lindex [spans [lrange [dict get $::okaweave::sizes $cell] 1 end]] 0]
+        lappend measurements [list $name $netlist $name $ports P $to]
+    }
+    return [res_values $measurements]
+}
+
 # each built array from P to N, and to TAP where it has one
 foreach {cell call} $okaweave::sizes {
     if {[lindex $call 0] ne "res_array"} {
         continue
     }
     set options [lrange $call 1 end]
-    set fingers [dict get $options -fingers]
-    set ratio [expr {[dict exists $options -ratio] ? [dict get $options -ratio] : 0}]
     set w [dict get $options -w]
     set l [dict get $options -l]
-    set ports [expr {$ratio > 0 ? {P N TAP B} : {P N B}}]
-    set netlist [file join $root build spice $cell.spice]
-    set spans [list N $fingers]
-    if {$ratio > 0} {
-        lappend spans TAP $ratio
-    }
+    lassign [spans $options] ports spans
     foreach {to segments} $spans {
         test value-$cell-$to "$cell from P to $to reads $segments segments" -body {
-            set measured [res_value $netlist $cell $ports P $to]
+            set measured [shared_value shared_deck [string tolower ${cell}_$to]]
             set hand [res_hand $w $l $segments]
             puts [format "res_value: %s P to %s %.1f ohm against %.1f ohm by hand (%+.2f%%)" \
                 $cell $to $measured $hand [expr {100 * ($measured / $hand - 1)}]]
@@ -132,31 +175,27 @@ test value-hand-width "a width that the kit doesn't draw stops" -body {
     res_hand 0.7 10 2
 } -returnCodes error -match glob -result {*0.7 um is not a kit width*}
 
-# Planted faults. Removing the segment next to TAP in the medium array
-# halves P to TAP, the factor of 2 that the test must catch, and shortens
-# P to N by one segment in eight. An extra segment in the small array
-# lengthens it by a quarter; one dropped from the large array, by 1/16.
+# planted faults
 test value-missing-tap "medium with a segment missing before TAP reads half from P to TAP" -body {
-    set netlist [planted_netlist res_array_medium medium_missing \
-        [list "XR2 net1 TAP" "*XR2 net1 TAP" "XR1 P net1" "XR1 P TAP"]]
-    set measured [res_value $netlist res_array_medium {P N TAP B} P TAP]
+    set measured [shared_value shared_deck medium_missing]
     set hand [res_hand 0.69 10 2]
+    puts [format "res_value: medium_missing P to TAP %.1f ohm against %.1f ohm by hand" $measured $hand]
     list [value_holds $measured $hand $band] [value_holds $measured [expr {$hand / 2}] $band]
 } -result {0 1}
 test value-missing-n "medium with a segment missing before TAP fails from P to N" -body {
-    set netlist [planted_netlist res_array_medium medium_missing_n \
-        [list "XR2 net1 TAP" "*XR2 net1 TAP" "XR1 P net1" "XR1 P TAP"]]
-    value_holds [res_value $netlist res_array_medium {P N TAP B} P N] [res_hand 0.69 10 8] $band
+    set measured [shared_value shared_deck medium_missing_n]
+    puts [format "res_value: medium_missing_n P to N %.1f ohm" $measured]
+    value_holds $measured [res_hand 0.69 10 8] $band
 } -result 0
 test value-doubled "small with a segment doubled in series fails" -body {
-    set netlist [planted_netlist res_array_small small_doubled \
-        [list "XR1 P net1 B" "XR1 P extra B sky130_fd_pr__res_high_po_1p41 L=5\nXR9 extra net1 B"]]
-    value_holds [res_value $netlist res_array_small {P N B} P N] [res_hand 1.41 5 4] $band
+    set measured [shared_value shared_deck small_doubled]
+    puts [format "res_value: small_doubled P to N %.1f ohm" $measured]
+    value_holds $measured [res_hand 1.41 5 4] $band
 } -result 0
 test value-dropped "large with one segment of 16 dropped fails" -body {
-    set netlist [planted_netlist res_array_large large_dropped \
-        [list "XR16 net15 N" "*XR16 net15 N" "XR15 net14 net15" "XR15 net14 N"]]
-    value_holds [res_value $netlist res_array_large {P N TAP B} P N] [res_hand 0.35 20 16] $band
+    set measured [shared_value shared_deck large_dropped]
+    puts [format "res_value: large_dropped P to N %.1f ohm" $measured]
+    value_holds $measured [res_hand 0.35 20 16] $band
 } -result 0
 
 # inputs that must stop
@@ -169,6 +208,9 @@ test value-garbled "a garbled netlist stops" -body {
 test value-plant-nothing "a planted change that matches nothing stops" -body {
     planted_netlist res_array_small nothing [list "XR99" "XR98"]
 } -returnCodes error -match glob -result {*nothing changed*}
+test value-deck-short "a deck that prints one value fewer than it measures stops" -body {
+    ngspice_read res_value resistance {small_n large_tap} "resistance_small_n = 5.717700e+03\n" 0
+} -returnCodes error -match glob -result {*ngspice gave no resistance, no number printed for large_tap*}
 
 file delete -force $scratch
 cleanupTests
