@@ -88,9 +88,11 @@ proc shared_deck {} {
     return [mirror_ratios $measurements]
 }
 
-# Each built mirror against its hand ratio N. The 2% band holds the
-# schematic's short-channel effects; a swapped mirror reads 1/N, which only
-# the 1:1 cells can't show.
+# Each built mirror against its hand ratio N. The netlist has no wiring
+# and OUT sits at the voltage of REF, so it reads N to ngspice's printed
+# digits. The 2% band still fails one output unit too many or too few in
+# every size, and a swapped mirror reads 1/N, which only the 1:1 cells
+# can't show.
 foreach {cell call} $okaweave::sizes {
     if {![string match mirror_* $cell]} {
         continue

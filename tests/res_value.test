@@ -182,21 +182,21 @@ test value-missing-tap "medium with a segment missing before TAP reads half from
     puts [format "res_value: medium_missing P to TAP %.1f ohm against %.1f ohm by hand" $measured $hand]
     list [value_holds $measured $hand $band] [value_holds $measured [expr {$hand / 2}] $band]
 } -result {0 1}
-test value-missing-n "medium with a segment missing before TAP fails from P to N" -body {
+test value-missing-n "medium with a segment missing before TAP reads seven segments from P to N" -body {
     set measured [shared_value shared_deck medium_missing_n]
     puts [format "res_value: medium_missing_n P to N %.1f ohm" $measured]
-    value_holds $measured [res_hand 0.69 10 8] $band
-} -result 0
-test value-doubled "small with a segment doubled in series fails" -body {
+    list [value_holds $measured [res_hand 0.69 10 8] $band] [value_holds $measured [res_hand 0.69 10 7] $band]
+} -result {0 1}
+test value-doubled "small with a segment doubled in series reads five segments" -body {
     set measured [shared_value shared_deck small_doubled]
     puts [format "res_value: small_doubled P to N %.1f ohm" $measured]
-    value_holds $measured [res_hand 1.41 5 4] $band
-} -result 0
-test value-dropped "large with one segment of 16 dropped fails" -body {
+    list [value_holds $measured [res_hand 1.41 5 4] $band] [value_holds $measured [res_hand 1.41 5 5] $band]
+} -result {0 1}
+test value-dropped "large with one segment of 16 dropped reads fifteen" -body {
     set measured [shared_value shared_deck large_dropped]
     puts [format "res_value: large_dropped P to N %.1f ohm" $measured]
-    value_holds $measured [res_hand 0.35 20 16] $band
-} -result 0
+    list [value_holds $measured [res_hand 0.35 20 16] $band] [value_holds $measured [res_hand 0.35 20 15] $band]
+} -result {0 1}
 
 # inputs that must stop
 test value-missing "a missing netlist stops" -body {
