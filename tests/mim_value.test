@@ -96,34 +96,42 @@ proc doubled {text} {
     return [regsub -all -line {^(XC\S*)( .*)$} $text "\\1\\2\n\\1b\\2"]
 }
 
+# the first active unit's bottom plate on the substrate ring
+proc grounded {text} {
+    return [regsub -line {^(XC1 \S+) BOT } $text {\1 B }]
+}
+
 # the first top plate and the bottom plate swapped on the ports
 proc swapped {text} {
     return [regsub -line {^(\.subckt \S+) (\S+) (\S+) (\S+) (\S+)$} $text {\1 \4 \3 \2 \5}]
 }
 
-# ports of an array, then the active units behind each top plate
-proc top_plates {options} {
+# ports of an array, then the active units behind each plate port
+# BOT sees every active unit and no dummy, whose plates are both on it.
+proc plates {options} {
     set active [expr {[dict get $options -rows] * [dict get $options -fingers]}]
     set ratio [expr {[dict exists $options -ratio] ? [dict get $options -ratio] : 0}]
     if {$ratio == 0} {
-        return [list {TOP BOT B} [list TOP $active]]
+        return [list {TOP BOT B} [list TOP $active BOT $active]]
     }
-    return [list {TOPA TOPB BOT B} [list TOPA [expr {$active - $ratio}] TOPB $ratio]]
+    return [list {TOPA TOPB BOT B} [list TOPA [expr {$active - $ratio}] TOPB $ratio BOT $active]]
 }
 
-# Measure every top plate of every built array and both planted arrays in
+# Measure every plate port of every built array and the planted arrays in
 # one deck, because each run spends about 6 s loading the kit's models.
 proc shared_deck {} {
     set measurements {}
     foreach {cell call} [dict filter $::okaweave::sizes key mim_array_*] {
         set netlist [file join $::root build spice $cell.spice]
-        lassign [top_plates [lrange $call 1 end]] ports counts
+        lassign [plates [lrange $call 1 end]] ports counts
         foreach port [dict keys $counts] {
             lappend measurements [list [string tolower ${cell}_$port] $netlist $cell $ports $port]
         }
     }
     set doubled [planted_netlist mim_array_small doubled doubled]
     lappend measurements [list doubled $doubled mim_array_small_doubled {TOP BOT B} TOP]
+    set grounded [planted_netlist mim_array_small grounded grounded]
+    lappend measurements [list grounded $grounded mim_array_small_grounded {TOP BOT B} BOT]
     set swapped [planted_netlist mim_array_medium swapped swapped]
     lappend measurements [list swapped $swapped mim_array_medium_swapped {TOPA TOPB BOT B} TOPA]
     return [port_capacitances $measurements]
@@ -139,7 +147,7 @@ foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
     set options [lrange $call 1 end]
     set w [dict get $options -w]
     set l [dict get $options -l]
-    lassign [top_plates $options] ports counts
+    lassign [plates $options] ports counts
     foreach {port units} $counts {
         test value-$cell-$port "$cell reads $units units at $port in ngspice" -body {
             set measured [shared_value shared_deck [string tolower ${cell}_$port]]
@@ -157,6 +165,11 @@ test value-doubled "a cell with every unit written twice reads twice its value a
     set hand [hand_value 4 5 5]
     puts [format "mim_value: doubled mim_array_small TOP %.2f fF against %.2f fF by hand" $measured $hand]
     list [value_holds $measured $hand $tolerance] [value_holds [expr {$measured / 2}] $hand $tolerance]
+} -result {0 1}
+test value-grounded "a cell with one unit's bottom plate on B reads a unit short at BOT and fails" -body {
+    set measured [shared_value shared_deck grounded]
+    puts [format "mim_value: grounded mim_array_small BOT %.2f fF against %.2f fF by hand" $measured [hand_value 4 5 5]]
+    list [value_holds $measured [hand_value 4 5 5] $tolerance] [value_holds $measured [hand_value 3 5 5] $tolerance]
 } -result {0 1}
 test value-swapped "a ratioed cell with TOPA and BOT swapped reads A and B together at TOPA and fails" -body {
     set measured [shared_value shared_deck swapped]

@@ -420,7 +420,11 @@ the `*.magic.test` files inside Magic, and ends with a line
 many as `OKAWEAVE_JOBS` gives, and the ngspice files start first because
 they take longest. The Magic tests share `tests/magic_helpers.tcl`,
 which draws into a fresh scratch cell and counts errors in Magic's full
-rules. A failing case named in `signoff/pending` as
+rules. The ngspice tests share `tests/ngspice_helpers.tcl`, which
+measures every built cell of a file, and its planted netlists, in one
+deck at tt and 27 C, because loading the kit's models takes about 6 s a
+run. A deck that fails, or leaves a value out, fails every case that
+reads it. A failing case named in `signoff/pending` as
 `okaweave:test:NAME` is counted as a listed miss, and CI fails if such a
 case passes. Test inputs written here are in `tests/cases/`, files taken
 from elsewhere in `tests/fixtures/`.
@@ -433,7 +437,7 @@ from elsewhere in `tests/fixtures/`.
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
 | `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size |
-| `mim_value.test` | each built array's capacitance at every top plate from ngspice `.ac` at 1 MHz, within 2 % of the hand value, an array with every unit written twice, a ratioed array with TOPA and BOT swapped, both edges of the band, missing or garbled netlists and missing kit figures |
+| `mim_value.test` | each built array's capacitance at every top plate and at BOT from ngspice `.ac` at 1 MHz, within 2 % of the hand value, an array with every unit written twice, one with a unit's bottom plate on B, a ratioed array with TOPA and BOT swapped, both edges of the band, missing or garbled netlists and missing kit figures |
 | `res_array.magic.test` | option checks just past each limit for the resistor array, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the narrowest and widest width, the shortest L, one segment and a tap at each end of its range drawn clean, the drawn body at three values of L, the netlist against the drawn dict for every size, and every built array extracted by Magic and followed from P to N |
 | `res_value.test` | each built array's resistance from ngspice `.op` at tt, from P to N and from P to TAP, within 1% of the hand value, both edges of the band, planted netlists with a segment missing, added or dropped, and missing or garbled netlists |
 | `pnp_array.magic.test` | option checks just past each limit (mixed and near-miss sizes, `-ratio` 0 and 9, `-dummies 2`, `-fingers 2`), garbled and missing values, the kit name `nokit`, nothing drawn after an error, both sizes and the dummy ring drawn clean, the placement at 1:1 to 1:8 with and without the ring against Magic's extraction, and the netlist against the drawn dict for every size |
