@@ -137,8 +137,8 @@ proc shared_deck {} {
     return [port_capacitances $measurements]
 }
 
-# The kit's SPICE model adds 0.15 um to each edge and has no perimeter
-# term, so it reads 1.2 to 1.4 % below the hand value for the 5 and 6 um
+# The kit's combined SPICE model adds 0.15 um to the width and to the
+# length and has no perimeter term, so it reads 1.2 to 1.4 % below the hand value for the 5 and 6 um
 # units of the size table (2.9 % for a 2 um unit). The 2 % band holds
 # that and still fails one unit too many or too few in every cell of the
 # table, and a factor of 2 by far.

@@ -238,9 +238,10 @@ rows read A A B A, A A B A, A B A A, A B A A from the bottom.
 | B | substrate guard ring |
 
 The hand value of n units is n (carea w l + 2 cperi (w + l)), with the
-kit's carea of 2 fF/um2 and cperi of 0.19 fF/um. The kit's SPICE model
-adds 0.15 um to each edge and has no perimeter term, so it reads 1.2 %
-(6 um units) to 1.4 % (5 um units) below the hand value.
+kit's carea of 2 fF/um2 and cperi of 0.19 fF/um. The combined SPICE
+model (`continuous/models_capacitors.spice`) adds 0.15 um to the width
+and to the length and has no perimeter term, so it reads 1.2 % (6 um
+units) to 1.4 % (5 um units) below the hand value.
 
 ### Resistor array generator
 
