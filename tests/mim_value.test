@@ -73,24 +73,6 @@ proc port_capacitance {netlist cell ports port} {
     return [dict get [port_capacitances [list $measurement]] value]
 }
 
-# measured value within a fraction of the hand value
-proc value_holds {measured hand tolerance} {
-    return [expr {abs($measured / $hand - 1) <= $tolerance + 1e-12}]
-}
-
-# copy a built netlist with a change made to its text, under a new name
-proc planted_netlist {cell name change} {
-    set channel [open [file join $::root build spice $cell.spice]]
-    set text [read $channel]
-    close $channel
-    set text [renamed_subckt [$change $text] $cell ${cell}_$name]
-    set file [file join $::scratch ${cell}_$name.spice]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return $file
-}
-
 # every active unit written twice
 proc doubled {text} {
     return [regsub -all -line {^(XC\S*)( .*)$} $text "\\1\\2\n\\1b\\2"]
@@ -128,11 +110,11 @@ proc shared_deck {} {
             lappend measurements [list [string tolower ${cell}_$port] $netlist $cell $ports $port]
         }
     }
-    set doubled [planted_netlist mim_array_small doubled doubled]
+    set doubled [planted_netlist mim_array_small mim_array_small_doubled doubled]
     lappend measurements [list doubled $doubled mim_array_small_doubled {TOP BOT B} TOP]
-    set grounded [planted_netlist mim_array_small grounded grounded]
+    set grounded [planted_netlist mim_array_small mim_array_small_grounded grounded]
     lappend measurements [list grounded $grounded mim_array_small_grounded {TOP BOT B} BOT]
-    set swapped [planted_netlist mim_array_medium swapped swapped]
+    set swapped [planted_netlist mim_array_medium mim_array_medium_swapped swapped]
     lappend measurements [list swapped $swapped mim_array_medium_swapped {TOPA TOPB BOT B} TOPA]
     return [port_capacitances $measurements]
 }

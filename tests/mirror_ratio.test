@@ -54,25 +54,6 @@ proc mirror_ratio {netlist cell polarity} {
     return [dict get [mirror_ratios [list [list ratio $netlist $cell $polarity]]] ratio]
 }
 
-# measured ratio within a fraction of the hand ratio N
-proc ratio_holds {measured hand tolerance} {
-    return [expr {abs($measured / $hand - 1) <= $tolerance + 1e-12}]
-}
-
-# swap the reference and output ports of a subcircuit, under a new name
-proc swapped_netlist {netlist cell} {
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    set text [string map [list ".subckt $cell REF OUT S B" ".subckt $cell OUT REF S B"] $text]
-    set text [renamed_subckt $text $cell ${cell}_swapped]
-    set file [file join $::scratch ${cell}_swapped.spice]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return $file
-}
-
 # Measure every built mirror and the swapped one in one deck, because
 # each run spends about 6 s loading the kit's models.
 proc shared_deck {} {
@@ -83,7 +64,8 @@ proc shared_deck {} {
             lappend measurements [list $cell $netlist $cell [string index $cell 7]]
         }
     }
-    set swapped [swapped_netlist [file join $::root build spice mirror_nfet_medium.spice] mirror_nfet_medium]
+    set swapped [planted_netlist mirror_nfet_medium mirror_nfet_medium_swapped \
+        [list string map [list ".subckt mirror_nfet_medium REF OUT S B" ".subckt mirror_nfet_medium OUT REF S B"]]]
     lappend measurements [list swapped $swapped mirror_nfet_medium_swapped n]
     return [mirror_ratios $measurements]
 }
@@ -101,7 +83,7 @@ foreach {cell call} $okaweave::sizes {
     test ratio-$cell "$cell reads 1:$ratio in ngspice" -body {
         set measured [shared_value shared_deck $cell]
         puts "mirror_ratio: $cell [format %.4f $measured] against $ratio"
-        ratio_holds $measured $ratio 0.02
+        value_holds $measured $ratio 0.02
     } -result 1
 }
 
@@ -109,11 +91,11 @@ foreach {cell call} $okaweave::sizes {
 test ratio-swapped "a mirror with reference and output swapped fails its ratio" -body {
     set measured [shared_value shared_deck swapped]
     puts "mirror_ratio: swapped mirror_nfet_medium [format %.4f $measured] against 0.5"
-    list [ratio_holds $measured 2 0.02] [expr {abs($measured - 0.5) < 0.02}]
+    list [value_holds $measured 2 0.02] [expr {abs($measured - 0.5) < 0.02}]
 } -result {0 1}
 test ratio-band-edges "2% of the hand ratio holds, just past it fails, in both directions" -body {
-    list [ratio_holds 8.16 8 0.02] [ratio_holds 8.1601 8 0.02] \
-        [ratio_holds 7.84 8 0.02] [ratio_holds 7.8399 8 0.02]
+    list [value_holds 8.16 8 0.02] [value_holds 8.1601 8 0.02] \
+        [value_holds 7.84 8 0.02] [value_holds 7.8399 8 0.02]
 } -result {1 0 1 0}
 test ratio-missing "a missing netlist stops" -body {
     mirror_ratio [file join $scratch none.spice] mirror_nfet_medium n

@@ -122,5 +122,31 @@ proc shared_value {command name} {
     return [dict get $result $name]
 }
 
+# measured value within a fraction of the hand value
+# The division is made in floating point, so whole numbers such as 10100
+# and 10000 don't divide to 1.
+proc value_holds {measured hand tolerance} {
+    return [expr {abs(double($measured) / $hand - 1) <= $tolerance + 1e-12}]
+}
+
+# Copy a built netlist with a change made to its text, under the
+# subcircuit name given. change is a command that takes the text and
+# returns it changed, and a change that changes nothing stops.
+proc planted_netlist {cell name change} {
+    set channel [open [file join $::root build spice $cell.spice]]
+    set text [read $channel]
+    close $channel
+    set planted [{*}$change $text]
+    if {$planted eq $text} {
+        error "planted_netlist: nothing changed in $cell"
+    }
+    set planted [renamed_subckt $planted $cell $name]
+    set file [file join $::scratch $name.spice]
+    set channel [open $file w]
+    puts -nonewline $channel $planted
+    close $channel
+    return $file
+}
+
 set ngspice_runs 0
 set shared_runs [dict create]

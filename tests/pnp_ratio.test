@@ -43,25 +43,6 @@ proc pnp_ratio {netlist cell} {
     return [dict get [pnp_ratios [list [list ratio $netlist $cell]]] ratio]
 }
 
-# measured ratio within a fraction of the hand ratio
-proc ratio_holds {measured hand tolerance} {
-    return [expr {abs($measured / $hand - 1) <= $tolerance + 1e-12}]
-}
-
-# swap the unit and outer emitter ports of a subcircuit, under a new name
-proc swapped_netlist {netlist cell} {
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    set text [string map [list ".subckt $cell EU EN B C" ".subckt $cell EN EU B C"] $text]
-    set text [renamed_subckt $text $cell ${cell}_swapped]
-    set file [file join $::scratch ${cell}_swapped.spice]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return $file
-}
-
 # Measure every built array and the swapped one in one deck, because each
 # run spends about 6 s loading the kit's models.
 proc shared_deck {} {
@@ -71,7 +52,8 @@ proc shared_deck {} {
             lappend measurements [list $cell [file join $::root build spice $cell.spice] $cell]
         }
     }
-    set swapped [swapped_netlist [file join $::root build spice pnp_array_small.spice] pnp_array_small]
+    set swapped [planted_netlist pnp_array_small pnp_array_small_swapped \
+        [list string map [list ".subckt pnp_array_small EU EN B C" ".subckt pnp_array_small EN EU B C"]]]
     lappend measurements [list swapped $swapped pnp_array_small_swapped]
     return [pnp_ratios $measurements]
 }
@@ -88,7 +70,7 @@ foreach {cell call} $okaweave::sizes {
     test ratio-$cell "$cell reads 1:$ratio in ngspice" -body {
         set measured [shared_value shared_deck $cell]
         puts "pnp_ratio: $cell [format %.4f $measured] against $ratio"
-        ratio_holds $measured $ratio 0.01
+        value_holds $measured $ratio 0.01
     } -result 1
 }
 
@@ -96,11 +78,11 @@ foreach {cell call} $okaweave::sizes {
 test ratio-swapped "an array with its emitters swapped reads 1/8 and fails" -body {
     set measured [shared_value shared_deck swapped]
     puts "pnp_ratio: swapped pnp_array_small [format %.4f $measured] against 0.125"
-    list [ratio_holds $measured 8 0.01] [expr {abs($measured - 0.125) < 0.00125}]
+    list [value_holds $measured 8 0.01] [expr {abs($measured - 0.125) < 0.00125}]
 } -result {0 1}
 test ratio-band-edges "1% of the hand ratio holds, just past it fails, in both directions" -body {
-    list [ratio_holds 8.08 8 0.01] [ratio_holds 8.0801 8 0.01] \
-        [ratio_holds 7.92 8 0.01] [ratio_holds 7.9199 8 0.01]
+    list [value_holds 8.08 8 0.01] [value_holds 8.0801 8 0.01] \
+        [value_holds 7.92 8 0.01] [value_holds 7.9199 8 0.01]
 } -result {1 0 1 0}
 test ratio-missing "a missing netlist stops" -body {
     pnp_ratio [file join $scratch none.spice] pnp_array_small

@@ -64,29 +64,6 @@ proc res_value {netlist cell ports from to} {
     return [dict get [res_values [list $measurement]] value]
 }
 
-# measured value within a fraction of the hand value
-proc value_holds {measured hand tolerance} {
-    return [expr {abs(double($measured) / $hand - 1) <= $tolerance + 1e-12}]
-}
-
-# copy a built netlist with one text change into the scratch folder, as
-# a subcircuit of the planted name
-proc planted_netlist {cell name changes} {
-    set channel [open [file join $::root build spice $cell.spice]]
-    set text [read $channel]
-    close $channel
-    set planted [string map $changes $text]
-    if {$planted eq $text} {
-        error "planted_netlist: nothing changed in $cell"
-    }
-    set planted [renamed_subckt $planted $cell $name]
-    set file [file join $::scratch $name.spice]
-    set channel [open $file w]
-    puts -nonewline $channel $planted
-    close $channel
-    return $file
-}
-
 # The hand value leaves out the body's temperature coefficient, which
 # the model takes from 30 C (-0.15% at 27 C). A band of 1% holds that and
 # still fails one segment dropped from 16.
@@ -133,7 +110,7 @@ proc shared_deck {} {
     }
     dict for {name plant} $::plants {
         lassign $plant cell to changes
-        set netlist [planted_netlist $cell $name $changes]
+        set netlist [planted_netlist $cell $name [list string map $changes]]
         set ports [lindex [spans [lrange [dict get $::okaweave::sizes $cell] 1 end]] 0]
         lappend measurements [list $name $netlist $name $ports P $to]
     }
@@ -206,7 +183,7 @@ test value-garbled "a garbled netlist stops" -body {
     res_value [file join $root tests cases res_garbled.spice] res_array_small {P N B} P N
 } -returnCodes error -match glob -result {*ngspice gave no resistance*}
 test value-plant-nothing "a planted change that matches nothing stops" -body {
-    planted_netlist res_array_small nothing [list "XR99" "XR98"]
+    planted_netlist res_array_small nothing [list string map [list "XR99" "XR98"]]
 } -returnCodes error -match glob -result {*nothing changed*}
 test value-deck-short "a deck that prints one value fewer than it measures stops" -body {
     ngspice_read res_value resistance {small_n large_tap} "resistance_small_n = 5.717700e+03\n" 0
