@@ -27,3 +27,30 @@ proc drc_errors {} {
     select clear
     return $errors
 }
+
+# load a built cell from its GDS
+proc load_gds {file cell} {
+    if {![file readable $file]} {
+        error "load_gds: can't read $file"
+    }
+    gds read $file
+    load $cell -silent
+}
+
+# extract the loaded cell flat, without parasitics, into the scratch folder
+proc extracted_netlist {} {
+    set cell [cellname list window]
+    set netlist [file join $::scratch $cell.spice]
+    file delete $netlist
+    select top cell
+    extract path $::scratch
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice -o $netlist
+    if {![file readable $netlist]} {
+        error "extracted_netlist: Magic wrote no netlist for $cell"
+    }
+    return $netlist
+}

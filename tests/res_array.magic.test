@@ -54,30 +54,10 @@ proc chain {segments} {
     return $path
 }
 
-# load a built cell from its GDS
-proc load_gds {cell} {
-    set file [file join $::root build gds $cell.gds]
-    if {![file readable $file]} {
-        error "load_gds: can't read $file"
-    }
-    gds read $file
-    load $cell -silent
-}
-
-# Extract the loaded cell with Magic, flat and without parasitics, and
-# return its ports and the end nets of its resistors, active and tied off.
+# ports and resistor end nets, active and tied off, that Magic extracts
+# from the loaded cell
 proc extracted_segments {} {
-    set cell [cellname list window]
-    set netlist [file join $::scratch $cell.spice]
-    file delete $netlist
-    select top cell
-    extract path $::scratch
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice -o $netlist
-    return [netlist_segments $netlist $cell]
+    return [netlist_segments [extracted_netlist] [cellname list window]]
 }
 
 # ports and resistor end nets of one subcircuit in a netlist
@@ -219,7 +199,7 @@ foreach {cell call} $okaweave::sizes {
     set fingers [dict get $options -fingers]
     set ratio [expr {[dict exists $options -ratio] ? [dict get $options -ratio] : 0}]
     test extract-$cell "$cell extracts to $fingers segments from P to N with two dummies on B" -body {
-        load_gds $cell
+        load_gds [file join $root build gds $cell.gds] $cell
         lassign [extracted_segments] ports active dummies
         set path [chain $active]
         list $ports [llength $active] [lindex $path end] [lsearch $path TAP] \
@@ -251,7 +231,7 @@ test extract-garbled "a netlist without the cell's subcircuit stops" -body {
     netlist_segments [file join $root tests cases res_garbled.spice] res_array_large
 } -returnCodes error -match glob -result {*no subcircuit res_array_large*}
 test extract-missing "a cell that was never built stops" -body {
-    load_gds res_array_none
+    load_gds [file join $root build gds res_array_none.gds] res_array_none
 } -returnCodes error -match glob -result {*can't read*}
 
 cd $root

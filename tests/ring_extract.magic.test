@@ -6,6 +6,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib okaweave.tcl]
 source [file join $root prims sizes.tcl]
+source [file join $root tests magic_helpers.tcl]
 
 set scratch [file join [file normalize /tmp] okaweave_ring_extract_[pid]]
 file delete -force $scratch
@@ -37,17 +38,7 @@ proc ring_problems {cell} {
     }
 
     # extract without parasitics
-    set file [file join $::scratch $cell.spice]
-    file delete $file
-    select top cell
-    extract path $::scratch
-    extract all
-    ext2spice lvs
-    ext2spice -o $file
-    if {![file readable $file]} {
-        error "ring_problems: Magic wrote no netlist for $cell"
-    }
-    set channel [open $file]
+    set channel [open [extracted_netlist]]
     set lines [split [read $channel] \n]
     close $channel
     set header [lsearch -all -inline -regexp $lines "^\\.subckt ${cell}( |\$)"]
@@ -64,15 +55,6 @@ proc ring_problems {cell} {
         }
     }
     return $problems
-}
-
-# load a built cell from its GDS into a fresh cell
-proc load_gds {file cell} {
-    if {![file readable $file]} {
-        error "load_gds: can't read $file"
-    }
-    gds read $file
-    load $cell -silent
 }
 
 # every built ring
