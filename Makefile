@@ -8,6 +8,8 @@ LIBRARY := lib/okaweave.tcl $(wildcard lib/*.tcl lib/draw/*.tcl)
 PRIMS := \
 	pair_interdigitated_small pair_interdigitated_medium pair_interdigitated_large \
 	pair_centroid_small pair_centroid_medium pair_centroid_large pair_centroid_medium_ring \
+	pair_interdigitated_least pair_interdigitated_widest pair_interdigitated_most \
+	pair_centroid_least pair_centroid_widest pair_centroid_most \
 	mirror_nfet_small mirror_nfet_medium mirror_nfet_large \
 	mirror_pfet_small mirror_pfet_medium mirror_pfet_large \
 	ring_ptap_small ring_ptap_medium ring_ptap_large \

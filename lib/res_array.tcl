@@ -26,15 +26,12 @@ proc okaweave::draw::res_options {arguments} {
         error "res_array: -w $w um is not a kit width (expected [join $widths {, }])"
     }
 
-    # The kit centres the body, which is 0.16 um shorter than L, so an L
-    # that is an odd multiple of 5 nm is drawn 5 nm long. At the kit
-    # minimum of L = 0.5 um the body is 0.34 um long, which Magic's rules
-    # refuse (P+ poly.1a, 0.35 um), so L starts at 0.51 um.
+    # The body is 0.16 um shorter than L. At the kit minimum of L = 0.5 um
+    # it is 0.34 um long, which Magic's rules refuse (P+ poly.1a, 0.35 um),
+    # so L starts at 0.51 um.
     set l [dict get $options l]
     length_check res_array l $l 0.51 "0.51 um, where the body reaches the 0.35 um P+ poly width (P+ poly.1a)"
-    if {abs($l / 0.01 - round($l / 0.01)) > 1e-6} {
-        error "res_array: -l $l um would be drawn as [format %.2f [expr {ceil($l / 0.01) * 0.01}]] um (use a multiple of 0.01 um)"
-    }
+    okaweave::draw::kit_length_check res_array l $l
 
     # segments and tap
     set fingers [dict get $options fingers]

@@ -4,7 +4,9 @@
 # pair holds four fingers a side, because two rows of the centroid need
 # at least one unit of two fingers for each side in each row. The small
 # mirrors have four reference fingers, because a lone reference unit at
-# 1:1 can't share the output's centroid.
+# 1:1 can't share the output's centroid. The edge cells draw each pair at
+# its least W and L, at its greatest W, and at the longest row and most
+# rows that the generators accept.
 set okaweave::sizes {
     pair_interdigitated_small  {pair_interdigitated -w 2 -l 0.5 -fingers 4 -ratio 2}
     pair_interdigitated_medium {pair_interdigitated -w 5 -l 1 -fingers 8 -ratio 4}
@@ -13,6 +15,12 @@ set okaweave::sizes {
     pair_centroid_medium       {pair_centroid -w 5 -l 1 -fingers 4 -ratio 4}
     pair_centroid_large        {pair_centroid -w 10 -l 1 -fingers 8 -ratio 8}
     pair_centroid_medium_ring  {pair_centroid -w 5 -l 1 -fingers 4 -ratio 4 -ring 1}
+    pair_interdigitated_least  {pair_interdigitated -w 0.42 -l 0.26 -fingers 2 -ratio 2}
+    pair_interdigitated_widest {pair_interdigitated -w 25 -l 0.26 -fingers 2 -ratio 2}
+    pair_interdigitated_most   {pair_interdigitated -w 1 -l 0.5 -fingers 40 -ratio 80}
+    pair_centroid_least        {pair_centroid -w 0.42 -l 0.26 -fingers 4 -ratio 4}
+    pair_centroid_widest       {pair_centroid -w 25 -l 0.26 -fingers 4 -ratio 4}
+    pair_centroid_most         {pair_centroid -w 1 -l 0.5 -fingers 40 -ratio 80}
     mirror_nfet_small          {mirror_nfet -w 2 -l 1 -fingers 4 -ratio 1}
     mirror_nfet_medium         {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 2}
     mirror_nfet_large          {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 8}

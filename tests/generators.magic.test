@@ -25,12 +25,16 @@ foreach generator {pair_interdigitated pair_centroid} {
     foreach {case arguments expected} {
         w_below_kit    {-w 0.41}            {error {*-w 0.41 um is below the kit minimum 0.42 um*}}
         l_below_kit    {-l 0.145}           {error {*-l 0.145 um is below the kit minimum 0.15 um*}}
-        l_below_rows   {-l 0.255}           {error {*-l 0.255 um is below 0.26 um*}}
-        w_above_taps   {-w 25.005}          {error {*-w 25.005 um is above 25 um*}}
+        l_below_rows   {-l 0.25}            {error {*-l 0.25 um is below 0.26 um*}}
+        l_odd_below_rows {-l 0.255}         {error {*-l 0.255 um would be drawn as 0.26 um*}}
+        w_above_taps   {-w 25.01}           {error {*-w 25.01 um is above 25 um*}}
+        w_odd_above_taps {-w 25.005}        {error {*-w 25.005 um would be drawn as 25.01 um*}}
         w_garbled      {-w abc}             {error {*-w must be a length in um, got 'abc'*}}
         w_empty        {-w {}}              {error {*-w must be a length in um, got ''*}}
         w_negative     {-w -2}              {error {*-w must be a length*}}
         w_off_grid     {-w 2.002}           {error {*-w 2.002 um is off the 0.005 um grid*}}
+        w_odd_step     {-w 2.005}           {error {*-w 2.005 um would be drawn as 2.01 um*(use 2.00 or 2.01 um)*}}
+        l_odd_step     {-l 0.505}           {error {*-l 0.505 um would be drawn as 0.51 um*(use 0.50 or 0.51 um)*}}
         fingers_garbled {-fingers 2.5}      {error {*-fingers must be a whole number*}}
         ratio_zero     {-ratio 0}           {error {*-ratio must be a whole number*}}
         value_missing  {-l 0.5 -w}          {error {*missing value for -w*}}
@@ -97,6 +101,58 @@ foreach {generator arguments message} {
         set result [draw $generator {*}$arguments]
         list [lindex $result 0] [string match $message [lindex $result 1]] [lindex $result 1]
     } -match glob -result {error 1 *}
+}
+
+# row bounds, just past and at the edge cells' sizes
+foreach {generator arguments message} {
+    pair_interdigitated {-fingers 42 -ratio 42} {*a row of 42 active fingers is above 40, the longest row signed off*}
+    pair_centroid       {-fingers 44 -ratio 44} {*a row of 44 active fingers is above 40, the longest row signed off*}
+    pair_interdigitated {-fingers 4 -ratio 10}  {*10 fingers per side give 5 rows of 4, above 4, the most rows signed off*}
+    pair_centroid       {-fingers 4 -ratio 12}  {*12 fingers per side give 6 rows of 4, above 4, the most rows signed off*}
+} {
+    test $generator-bound-[join $arguments {}] "$generator $arguments stops" -body {
+        set result [draw $generator {*}$arguments]
+        list [lindex $result 0] [string match $message [lindex $result 1]] [lindex $result 1]
+    } -match glob -result {error 1 *}
+}
+foreach generator {pair_interdigitated pair_centroid} {
+    test $generator-bound-at "$generator -fingers 40 -ratio 80 draws four rows of 40" -body {
+        lassign [draw $generator -w 1 -l 0.5 -fingers 40 -ratio 80] status layout
+        set roles [lmap device [dict get $layout devices] {dict get $device role}]
+        list $status [llength [lsearch -all $roles side1]] [llength [lsearch -all $roles side2]] \
+            [llength [lsearch -all $roles dummy]]
+    } -result {ok 80 80 8}
+}
+
+# Three calls from a random draw, which the kit drew 5 nm longer than the
+# dict said, stop with their nearest lengths, and those lengths draw.
+foreach {case call message neighbours} {
+    w_0.445 {pair_interdigitated -w 0.445 -l 2.620 -fingers 6 -ratio 6}
+        {*-w 0.445 um would be drawn as 0.45 um*(use 0.44 or 0.45 um)*}
+        {{-w 0.44 -l 2.62} {-w 0.45 -l 2.62}}
+    l_0.315 {pair_centroid -w 7.410 -l 0.315 -fingers 12 -ratio 12}
+        {*-l 0.315 um would be drawn as 0.32 um*(use 0.31 or 0.32 um)*}
+        {{-w 7.41 -l 0.31} {-w 7.41 -l 0.32}}
+    l_0.265 {pair_centroid -w 2.210 -l 0.265 -fingers 4 -ratio 8}
+        {*-l 0.265 um would be drawn as 0.27 um*(use 0.26 or 0.27 um)*}
+        {{-w 2.21 -l 0.26} {-w 2.21 -l 0.27}}
+} {
+    set generator [lindex $call 0]
+    test draw-$case "[join $call] stops" -body {
+        set result [draw {*}$call]
+        list [lindex $result 0] [string match $message [lindex $result 1]] [lindex $result 1]
+    } -match glob -result {error 1 *}
+
+    foreach sizes $neighbours {
+        set counts [lrange $call 5 end]
+        test draw-$case-[join $sizes {}] "$generator $sizes [join $counts] draws its sizes" -body {
+            lassign [draw $generator {*}$sizes {*}$counts] status layout
+            set drawn [lsort -unique [lmap device [dict get $layout devices] {
+                list [dict get $device w] [dict get $device l]
+            }]]
+            list $status $drawn
+        } -result [list ok [list [list [dict get $sizes -w] [dict get $sizes -l]]]]
+    }
 }
 
 # netlist writer against the drawn dict, for every pair size

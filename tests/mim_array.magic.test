@@ -44,8 +44,8 @@ foreach {case arguments expected} {
     w_above_kit     {-w 30.01}           {*-w 30.01 um is above the kit maximum 30*}
     l_above_kit     {-l 30.01}           {*-l 30.01 um is above the kit maximum 30*}
     w_off_grid      {-w 5.002}           {*-w 5.002 um is off the 0.005 um grid*}
-    w_off_kit_grid  {-w 5.005}           {*-w 5.005 um is off the 0.01 um grid, and the kit would draw it as 5.01 um*}
-    l_off_kit_grid  {-l 2.015}           {*-l 2.015 um is off the 0.01 um grid, and the kit would draw it as 2.02 um*}
+    w_off_kit_grid  {-w 5.005}           {*-w 5.005 um would be drawn as 5.01 um, because the kit centres each device on its origin (use 5.00 or 5.01 um)*}
+    l_off_kit_grid  {-l 2.015}           {*-l 2.015 um would be drawn as 2.02 um, because the kit centres each device on its origin (use 2.01 or 2.02 um)*}
     w_garbled       {-w abc}             {*-w must be a length in um, got 'abc'*}
     w_empty         {-w {}}              {*-w must be a length in um, got ''*}
     l_negative      {-l -5}              {*-l must be a length in um, got '-5'*}

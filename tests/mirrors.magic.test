@@ -27,12 +27,17 @@ foreach {generator lvt other} {
     foreach {case arguments expected} [list \
         w_below_kit     {-w 0.415}           {*-w 0.415 um is below the kit minimum 0.42 um*} \
         l_below_kit     {-l 0.145}           {*-l 0.145 um is below the kit minimum 0.15 um*} \
-        l_below_rows    {-l 0.255}           {*-l 0.255 um is below 0.26 um*} \
-        w_above_taps    {-w 25.005}          {*-w 25.005 um is above 25 um*} \
+        l_below_rows    {-l 0.25}            {*-l 0.25 um is below 0.26 um*} \
+        l_odd_below_rows {-l 0.255}          {*-l 0.255 um would be drawn as 0.26 um*} \
+        w_above_taps    {-w 25.01}           {*-w 25.01 um is above 25 um*} \
+        w_odd_above_taps {-w 25.005}         {*-w 25.005 um would be drawn as 25.01 um*} \
         w_garbled       {-w abc}             {*-w must be a length in um, got 'abc'*} \
         w_empty         {-w {}}              {*-w must be a length in um, got ''*} \
         w_negative      {-w -2}              {*-w must be a length*} \
         w_off_grid      {-w 2.002}           {*-w 2.002 um is off the 0.005 um grid*} \
+        w_odd_step      {-w 0.445}           {*-w 0.445 um would be drawn as 0.45 um*(use 0.44 or 0.45 um)*} \
+        l_odd_step      {-l 1.005}           {*-l 1.005 um would be drawn as 1.01 um*(use 1.00 or 1.01 um)*} \
+        row_above       {-fingers 2 -ratio 20} {*a row of 42 active fingers is above 40, the longest row signed off*} \
         fingers_garbled {-fingers 2.5}       {*-fingers must be a whole number*} \
         fingers_odd     {-fingers 3}         {*-fingers 3 of the reference must be even*} \
         ratio_zero      {-ratio 0}           {*-ratio must be a whole number*} \
@@ -67,6 +72,11 @@ foreach {generator lvt other} {
             list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] [drc_errors]
         } -result [list ok 8 0]
     }
+
+    test $generator-row-at-bound "$generator -fingers 4 -ratio 9 fills the longest row and draws clean" -body {
+        set result [draw $generator -fingers 4 -ratio 9]
+        list [lindex $result 0] [llength [dict get [lindex $result 1] devices]] [drc_errors]
+    } -result [list ok 42 0]
 
     test $generator-writes-nothing "$generator stops before drawing or saving" -body {
         set before [glob -nocomplain *]

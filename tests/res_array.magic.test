@@ -99,8 +99,8 @@ foreach {case arguments expected} {
     l_below_kit      {-l 0.49}              {*-l 0.49 um is below 0.51 um*}
     l_at_kit         {-l 0.5}               {*-l 0.5 um is below 0.51 um, where the body reaches the 0.35 um P+ poly width*}
     l_off_grid       {-l 5.002}             {*-l 5.002 um is off the 0.005 um grid*}
-    l_odd_step       {-l 5.005}             {*-l 5.005 um would be drawn as 5.01 um*}
-    l_odd_step_min   {-l 0.515}             {*-l 0.515 um would be drawn as 0.52 um*}
+    l_odd_step       {-l 5.005}             {*-l 5.005 um would be drawn as 5.01 um*(use 5.00 or 5.01 um)*}
+    l_odd_step_min   {-l 0.515}             {*-l 0.515 um would be drawn as 0.52 um*(use 0.51 or 0.52 um)*}
     l_garbled        {-l 5um}               {*-l must be a length in um, got '5um'*}
     fingers_zero     {-fingers 0}           {*-fingers must be a whole number of segments of at least 1, got '0'*}
     fingers_garbled  {-fingers 2.5}         {*-fingers must be a whole number*}

@@ -1,8 +1,6 @@
 # MIM capacitor array
 
 # parse and check the options of a MIM array
-# The kit draws a unit centred on its origin, so a width or length that is
-# an odd multiple of 0.005 um comes out rounded up to the 0.01 um grid.
 proc okaweave::draw::mim_options {generator arguments} {
     set model sky130_fd_pr__cap_mim_m3_1
     set options [arguments $generator \
@@ -19,9 +17,7 @@ proc okaweave::draw::mim_options {generator arguments} {
         if {$value > $most + 1e-9} {
             error "$generator: -$key $value um is above the kit maximum $most um for $model"
         }
-        if {abs($value * 100 - round($value * 100)) > 1e-6} {
-            error "$generator: -$key $value um is off the 0.01 um grid, and the kit would draw it as [format %.2f [expr {ceil($value * 100 - 1e-6) / 100.0}]] um"
-        }
+        kit_length_check $generator $key $value
     }
 
     # grid and ratio

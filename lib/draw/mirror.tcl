@@ -32,6 +32,7 @@ proc okaweave::draw::mirror {generator devices tap_kind arguments} {
     if {$fingers % 2 != 0} {
         error "$generator: -fingers $fingers of the reference must be even (two fingers share each drain)"
     }
+    row_length_check $generator [expr {$fingers * (1 + [dict get $options ratio])}]
     set pattern [mirror_pattern $generator [expr {$fingers / 2}] [dict get $options ratio]]
 
     set wiring [dict create model sky130_fd_pr__$device tap $tap_kind \

@@ -10,6 +10,7 @@ proc okaweave::draw::options {generator model defaults arguments} {
     # lengths
     foreach {key limit} [list w [dict get $kit_defaults wmin] l [dict get $kit_defaults lmin]] {
         length_check $generator $key [dict get $options $key] $limit "the kit minimum $limit um for $model"
+        kit_length_check $generator $key [dict get $options $key]
     }
 
     # counts
@@ -44,4 +45,19 @@ proc okaweave::draw::length_check {generator key value least meaning} {
     if {$value < $least - 1e-9} {
         error "$generator: -$key $value um is below $meaning"
     }
+}
+
+# check that the kit draws a length exactly
+# The kit draws each device centred on its origin, growing it by half of W
+# and half of L under "snap internal". Magic rounds each half up onto the
+# 0.005 um grid, so an odd multiple of 0.005 um is drawn 0.005 um longer.
+# netgen's 1 % size tolerance hides this in LVS above 0.5 um.
+proc okaweave::draw::kit_length_check {generator key value} {
+    set hundredths [expr {$value * 100}]
+    if {abs($hundredths - round($hundredths)) < 1e-6} {
+        return
+    }
+    set below [format %.2f [expr {floor($hundredths) / 100.0}]]
+    set above [format %.2f [expr {ceil($hundredths) / 100.0}]]
+    error "$generator: -$key $value um would be drawn as $above um, because the kit centres each device on its origin (use $below or $above um)"
 }

@@ -18,7 +18,13 @@ proc okaweave::draw::pair_check {generator options} {
     if {(2 * $ratio) % $fingers != 0} {
         error "$generator: $ratio fingers per side don't fill whole rows of $fingers"
     }
-    return [expr {2 * $ratio / $fingers}]
+    row_length_check $generator $fingers
+    set row_count [expr {2 * $ratio / $fingers}]
+    variable row_count_most
+    if {$row_count > $row_count_most} {
+        error "$generator: $ratio fingers per side give $row_count rows of $fingers, above $row_count_most, the most rows signed off"
+    }
+    return $row_count
 }
 
 # pair sides A and B on their own drains and gates

@@ -14,6 +14,12 @@ Xpcc_small vdd vdd 0 0 0 0 pair_centroid_small
 Xpcc_medium vdd vdd 0 0 0 0 pair_centroid_medium
 Xpcc_large vdd vdd 0 0 0 0 pair_centroid_large
 Xpcc_medium_ring vdd vdd 0 0 0 0 pair_centroid_medium_ring
+Xpid_least vdd vdd 0 0 0 0 pair_interdigitated_least
+Xpid_widest vdd vdd 0 0 0 0 pair_interdigitated_widest
+Xpid_most vdd vdd 0 0 0 0 pair_interdigitated_most
+Xpcc_least vdd vdd 0 0 0 0 pair_centroid_least
+Xpcc_widest vdd vdd 0 0 0 0 pair_centroid_widest
+Xpcc_most vdd vdd 0 0 0 0 pair_centroid_most
 Xmn_small vdd vdd 0 0 mirror_nfet_small
 Xmn_medium vdd vdd 0 0 mirror_nfet_medium
 Xmn_large vdd vdd 0 0 mirror_nfet_large
