@@ -78,6 +78,15 @@ the same file writes the SPICE subcircuit from that dict, so the layout and
 its LVS reference come from one call. The kit's own device generators
 (`sky130::*_draw`) draw the transistors.
 
+The kit draws each device centred on the origin of its cell, and Magic
+rounds each half of W and L up onto its 0.005 um grid. A length that is an
+odd multiple of 0.005 um would therefore be drawn 0.005 um longer than the
+dict says, and LVS would not notice above 0.5 um, because netgen accepts
+sizes within 1 %. Every generator that draws through the kit accepts W and
+L only in multiples of 0.01 um, and stops on any other length with an
+error that names the two nearest lengths it accepts (`-w 0.445` gives
+0.44 or 0.45 um).
+
 To draw a cell yourself, start Magic with the kit's magicrc and run:
 
 ```
@@ -100,10 +109,10 @@ and above the last, and the taps are joined on the left.
 
 | option | meaning | default |
 |---|---|---|
-| `-w` | finger width in um, on the 0.005 um grid, from 0.42 to 25 um | 2 |
-| `-l` | gate length in um, on the grid, 0.26 um or more | 0.5 |
-| `-fingers` | active fingers in each row, even (a multiple of 4 for the centroid) | 4 |
-| `-ratio` | fingers on each side, even, filling whole rows (an even row count for the centroid) | 2 (interdigitated), 4 (centroid) |
+| `-w` | finger width in um, a multiple of 0.01 um, from 0.42 to 25 um | 2 |
+| `-l` | gate length in um, a multiple of 0.01 um, 0.26 um or more | 0.5 |
+| `-fingers` | active fingers in each row, even (a multiple of 4 for the centroid), up to 40 | 4 |
+| `-ratio` | fingers on each side, even, filling 1 to 4 whole rows (an even row count for the centroid) | 2 (interdigitated), 4 (centroid) |
 | `-ring` | contact rows of a p-tap guard ring around the whole pair, 0 for none, up to 4 | 0 |
 | `-kit` | process kit | sky130A |
 
@@ -114,9 +123,10 @@ it becomes part of B.
 The kit allows L down to 0.15 um, but below 0.26 um its generator
 alternates the gate contacts between the top and bottom of the row, where
 the gate tracks can't reach them. Above W = 25 um the middle of a row
-would lie more than 15 um from its taps, against the latch-up rule. A bad
-option stops the generator with an
-error before anything is drawn.
+would lie more than 15 um from its taps, against the latch-up rule. Rows
+of up to 40 active fingers and up to four rows are accepted, because the
+edge cells below hold those sizes to sign-off. A bad option stops the
+generator with an error before anything is drawn.
 
 | port | description |
 |---|---|
@@ -138,8 +148,8 @@ above the row, and the n-well is its B port.
 | option | meaning | default |
 |---|---|---|
 | `-w` | finger width in um, as for the pairs | 2 |
-| `-l` | gate length in um, 0.26 um or more, and at least the kit minimum of the device (0.35 um for pfet_01v8_lvt) | 1 |
-| `-fingers` | fingers of the reference, even | 2 |
+| `-l` | gate length in um, a multiple of 0.01 um, 0.26 um or more, and at least the kit minimum of the device (0.35 um for pfet_01v8_lvt) | 1 |
+| `-fingers` | fingers of the reference, even, with the output's at most 40 in all | 2 |
 | `-ratio` | N, the output's fingers over the reference's | 2 |
 | `-device` | `nfet_01v8` or `nfet_01v8_lvt`; `pfet_01v8` or `pfet_01v8_lvt` | `nfet_01v8`, `pfet_01v8` |
 | `-kit` | process kit | sky130A |
@@ -216,10 +226,7 @@ it, such as the amplifier output for a Miller capacitor.
 | `-ratio` | units of B, from 0 for one capacitor up to one less than the active units | 0 |
 | `-kit` | process kit | sky130A |
 
-The kit draws a unit centred on its origin, so a length that is an odd
-multiple of 0.005 um would come out 0.005 um longer. Such a length stops
-the generator with an error, as does any other bad option, before
-anything is drawn.
+A bad option stops the generator with an error before anything is drawn.
 
 B's units are taken in pairs that mirror each other through the centre of
 the active grid, spread evenly over it in rows from the bottom left. A and
@@ -264,10 +271,8 @@ of the cell, where they are labelled.
 | `-ratio` | segments from P to TAP, below `-fingers`, or 0 for no tap | 0 |
 | `-kit` | process kit | sky130A |
 
-The kit draws the body 0.16 um shorter than L and centres it, so an L
-that is an odd multiple of 0.005 um would be drawn 0.005 um long, and
-such a length stops with an error. At the kit's minimum L of 0.5 um the
-body is 0.34 um long, which Magic's rules refuse (P+ poly.1a, 0.35 um),
+The kit draws the body 0.16 um shorter than L. At the kit's minimum L of
+0.5 um the body is 0.34 um long, which Magic's rules refuse (P+ poly.1a, 0.35 um),
 so L starts at 0.51 um. Each segment reaches 2.08 um past L at both ends
 for its contact heads.
 
@@ -361,6 +366,10 @@ because a lone reference unit at 1:1 can't share the output's centroid.
 `pair_centroid_medium_ring` is the medium centroid pair inside a one-row
 guard ring, as the FBDDA's input pairs will be. It has no row of its own
 in the limits and is signed off for DRC, LVS and extraction with the rest.
+The edge cells (`_least`, `_widest` and `_most`) draw each pair at its
+least W and L, at its greatest W and at the longest row and the most rows
+that it accepts, so that sign-off covers the ends of the option range.
+They have no rows in the limits either.
 The MIM arrays span the range of a Miller capacitor, from 215 fF in the
 small array to 2.76 pF in the large one, and the medium and large arrays
 split it 3:1 and 2:1 between A and B.
@@ -374,6 +383,12 @@ split it 3:1 and 2:1 between A and B.
 | pair_centroid_medium | 4 + 4 of 5/1 | 236.00 | 16.95 | -0.02 uV |
 | pair_centroid_large | 8 + 8 of 10/1 | 509.80 | 31.39 | -0.01 uV |
 | pair_centroid_medium_ring | 4 + 4 of 5/1, one-row ring | 313.37 | 12.76 | |
+| pair_interdigitated_least | 2 + 2 of 0.42/0.26 | 51.28 | 0.85 | |
+| pair_interdigitated_widest | 2 + 2 of 25/0.26 | 388.27 | 6.70 | |
+| pair_interdigitated_most | 80 + 80 of 1/0.5, four rows of 40 | 810.43 | 9.87 | |
+| pair_centroid_least | 4 + 4 of 0.42/0.26 | 78.60 | 1.11 | |
+| pair_centroid_widest | 4 + 4 of 25/0.26 | 469.66 | 11.07 | |
+| pair_centroid_most | 80 + 80 of 1/0.5, four rows of 40 | 810.43 | 9.87 | |
 | mirror_nfet_small | 1:1, 4 + 4 of 2/1 | 101.97 | 15.69 | 0.14 % |
 | mirror_nfet_medium | 1:2, 2 + 4 of 4/1 | 113.31 | 21.18 | 0.18 % |
 | mirror_nfet_large | 1:8, 2 + 16 of 4/1 | 241.02 | 29.87 | 0.12 % |
@@ -454,8 +469,8 @@ from elsewhere in `tests/fixtures/`.
 
 | file | what it holds |
 |---|---|
-| `generators.magic.test` | option checks just past each kit and layout limit, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the guard ring at one and four rows, and the netlist against the drawn dict for every pair size |
-| `mirrors.magic.test` | the same option checks for both mirrors, unknown and empty `-device` values, a ratio without a shared centroid, each device flavour drawn clean, the unit pattern's centroid for 1 to 6 reference units at 1:1 to 1:10, and the netlist against the drawn dict for every mirror size |
+| `generators.magic.test` | option checks just past each kit and layout limit, lengths 5 nm off the 0.01 um grid, rows of 42 and 44 fingers and of five and six rows, four rows of 40 drawn, the three calls from a random draw that the kit drew longer (refused, and their nearest lengths drawn), garbled and missing values, the kit name `nokit`, nothing drawn after an error, the guard ring at one and four rows, and the netlist against the drawn dict for every pair size |
+| `mirrors.magic.test` | the same option checks for both mirrors, a row of 42 fingers refused and one of 40 drawn clean, unknown and empty `-device` values, a ratio without a shared centroid, each device flavour drawn clean, the unit pattern's centroid for 1 to 6 reference units at 1:1 to 1:10, and the netlist against the drawn dict for every mirror size |
 | `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
