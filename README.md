@@ -480,6 +480,8 @@ from elsewhere in `tests/fixtures/`.
 | `res_value.test` | each built array's resistance from ngspice `.op` at tt, from P to N and from P to TAP, within 1% of the hand value, both edges of the band, planted netlists with a segment missing, added or dropped, and missing or garbled netlists |
 | `pnp_array.magic.test` | option checks just past each limit (mixed and near-miss sizes, `-ratio` 0 and 9, `-dummies 2`, `-fingers 2`), garbled and missing values, the kit name `nokit`, nothing drawn after an error, both sizes and the dummy ring drawn clean, the placement at 1:1 to 1:8 with and without the ring against Magic's extraction, and the netlist against the drawn dict for every size |
 | `pnp_ratio.test` | each built array's outer over unit emitter current from ngspice `.op` at tt with both emitters at 0.65 V, within 1 % of N, an array with EU and EN swapped reading 1/N, both edges of the band, and missing or garbled netlists |
+| `exact_sizes.magic.test` | every cell of `prims/sizes.tcl` and seven neighbours of calls that the kit drew longer, each drawn, extracted flat by Magic and held to its dict's model, W and L to 1 nm, the kit's nfet drawn at W 0.445 and extracted as 0.45, and no file added or changed under `$PDK_ROOT` |
+| `sizes_compare.test` | device sizes read from Magic netlists (a continuation line, resistor widths and pnp sizes from the model name, a MIM with l ahead of w) and from a generator's dict with its dummies, a device 0.005 um wider than its dict, unequal lists in both orders, and a garbled line, a missing width, an unflattened instance, a netlist without devices and a missing file, which must fail |
 | `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, MIM plate, resistor body and pnp emitter areas in an extracted netlist, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`
