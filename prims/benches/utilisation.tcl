@@ -2,6 +2,7 @@
 
 set okaweave_benches [file dirname [file normalize [info script]]]
 source [file join $okaweave_benches gds_bbox.tcl]
+source [file join $okaweave_benches device_size.tcl]
 
 # Percentage of the drawn area taken by the summed device area. A device
 # area above the drawn area can only come from a wrong input, so it stops.
@@ -88,8 +89,6 @@ proc utilisation_extracted_areas {file} {
 }
 
 # nodes that tie a dummy off, and the area, of one device line
-# Magic writes a fixed-width res_high_po with its length alone and a pnp
-# with no size at all, so those sizes come from the model name.
 proc utilisation_device {line words file} {
     set model [lsearch -inline -regexp $words {^sky130_fd_pr__(\S*fet\S*|cap_mim\S*|res_high_po(_\d+p\d+)?|pnp_05v5_w\d+p\d+l\d+p\d+)$}]
     switch -glob -- $model {
@@ -97,29 +96,19 @@ proc utilisation_device {line words file} {
             return ""
         }
         *pnp_05v5* {
-            regexp {_w(\d+)p(\d+)l(\d+)p(\d+)$} $model -> w_whole w_part l_whole l_part
-            return [list [lrange $words 2 3] [expr {"$w_whole.$w_part" * "$l_whole.$l_part"}]]
+            set tied [lrange $words 2 3]
         }
-        *cap_mim* {
+        *cap_mim* - *res_high_po* {
             set tied [lrange $words 1 2]
-            regexp {\sw=(\S+)} $line -> w
-        }
-        *res_high_po* {
-            set tied [lrange $words 1 2]
-            if {![regexp {\sw=(\S+)} $line -> w]
-                && [regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
-                set w $whole.$fraction
-            }
         }
         default {
             set tied [lrange $words 1 3]
-            regexp {\sw=(\S+)} $line -> w
         }
     }
-    if {![info exists w] || ![regexp {\sl=(\S+)} $line -> l]
-        || ![string is double -strict $w] || ![string is double -strict $l]} {
-        error "utilisation: can't read W and L of '$line' in $file"
+    if {[catch {device_size $line $file} size]} {
+        error "utilisation: can't read W and L of '$line' in $file ($size)"
     }
+    lassign $size model w l
     return [list $tied [expr {$w * $l}]]
 }
 
