@@ -12,6 +12,7 @@ PRIMS := \
 	pair_centroid_least pair_centroid_widest pair_centroid_most \
 	mirror_nfet_small mirror_nfet_medium mirror_nfet_large \
 	mirror_pfet_small mirror_pfet_medium mirror_pfet_large \
+	mirror_nfet_most mirror_pfet_most \
 	ring_ptap_small ring_ptap_medium ring_ptap_large \
 	ring_nwell_small ring_nwell_medium ring_nwell_large \
 	mim_array_small mim_array_medium mim_array_large \

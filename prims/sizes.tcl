@@ -6,7 +6,7 @@
 # mirrors have four reference fingers, because a lone reference unit at
 # 1:1 can't share the output's centroid. The edge cells draw each pair at
 # its least W and L, at its greatest W, and at the longest row and most
-# rows that the generators accept.
+# rows that the generators accept, and each mirror at the longest row.
 set okaweave::sizes {
     pair_interdigitated_small  {pair_interdigitated -w 2 -l 0.5 -fingers 4 -ratio 2}
     pair_interdigitated_medium {pair_interdigitated -w 5 -l 1 -fingers 8 -ratio 4}
@@ -27,6 +27,8 @@ set okaweave::sizes {
     mirror_pfet_small          {mirror_pfet -w 2 -l 1 -fingers 4 -ratio 1}
     mirror_pfet_medium         {mirror_pfet -w 4 -l 1 -fingers 2 -ratio 2}
     mirror_pfet_large          {mirror_pfet -device pfet_01v8_lvt -w 2.5 -l 1 -fingers 2 -ratio 8}
+    mirror_nfet_most           {mirror_nfet -w 1 -l 0.5 -fingers 4 -ratio 9}
+    mirror_pfet_most           {mirror_pfet -w 1 -l 0.5 -fingers 4 -ratio 9}
     ring_ptap_small            {ring_ptap -w 10 -l 10 -fingers 1}
     ring_ptap_medium           {ring_ptap -w 30 -l 20 -fingers 1}
     ring_ptap_large            {ring_ptap -w 60 -l 40 -fingers 2}

@@ -26,6 +26,8 @@ Xmn_large vdd vdd 0 0 mirror_nfet_large
 Xmp_small 0 0 vdd vdd mirror_pfet_small
 Xmp_medium 0 0 vdd vdd mirror_pfet_medium
 Xmp_large 0 0 vdd vdd mirror_pfet_large
+Xmn_most vdd vdd 0 0 mirror_nfet_most
+Xmp_most 0 0 vdd vdd mirror_pfet_most
 Xrpt_small 0 ring_ptap_small
 Xrpt_medium 0 ring_ptap_medium
 Xrpt_large 0 ring_ptap_large

@@ -368,8 +368,9 @@ guard ring, as the FBDDA's input pairs will be. It has no row of its own
 in the limits and is signed off for DRC, LVS and extraction with the rest.
 The edge cells (`_least`, `_widest` and `_most`) draw each pair at its
 least W and L, at its greatest W and at the longest row and the most rows
-that it accepts, so that sign-off covers the ends of the option range.
-They have no rows in the limits either.
+that it accepts, and each mirror at the longest row, so that sign-off
+covers the ends of the option range. They have no rows in the limits
+either.
 The MIM arrays span the range of a Miller capacitor, from 215 fF in the
 small array to 2.76 pF in the large one, and the medium and large arrays
 split it 3:1 and 2:1 between A and B.
@@ -395,6 +396,8 @@ split it 3:1 and 2:1 between A and B.
 | mirror_pfet_small | 1:1, 4 + 4 of 2/1 | 104.85 | 15.26 | 0.22 % |
 | mirror_pfet_medium | 1:2, 2 + 4 of 4/1 | 115.90 | 20.71 | 0.27 % |
 | mirror_pfet_large | 1:8, 2 + 16 of 2.5/1, pfet_01v8_lvt | 202.11 | 22.27 | 0.10 % |
+| mirror_nfet_most | 1:9, 4 + 36 of 1/0.5 | 192.12 | 10.41 | |
+| mirror_pfet_most | 1:9, 4 + 36 of 1/0.5 | 198.09 | 10.10 | |
 | ring_ptap_small | 10 x 10 hole, one row | 122.54 | 0 | |
 | ring_ptap_medium | 30 x 20 hole, one row | 654.64 | 0 | |
 | ring_ptap_large | 60 x 40 hole, two rows | 2582.20 | 0 | |
