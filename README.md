@@ -51,21 +51,21 @@ fails.
 CI must finish within 60 minutes on a machine with two cores. `.ci/run`
 prints the time of each of its steps, and `make check` prints the time
 of the tests and of each `signoff run`. The figures below come from
-`.ci/run` on a clean clone of main at commit b7ab20f, run under
+`.ci/run` on a clean clone of main at commit fd1ffa8, run under
 `taskset -c 0,1` with an empty environment and home on 2026-12-24.
 
 | step | time (s) |
 |---|---|
 | packages (`apt-get`) | 3 |
 | tools | 0 |
-| `make` (34 cells, two at a time) | 10 |
-| tests (559 cases, two files at a time) | 35 |
-| `signoff run signoff/prims.toml` (34 cells) | 53 |
-| total | 101 |
+| `make` (36 cells, two at a time) | 9 |
+| tests (567 cases, two files at a time) | 37 |
+| `signoff run signoff/prims.toml` (36 cells) | 59 |
+| total | 108 |
 
-For the sign-off, `report.json` gives 27 s for DRC, 28 s for LVS, 42 s
-for extraction and 52 s for the benches. These overlap, because the whole
-run took 53 s. Four of the test files run ngspice, and each takes about
+For the sign-off, `report.json` gives 30 s for DRC, 34 s for LVS, 45 s
+for extraction and 58 s for the benches. These overlap, because the whole
+run took 59 s. Four of the test files run ngspice, and each takes about
 11 s, most of it spent loading the kit's models twice.
 
 ## Library
