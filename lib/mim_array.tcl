@@ -17,22 +17,9 @@ proc okaweave::mim_array {args} {
         set ports {TOPA TOPB BOT B}
     }
 
-    # Units abut left to right, so the bottom plates of a row form one
-    # metal3 band. Rows are kept apart by a channel for the top plates'
-    # metal4 tracks, A's above each row and B's below it, with a metal4
-    # shield on the bottom plate between the two to keep A and B apart.
-    set track_width 0.6
-    set clearance 0.5
-    set shield_width 0.4
-    set shield_gap 0.3
-    lassign [dict get $unit bottom] unit_left unit_bottom unit_right unit_top
-    set unit_height [expr {$unit_top - $unit_bottom}]
-    set pitch_x [expr {$unit_right - $unit_left}]
-    set channel [expr {2 * $clearance + $track_width}]
-    if {$ratio > 0} {
-        set channel [expr {$channel + $track_width + 2 * $shield_gap + $shield_width}]
-    }
-    set pitch_y [okaweave::draw::on_grid [expr {$unit_height + $channel}]]
+    # pitch and channel shared with other drawings of the array
+    set grid [okaweave::draw::mim_grid $unit $ratio]
+    dict with grid {}
     set columns [expr {$fingers + 2}]
     set levels [expr {$rows + 2}]
     set width [expr {$columns * $pitch_x}]
@@ -45,9 +32,7 @@ proc okaweave::mim_array {args} {
     set plate_x [expr {($plate_left + $plate_right) / 2.0}]
     for {set level 0} {$level < $levels} {incr level} {
         for {set column 0} {$column < $columns} {incr column} {
-            set x [okaweave::draw::on_grid [expr {$column * $pitch_x - $unit_left}]]
-            set y [okaweave::draw::on_grid [expr {$level * $pitch_y - $unit_bottom}]]
-            getcell ${cell}_unit child 0 0 parent ${x}um ${y}um
+            lassign [okaweave::draw::mim_place ${cell}_unit $unit $grid $column $level] x y
             if {$level == 0 || $level == $levels - 1 || $column == 0 || $column == $columns - 1} {
                 # tie the dummy's top plate to its bottom plate strip
                 okaweave::draw::rect metal4 [expr {$x + $plate_right - 0.2}] [expr {$y - 0.5}] \
@@ -132,13 +117,8 @@ proc okaweave::mim_array {args} {
     # label the bottom plates along the lowest row
     okaweave::draw::pin BOT metal3 [expr {[lsearch $ports BOT] + 1}] 0 0 $width 0.5
 
-    # Draw the substrate ring close around everything, because nothing
-    # inside carries an implant or metal1.
-    select top cell
-    lassign [lmap value [select bbox] {expr {$value * 0.005}}] cell_left cell_bottom cell_right cell_top
-    select clear
-    set ring [okaweave::draw::ring ptap [expr {$cell_left - $clearance}] [expr {$cell_bottom - $clearance}] \
-        [expr {$cell_right + $clearance}] [expr {$cell_top + $clearance}] 1]
+    # draw the substrate ring
+    set ring [okaweave::draw::mim_ring $clearance]
     lassign [dict get $ring centre] - ring_bottom
     set half [expr {[dict get $ring metal_width] / 2.0}]
     okaweave::draw::pin B metal1 [llength $ports] 0 [expr {$ring_bottom - $half}] $width [expr {$ring_bottom + $half}]

@@ -125,3 +125,46 @@ proc okaweave::draw::mim_unit {cell w l} {
     load $parent -silent
     return [dict create capm $capm bottom $bottom plate $plate strip $strip]
 }
+
+# pitch and channel of a MIM array, in um
+# Units abut left to right, so the bottom plates of a row form one metal3
+# band. Rows are kept apart by a channel for the top plates' metal4
+# tracks, A's above each row and B's below it, with a metal4 shield on the
+# bottom plate between the two to keep A and B apart.
+proc okaweave::draw::mim_grid {unit ratio} {
+    set track_width 0.6
+    set clearance 0.5
+    set shield_width 0.4
+    set shield_gap 0.3
+    lassign [dict get $unit bottom] unit_left unit_bottom unit_right unit_top
+    set unit_height [expr {$unit_top - $unit_bottom}]
+    set pitch_x [expr {$unit_right - $unit_left}]
+    set channel [expr {2 * $clearance + $track_width}]
+    if {$ratio > 0} {
+        set channel [expr {$channel + $track_width + 2 * $shield_gap + $shield_width}]
+    }
+    set pitch_y [on_grid [expr {$unit_height + $channel}]]
+    return [dict create track_width $track_width clearance $clearance \
+        shield_width $shield_width shield_gap $shield_gap unit_height $unit_height \
+        pitch_x $pitch_x pitch_y $pitch_y channel $channel]
+}
+
+# place one MIM unit by column and level from the lower left
+# Returns the unit's origin in um.
+proc okaweave::draw::mim_place {unit_cell unit grid column level} {
+    lassign [dict get $unit bottom] unit_left unit_bottom - -
+    set x [on_grid [expr {$column * [dict get $grid pitch_x] - $unit_left}]]
+    set y [on_grid [expr {$level * [dict get $grid pitch_y] - $unit_bottom}]]
+    getcell $unit_cell child 0 0 parent ${x}um ${y}um
+    return [list $x $y]
+}
+
+# Draw the substrate ring close around everything in the edit cell,
+# because nothing of a MIM array carries an implant or metal1.
+proc okaweave::draw::mim_ring {clearance} {
+    select top cell
+    lassign [lmap value [select bbox] {expr {$value * 0.005}}] cell_left cell_bottom cell_right cell_top
+    select clear
+    return [ring ptap [expr {$cell_left - $clearance}] [expr {$cell_bottom - $clearance}] \
+        [expr {$cell_right + $clearance}] [expr {$cell_top + $clearance}] 1]
+}
