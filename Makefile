@@ -20,7 +20,10 @@ PRIMS := \
 	pnp_array_small pnp_array_medium pnp_array_large
 CONFIGS := signoff/prims.toml
 
-.PHONY: all prims check test signoff clean $(PRIMS)
+FBDDA_CORNERS := tt ss_cold_low ss_hot_low sf_cold_low ff_cold_high ff_hot_high fs_hot_high
+SIZING := fbdda/sizing
+
+.PHONY: all prims check test signoff clean characterise sizing $(PRIMS)
 .DELETE_ON_ERROR:
 
 all: prims
@@ -40,7 +43,7 @@ build/gds/%.gds: prims/build.tcl prims/sizes.tcl $(LIBRARY)
 	@test -s build/spice/$*.spice && test -s build/prims/$*.dict && test -s $@ \
 		|| { cat build/log/$*.log; echo "build: $* left no views"; exit 1; }
 
-check: test signoff
+check: sizing test signoff
 
 # print each step's time for the run budget
 test: all
@@ -53,6 +56,32 @@ signoff: all
 		signoff run $$config || status=1; \
 		echo "signoff: $$config $$(( $$(date +%s) - started )) s"; \
 	done; exit $$status
+
+# drawn area of every FBDDA cell for the hand sizing
+build/sizing/cells.tcl: $(SIZING)/cells.tcl $(SIZING)/design.tcl prims/benches/gds_bbox.tcl $(LIBRARY)
+	@mkdir -p build/log
+	OKAWEAVE_CELLS_OUT=$@ $(MAGIC) $(SIZING)/cells.tcl </dev/null >build/log/sizing_cells.log 2>&1 \
+		|| { cat build/log/sizing_cells.log; exit 1; }
+
+# FBDDA hand sizing, which fails when a figure breaks its bound
+sizing: build/sizing/cells.tcl
+	tclsh $(SIZING)/size.tcl
+
+# FBDDA process characterisation, run by hand and committed, because
+# seven corners and the mismatch run take a few minutes
+characterise: $(foreach corner,$(FBDDA_CORNERS),build/sizing/part/$(corner).tcl) build/sizing/part/mismatch.tcl
+	tclsh $(SIZING)/characterise.tcl merge $(SIZING)/process.tcl $^
+
+CHARACTERISE := $(SIZING)/characterise.tcl $(SIZING)/characterise.sp $(SIZING)/passives.sp \
+	$(SIZING)/mismatch.sp $(SIZING)/corners.tcl $(SIZING)/extract.tcl $(SIZING)/ngspice.tcl $(SIZING)/design.tcl signoff/fbdda.limits.toml
+
+build/sizing/part/mismatch.tcl: $(CHARACTERISE)
+	@mkdir -p $(@D)
+	tclsh $(SIZING)/characterise.tcl mismatch $@
+
+build/sizing/part/%.tcl: $(CHARACTERISE)
+	@mkdir -p $(@D)
+	tclsh $(SIZING)/characterise.tcl corner $* $@
 
 clean:
 	rm -rf build

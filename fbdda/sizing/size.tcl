@@ -1,0 +1,322 @@
+# FBDDA hand sizing
+
+# Usage: tclsh fbdda/sizing/size.tcl [-process FILE] [-cells FILE]
+# Prints the sizes and every table, and exits 1 naming each figure that
+# breaks its bound.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+foreach file {corners.tcl equations.tcl evaluate.tcl design.tcl} {
+    source [file join $here $file]
+}
+
+namespace eval okaweave::fbdda {
+    variable bounds {
+        supply_max 105e-6
+        fault_min 120e-6
+        unity_min 5.5e6
+        gain_min_db 60
+        phase_margin_min 60
+        area_max 20000
+    }
+    variable window_corners {ss_cold_low sf_cold_low ff_hot_high fs_hot_high}
+}
+
+# read a generated Tcl file that sets one variable
+proc okaweave::fbdda::read_generated {path variable} {
+    if {![file readable $path]} {
+        error "sizing: can't read $path"
+    }
+    set reader [interp create]
+    $reader eval {namespace eval okaweave::fbdda {}}
+    if {[catch {$reader eval [list source $path]} message]} {
+        interp delete $reader
+        error "sizing: $path can't be read as Tcl: $message"
+    }
+    if {[catch {$reader eval [list set $variable]} value] || [catch {dict size $value}]} {
+        interp delete $reader
+        error "sizing: $path sets no dict $variable"
+    }
+    interp delete $reader
+    return $value
+}
+
+# least Cc for the phase margin bound at one corner
+# Bisection on a Cc scaled from the corner's drawn value; the margin
+# rises with Cc over the range searched.
+proc okaweave::fbdda::least_cc {design process corner vdd target} {
+    set base [evaluate $design $process $corner $vdd]
+    set drawn [dict get $base cc]
+    set gm2 [expr {[dict get $base gm9] + [dict get $base gm10]}]
+    set rc [dict get $process $corner passives rc]
+    set low [expr {$drawn / 20}]
+    set high [expr {$drawn * 20}]
+    foreach bound [list $low $high] expected {0 1} {
+        set unity [unity_gain_frequency [dict get $base gm1] $bound]
+        set margin [phase_margin $unity [output_pole $gm2 $bound [dict get $base c1] [dict get $base cl]] $gm2 $bound $rc [dict get $base c1]]
+        if {($margin >= $target) != $expected} {
+            error "sizing: the phase margin at $corner doesn't cross $target degrees between [format %.2f [expr {$low * 1e12}]] and [format %.2f [expr {$high * 1e12}]] pF"
+        }
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set unity [unity_gain_frequency [dict get $base gm1] $middle]
+        set margin [phase_margin $unity [output_pole $gm2 $middle [dict get $base c1] [dict get $base cl]] $gm2 $middle $rc [dict get $base c1]]
+        if {$margin >= $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# every figure of the sizing
+proc okaweave::fbdda::size {design process corners drawn} {
+    variable bounds
+    check_process $process $design [dict keys $corners]
+    set figures [dict create]
+    dict for {corner entry} $corners {
+        set vdd [dict get $entry vdd]
+        dict set figures corners $corner [evaluate $design $process $corner $vdd]
+    }
+
+    # faulted tails at tt
+    set vdd [dict get $corners tt vdd]
+    dict set figures one_tail_doubled [dict get [evaluate $design $process tt $vdd 1 2] supply]
+    dict set figures ratio_doubled [dict get [evaluate $design $process tt $vdd 2 1] supply]
+
+    # Cc bounds, each as the drawn value at tt
+    set nominal [dict get $process tt passives cc]
+    set hot [dict get $figures corners ss_hot_low]
+    set cap [expr {[dict get $hot gm1] / (2 * $::okaweave::fbdda::pi * [dict get $bounds unity_min]) \
+        * $nominal / [dict get $hot cc]}]
+    set least [expr {[least_cc $design $process ff_cold_high [dict get $corners ff_cold_high vdd] [dict get $bounds phase_margin_min]] \
+        * $nominal / [dict get $process ff_cold_high passives cc]}]
+    dict set figures cc_bounds [dict create least $least cap $cap drawn $nominal]
+
+    # noise, range and offset at tt
+    set typical [dict get $figures corners tt]
+    set roles [dict get $design roles]
+    set input_area [expr {[dict get $roles input w] * [dict get $design devices M1-M4 fingers] * [dict get $roles input l]}]
+    set kelvin [expr {[dict get $corners tt temp] + 273.15}]
+    set thermal [noise_thermal [dict get $typical gm1] [dict get $typical gm5] $kelvin]
+    set mobility [expr {[role $process tt load kprime] / [role $process tt input kprime]}]
+    set noise [dict create]
+    foreach frequency {1e3 1e5} {
+        set flicker [noise_flicker $frequency [role $process tt input cox] [role $process tt input kf] \
+            [expr {[dict get $roles input w] * [dict get $design devices M1-M4 fingers] * 1e-6}] [expr {[dict get $roles input l] * 1e-6}] \
+            [role $process tt load kf] [expr {[dict get $roles load l] * 1e-6}] $mobility]
+        dict set noise $frequency [dict create thermal $thermal flicker $flicker total [expr {sqrt($thermal + $flicker)}]]
+    }
+    dict set figures noise $noise
+    dict set figures linear_range [linear_range [dict get $typical tail] [dict get $typical input_k]]
+    set offset [offset_3sigma [dict get $process mismatch input sigma_dvgs] [dict get $process mismatch load sigma_dvgs] \
+        [dict get $typical gm1] [dict get $typical gm5]]
+    dict set figures offset $offset
+
+    # drawn area
+    set area 0
+    dict for {name cell} [dict get $design cells] {
+        if {![dict exists $drawn $name area_um2]} {
+            error "sizing: the drawn cells hold no area for $name; run make sizing again"
+        }
+        set area [expr {$area + [dict get $drawn $name area_um2] * [dict get $cell count]}]
+    }
+    dict set figures area $area
+    return $figures
+}
+
+# every figure that breaks its bound, as one line each
+proc okaweave::fbdda::failures {figures} {
+    variable bounds
+    variable window_corners
+    set failed {}
+    foreach corner $window_corners {
+        dict for {name value} [dict get $figures corners $corner windows] {
+            if {$value < 0} {
+                lappend failed "window $name at $corner is [format %.3f $value] V, under zero"
+            }
+        }
+    }
+    dict for {corner entry} [dict get $figures corners] {
+        if {[dict get $entry supply] > [dict get $bounds supply_max]} {
+            lappend failed "supply current at $corner is [format %.1f [expr {[dict get $entry supply] * 1e6}]] uA, over 105 uA"
+        }
+        if {[dict get $entry unity] < [dict get $bounds unity_min]} {
+            lappend failed "unity-gain frequency at $corner is [format %.2f [expr {[dict get $entry unity] / 1e6}]] MHz, under 5.5 MHz"
+        }
+        if {[dict get $entry gain_db] < [dict get $bounds gain_min_db]} {
+            lappend failed "DC gain at $corner is [format %.1f [dict get $entry gain_db]] dB, under 60 dB"
+        }
+    }
+    if {[dict get $figures ratio_doubled] <= [dict get $bounds fault_min]} {
+        lappend failed "supply current with the tail ratio doubled is [format %.1f [expr {[dict get $figures ratio_doubled] * 1e6}]] uA, not above 120 uA"
+    }
+    set bounds_cc [dict get $figures cc_bounds]
+    if {[dict get $bounds_cc drawn] > [dict get $bounds_cc cap]} {
+        lappend failed "Cc of [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF is over its [format %.2f [expr {[dict get $bounds_cc cap] * 1e12}]] pF cap for 5.5 MHz at ss_hot_low"
+    }
+    if {[dict get $bounds_cc drawn] < [dict get $bounds_cc least]} {
+        lappend failed "Cc of [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF is under the [format %.2f [expr {[dict get $bounds_cc least] * 1e12}]] pF that 60 degrees at ff_cold_high needs"
+    }
+    if {[dict get $figures area] > [dict get $bounds area_max]} {
+        lappend failed "drawn cells take [format %.0f [dict get $figures area]] um2, over 20000 um2 before routing"
+    }
+    return $failed
+}
+
+# print rows under a header, columns padded
+proc okaweave::fbdda::table {title header rows} {
+    puts "\n$title\n"
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set line [lmap width $widths {string repeat - $width}]
+    foreach row [list $header $line {*}$rows] {
+        puts "| [join [lmap width $widths cell $row {format %-*s $width $cell}] { | }] |"
+    }
+}
+
+proc okaweave::fbdda::micro {value} {
+    return [format %.1f [expr {$value * 1e6}]]
+}
+
+# print the whole sizing
+proc okaweave::fbdda::report {design process corners figures drawn} {
+    variable window_corners
+
+    # devices
+    set rows {}
+    dict for {name device} [dict get $design devices] {
+        set role [dict get $design roles [dict get $device role]]
+        lappend rows [list $name [dict get $role model] [dict get $role w] [dict get $role l] [dict get $device fingers] \
+            [dict get $device count] [micro [device_current $design $name]] [dict get $device about]]
+    }
+    table "Devices (each finger W by L um, current of one device at tt's density)" \
+        {device model W L fingers count uA about} $rows
+
+    # passives
+    set rows {}
+    dict for {name part} [dict get $design passives] {
+        set size [expr {[dict exists $part units] ? "[dict get $part units] x [dict get $part w] x [dict get $part l] um" : "[dict get $part segments] x [dict get $part w] x [dict get $part l] um"}]
+        set typical [dict get $process tt passives $name]
+        set value [expr {[string match c* $name] ? "[format %.3f [expr {$typical * 1e12}]] pF" : "[format %.1f [expr {$typical / 1e3}]] kohm"}]
+        lappend rows [list $name [dict get $part model] $size $value [dict get $part about]]
+    }
+    table "Passives (value at tt)" {part model size value about} $rows
+    puts "\nTail ratio: [dict get $design tail_ratio] (each tail [micro [expr {[dict get $design tail_ratio] * [dict get $design ibias]}]] uA from IBIAS [micro [dict get $design ibias]] uA)"
+
+    # windows
+    set names [dict keys [dict get $figures corners tt windows]]
+    set rows {}
+    foreach name $names {
+        set row [list $name]
+        foreach corner $window_corners {
+            lappend row [format %.3f [dict get $figures corners $corner windows $name]]
+        }
+        lappend rows $row
+    }
+    foreach {label key} {"load gate (V)" load_gate "PMOS string bottom node (V)" string_bottom "NMOS string top node (V)" string_top \
+            "M9 VSG (V)" vsg9 "M10 VGS (V)" vgs10} {
+        set row [list $label]
+        foreach corner $window_corners {
+            lappend row [format %.3f [dict get $figures corners $corner $key]]
+        }
+        lappend rows $row
+    }
+    foreach {label key} {"M9 standby (uA)" i9 "M10 standby (uA)" i10} {
+        set row [list $label]
+        foreach corner $window_corners {
+            lappend row [micro [dict get $figures corners $corner $key]]
+        }
+        lappend rows $row
+    }
+    table "Stack windows (V above saturation; output at VDD/2)" [list window {*}$window_corners] $rows
+
+    # supply current
+    set rows {}
+    dict for {corner entry} [dict get $figures corners] {
+        set branches [dict get $entry branches]
+        lappend rows [list $corner {*}[lmap key {tails floating strings cmfb outputs} {micro [dict get $branches $key]}] [micro [dict get $entry supply]]]
+    }
+    lappend rows [list "tt, one tail doubled" - - - - - [micro [dict get $figures one_tail_doubled]]]
+    lappend rows [list "tt, tail ratio doubled" - - - - - [micro [dict get $figures ratio_doubled]]]
+    table "Supply current (uA, IBIAS and the reference branch of [micro [expr {[dict get $design ibias] + [dict get $design reference_current]}]] uA counted; bound 105 uA, fault above 120 uA)" \
+        {corner tails floating strings cmfb outputs total} $rows
+
+    # gain and speed
+    set rows {}
+    set gains [dict create]
+    dict for {corner entry} [dict get $figures corners] {
+        dict set gains $corner [dict get $entry gain_db]
+    }
+    foreach corner [lsort -command [list okaweave::fbdda::by_value $gains] [dict keys $gains]] {
+        set entry [dict get $figures corners $corner]
+        lappend rows [list $corner [format %.1f [dict get $entry gain_db]] [format %.1f [dict get $entry first_stage_db]] \
+            [micro [dict get $entry gm1]] [format %.0f [expr {[dict get $entry rcm] / 1e3}]] \
+            [format %.2f [expr {[dict get $entry cc] * 1e12}]] [format %.2f [expr {[dict get $entry unity] / 1e6}]] \
+            [format %.1f [expr {[dict get $entry pole] / 1e6}]] [format %.1f [dict get $entry phase_margin]]]
+    }
+    table "DC gain (eq. 6, Rcm on each output), least first, and speed" \
+        {corner "gain dB" "first stage dB" "gm1 uS" "Rcm kohm" "Cc pF" "UGF MHz" "output pole MHz" "phase margin deg"} $rows
+    set bounds_cc [dict get $figures cc_bounds]
+    puts "\nCc at tt: [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF, within [format %.2f [expr {[dict get $bounds_cc least] * 1e12}]] pF (60 degrees at ff_cold_high, low MIM) and [format %.2f [expr {[dict get $bounds_cc cap] * 1e12}]] pF (5.5 MHz at ss_hot_low, high MIM)"
+
+    # noise, range, offset, area
+    set rows {}
+    dict for {frequency entry} [dict get $figures noise] {
+        lappend rows [list [format %g $frequency] [format %.1f [expr {sqrt([dict get $entry thermal]) * 1e9}]] \
+            [format %.1f [expr {sqrt([dict get $entry flicker]) * 1e9}]] [format %.1f [expr {[dict get $entry total] * 1e9}]]]
+    }
+    table "Input noise at tt (nV/rtHz)" {"frequency Hz" "thermal, eq. 4" "flicker, eq. 5" total} $rows
+    puts "\nLinear range at tt (eq. 3): [format %.0f [expr {[dict get $figures linear_range] * 1e3}]] mV"
+    puts "Offset at tt, 3 sigma of both pairs and the loads: [format %.2f [expr {[dict get $figures offset] * 1e3}]] mV"
+    set rows {}
+    dict for {name cell} [dict get $design cells] {
+        set entry [dict get $drawn $name]
+        lappend rows [list $name [expr {[dict exists $cell call] ? [dict get $cell call] : "mim_array units [dict get $cell mim], plate and guard ring"}] \
+            [format %.2f [dict get $entry width_um]] [format %.2f [dict get $entry height_um]] [dict get $cell count] \
+            [format %.0f [expr {[dict get $entry area_um2] * [dict get $cell count]}]]]
+    }
+    lappend rows [list total - - - - [format %.0f [dict get $figures area]]]
+    table "Drawn area of the library cells (um2)" {cell options "width um" "height um" count area} $rows
+}
+
+proc okaweave::fbdda::by_value {values left right} {
+    return [expr {[dict get $values $left] < [dict get $values $right] ? -1 : [dict get $values $left] > [dict get $values $right]}]
+}
+
+# run from the command line
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set options [dict create -process [file join $here process.tcl] -cells [file join $root build sizing cells.tcl]]
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            puts stderr "sizing: unknown option '$key' (use -process or -cells)"
+            exit 2
+        }
+        dict set options $key $value
+    }
+    if {[catch {
+        set design $okaweave::fbdda::design
+        set corners [okaweave::fbdda::read_corners [file join $root signoff fbdda.limits.toml]]
+        set process [okaweave::fbdda::read_generated [dict get $options -process] okaweave::fbdda::process]
+        set drawn [okaweave::fbdda::read_generated [dict get $options -cells] okaweave::fbdda::drawn]
+        set figures [okaweave::fbdda::size $design $process $corners $drawn]
+        okaweave::fbdda::report $design $process $corners $figures $drawn
+        set failed [okaweave::fbdda::failures $figures]
+    } message]} {
+        puts stderr $message
+        puts "sizing: FAIL, the sizing could not be computed"
+        exit 1
+    }
+    if {[llength $failed] > 0} {
+        puts ""
+        foreach line $failed {
+            puts "sizing: $line"
+        }
+        puts "sizing: FAIL, [llength $failed] figures out of bounds"
+        exit 1
+    }
+    puts "\nsizing: PASS"
+}
