@@ -25,8 +25,8 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - The output pfet and the PMOS loop are lvt at L = 1 um, sized from
        VSG at the working VDS. Hand sizing prints every stack's window and
        each output device's current at the four extreme corners.
-     - ``okaweave:fbdda:stack_windows``, ``okaweave:fbdda:bench_op``,
-       ``okaweave:fbdda:bench_openloop``
+     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): stack windows and standby currents at the four extreme
+       corners; ``okaweave:fbdda:bench_op``, ``okaweave:fbdda:bench_openloop``
    * - 2
      - With 2 uA per input device and 1.3 pF, the unity-gain frequency is
        3.9 to 4.1 MHz at ss_hot_low with the high MIM corner.
@@ -34,14 +34,16 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - Cc is sized at ss_hot_low with high MIM from characterised gm1 with
        10 % margin, and phase margin is checked at ff_cold_high with low
        MIM.
-     - ``okaweave:fbdda:bench_openloop``, ``okaweave:fbdda:bench_loop``
+     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): UGF at ss_hot_low with high MIM and the two bounds on Cc;
+       ``okaweave:fbdda:bench_openloop``, ``okaweave:fbdda:bench_loop``
    * - 3
      - With 8 uA tails in a 48 uA budget, doubling the tail ratio reads
        about 56 uA, so the tail fault can never fail the current row.
      - Blocks a named fault.
      - The tails carry 44 of about 88 uA, the fault reads about 132 uA, and
        the supply current stays within 105 uA at every corner.
-     - ``okaweave:fbdda:faults``
+     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): supply current at every corner and with the tail ratio
+       doubled; ``okaweave:fbdda:faults``
    * - 4
      - The readout wired with both columns on port p puts plus or minus
        0.25 V on one pair, which compresses 6.3 % at the peak (THD of
@@ -79,9 +81,11 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - An 8/1 pfet load at gm5/gm1 near 1.1 brings 3 sigma offset to 11 to
        14 mV against 15 mV. Not shown failing.
      - Margin on offset.
-     - Loads with L of 2 um or more and WL of 40 um2 or more, gm5/gm1 at
-       0.5 or below, and 3 sigma under 10 mV at tt as the aim.
-     - ``okaweave:fbdda:bench_offset``, ``okaweave:fbdda:mc``
+     - Loads with L of 2 um or more and WL of 40 um2 or more, and 3 sigma
+       under 10 mV at tt as the aim. The rule gm5/gm1 at 0.5 or below was
+       dropped after finding 11.
+     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): offset 3 sigma at tt from the characterised mismatch;
+       ``okaweave:fbdda:bench_offset``, ``okaweave:fbdda:mc``
    * - 9
      - In the kit's combined library the sf section gives the faster nfet
        and the slower pfet, the reverse of its name.
@@ -98,7 +102,63 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - ``match`` bench in ``signoff/prims.toml`` for the pairs;
        the mirror rows stand in ``signoff/pending`` until the mirrors exist
 
-A second review of the plan found the cases below by reading it. The
+A second review, after the library was built, recomputed the plan's
+budgets (area, supply current, unity-gain frequency and phase margin,
+offset) by reading and by one-thread ngspice decks on the kit's combined
+models, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The first-stage load's VSD equals VSG9, only 0.23 to 0.30 V at
+       fs_hot_high. A 10/4 load sized by gm5/gm1 at 0.5 has a VDSAT near
+       0.5 V and gave 7 to 11 dB of first-stage gain there, so the DC gain
+       is at most 51 dB, and at sf_cold_low it could not carry its current.
+     - Blocks DC gain at the hot fast corners.
+     - The gm5/gm1 rule is dropped. The load is sized for headroom, with
+       VDSAT at most half of VSG9 and L = 2 um, offset is held by its
+       area, and the DC gain is checked at every corner with the CMFB
+       resistors on the outputs.
+     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): the load's VSD less VDSAT at ff_hot_high and fs_hot_high, its
+       gate at sf_cold_low, and the DC gain at every corner;
+       ``okaweave:fbdda:bench_openloop``
+   * - 12
+     - The two tails are two mirror outputs. Doubling one reads about
+       110 uA at tt, under 120 uA, so the tail fault would rest on the
+       output stages' drift.
+     - Blocks the fault ``tail_ratio_double``.
+     - Both tails take one ratio entry from the sizing, and the fault
+       doubles that entry. The sizing prints the current with one tail and
+       with the ratio doubled.
+     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): supply current with one tail and with the ratio doubled;
+       ``okaweave:fbdda:faults``
+   * - 13
+     - A one-pole model misses the closed-form step of a two-pole loop by
+       12.8 % in the unity buffer and 8.2 % at 6 dB, against the 5 % row.
+     - Blocks model agreement.
+     - The ``model`` bench runs the readout at 6 dB with a step too small
+       to slew, and the model carries the second pole.
+     - ``okaweave:fbdda:bench_model``
+   * - 14
+     - With the floating pfet's well at VDD, the PMOS string's bottom node
+       sat at 23 mV at sf_cold_low, and the standby current fell to 7.3 uA
+       against 12.3 uA at tt.
+     - Eq. 11 no longer sets the standby current when cold.
+     - The floating pfet and its string partner each sit in a well tied to
+       its source. The output devices then draw more at fs_hot_high, so
+       the 105 uA bound is checked there.
+     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): the PMOS string's bottom node, the NMOS string's top and each
+       output device's standby current at the four extreme corners;
+       ``okaweave:fbdda:bench_op``
+
+A review of the column plan found the cases below by reading it. The
 first was confirmed by a one-corner simulation; the second holds by
 reasoning on the plan's bench.
 
@@ -111,7 +171,7 @@ reasoning on the plan's bench.
      - Severity
      - Fix
      - Covered by
-   * - 11
+   * - 15
      - At ss_cold_low with VDD = 1.62 V, a small transmission gate of
        standard devices passing VCM reads 3.4 Mohm (27 kohm at tt), so the
        column reset takes microseconds after a weight write, and a gain
@@ -125,7 +185,7 @@ reasoning on the plan's bench.
        margin is probed at each gain setting.
      - ``study/switch_at_vcm`` (run.sh); ``okaweave:cim:switch_at_vcm``,
        ``okaweave:cim:readout_loop_per_gain``
-   * - 12
+   * - 16
      - Column N stores the complement of column P and the compute path
        outputs only their difference. With every read device of column N
        stuck, a row with weight 1 gives +u in place of +2u and one with

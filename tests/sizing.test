@@ -223,4 +223,47 @@ test role-between "a VDS between rows reads between them" -body {
     expr {abs($middle - ($low + $high) / 2) < 1e-9}
 } -result 1
 
+# operating point and Cc bound on the characterised process
+puts "sizing: operating point at tt"
+set process [okaweave::fbdda::read_generated [file join $sizing process.tcl] okaweave::fbdda::process]
+set corners [okaweave::fbdda::read_corners [file join $root signoff fbdda.limits.toml]]
+set design $okaweave::fbdda::design
+set typical [okaweave::fbdda::evaluate $design $process tt 1.8]
+test evaluate-standby "M9 and M10 carry one standby current" -body {
+    expr {[dict get $typical i9] == [dict get $typical i10]}
+} -result 1
+test evaluate-eq11 "the standby current stays within 20 % of eq. 11 at tt" -body {
+    near [dict get $typical i9] [dict get $typical standby_eq11] 0.2
+} -result ok
+test evaluate-supply "the supply current is the sum of its branches" -body {
+    near [dict get $typical supply] [tcl::mathop::+ {*}[dict values [dict get $typical branches]]] 1e-12
+} -result ok
+test evaluate-ratio-doubled "doubling the tail ratio adds both tails" -body {
+    set doubled [okaweave::fbdda::evaluate $design $process tt 1.8 2 1]
+    near [expr {[dict get $doubled supply] - [dict get $typical supply]}] [dict get $typical branches tails] 1e-9
+} -result ok
+test evaluate-one-tail "doubling port p's tail alone adds one tail" -body {
+    set doubled [okaweave::fbdda::evaluate $design $process tt 1.8 1 2]
+    near [expr {[dict get $doubled supply] - [dict get $typical supply]}] [expr {[dict get $typical branches tails] / 2}] 1e-9
+} -result ok
+test evaluate-unity "the UGF is gm1 over 2 pi Cc" -body {
+    near [dict get $typical unity] [expr {[dict get $typical gm1] / (2 * 3.141592653589793 * [dict get $typical cc])}] 1e-9
+} -result ok
+test least-cc-margin "the least Cc gives 60 degrees at ff_cold_high, and 10 % less gives under 60" -body {
+    set least [okaweave::fbdda::least_cc $design $process ff_cold_high 1.98 60]
+    set base [okaweave::fbdda::evaluate $design $process ff_cold_high 1.98]
+    set gm2 [expr {[dict get $base gm9] + [dict get $base gm10]}]
+    set rc [dict get $process ff_cold_high passives rc]
+    set margins {}
+    foreach cc [list $least [expr {0.9 * $least}]] {
+        set unity [okaweave::fbdda::unity_gain_frequency [dict get $base gm1] $cc]
+        set pole [okaweave::fbdda::output_pole $gm2 $cc [dict get $base c1] [dict get $base cl]]
+        lappend margins [format %.2f [okaweave::fbdda::phase_margin $unity $pole $gm2 $cc $rc [dict get $base c1]]]
+    }
+    list [lindex $margins 0] [expr {[lindex $margins 1] < 60}]
+} -result {60.00 1}
+test least-cc-unreached "a margin that Cc can't reach stops" -body {
+    okaweave::fbdda::least_cc $design $process ff_cold_high 1.98 130
+} -returnCodes error -match glob -result {*doesn't cross 130 degrees*}
+
 cleanupTests

@@ -20,7 +20,7 @@ set okaweave::fbdda::design {
 
     roles {
         input   {model nfet_01v8     pol 1  w 5  l 1 fingers 8  id_finger 1.5e-6  vds 0.6}
-        load    {model pfet_01v8     pol -1 w 4  l 2 fingers 28 id_finger 1e-6    vds 0.3}
+        load    {model pfet_01v8     pol -1 w 9  l 2 fingers 28 id_finger 1e-6    vds 0.3}
         out_p   {model pfet_01v8_lvt pol -1 w 2  l 1 fingers 10 id_finger 1e-6    vds 0.9}
         float_p {model pfet_01v8_lvt pol -1 w 12 l 1 fingers 8  id_finger 0.25e-6 vds 0.2}
         out_n   {model nfet_01v8     pol 1  w 2  l 1 fingers 10 id_finger 1e-6    vds 0.9}
@@ -63,7 +63,7 @@ set okaweave::fbdda::design {
     cells {
         input_pair {count 2 call {pair_centroid -w 5 -l 1 -fingers 8 -ratio 8 -ring 1}}
         tail       {count 2 call {mirror_nfet -w 4 -l 2 -fingers 2 -ratio 12}}
-        load       {count 2 call {mirror_pfet -w 4 -l 2 -fingers 2 -ratio 14}}
+        load       {count 2 call {mirror_pfet -w 9 -l 2 -fingers 2 -ratio 14}}
         output_p   {count 1 call {mirror_pfet -device pfet_01v8_lvt -w 2 -l 1 -fingers 2 -ratio 10}}
         output_n   {count 1 call {mirror_nfet -w 2 -l 1 -fingers 2 -ratio 10}}
         floating_p {count 3 call {mirror_pfet -device pfet_01v8_lvt -w 12 -l 1 -fingers 4 -ratio 1}}

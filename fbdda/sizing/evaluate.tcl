@@ -176,6 +176,13 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     dict set result pole $pole
     dict set result phase_margin [phase_margin $unity $pole $gm2 $cc $rc $c1]
 
+    # pole at the load gates, inside the CMFB loop
+    set diode_fingers [dict get $design devices MCD fingers]
+    set gate_load [expr {[role $process $corner load cgg_bias] * double([dict get $design devices M5-M6 fingers] + $diode_fingers) \
+        / [dict get $design roles load fingers]}]
+    set diode_gm [expr {[dict get [role_at $process $corner load [dict get $load vgs]] gm_id] * [device_current $design MCD]}]
+    dict set result load_gate_pole [expr {$diode_gm / (2 * 3.141592653589793 * $gate_load)}]
+
     # windows of every stack
     set float_vdsat [expr {max([dict get $floating_p vdsat], [dict get $floating_n vdsat])}]
     set sink [role_at $process $corner bias_n 0.3]
@@ -185,6 +192,7 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     set string_top [expr {[role $process $corner out_n vgs_diode] + [role $process $corner float_n vgs_diode]}]
     set load_gate [expr {$vdd - [dict get $load vgs]}]
     dict set result load_gate $load_gate
+    dict set result load_half [expr {$vsg9 / 2 - [dict get $load vdsat]}]
     dict set result string_bottom $string_bottom
     dict set result string_top $string_top
     dict set result windows [dict create \

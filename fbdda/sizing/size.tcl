@@ -217,7 +217,7 @@ proc okaweave::fbdda::report {design process corners figures drawn} {
         }
         lappend rows $row
     }
-    foreach {label key} {"load gate (V)" load_gate "PMOS string bottom node (V)" string_bottom "NMOS string top node (V)" string_top \
+    foreach {label key} {"half M9's VSG less load VDSAT (V)" load_half "load gate (V)" load_gate "PMOS string bottom node (V)" string_bottom "NMOS string top node (V)" string_top \
             "M9 VSG (V)" vsg9 "M10 VGS (V)" vgs10} {
         set row [list $label]
         foreach corner $window_corners {
@@ -260,8 +260,21 @@ proc okaweave::fbdda::report {design process corners figures drawn} {
     }
     table "DC gain (eq. 6, Rcm on each output), least first, and speed" \
         {corner "gain dB" "first stage dB" "gm1 uS" "Rcm kohm" "Cc pF" "UGF MHz" "output pole MHz" "phase margin deg"} $rows
+    set supplies [dict create]
+    set unities [dict create]
+    dict for {corner entry} [dict get $figures corners] {
+        dict set supplies $corner [dict get $entry supply]
+        dict set unities $corner [dict get $entry unity]
+    }
+    lassign [least $gains] corner value
+    puts "\nLeast DC gain: [format %.1f $value] dB at $corner"
+    lassign [least $unities] corner value
+    puts "Least unity-gain frequency: [format %.2f [expr {$value / 1e6}]] MHz at $corner"
+    lassign [greatest $supplies] corner value
+    puts "Greatest supply current: [micro $value] uA at $corner"
+    puts "Pole at the load gates, inside the CMFB loop: [format %.2f [expr {[dict get $figures corners tt load_gate_pole] / 1e6}]] MHz at tt"
     set bounds_cc [dict get $figures cc_bounds]
-    puts "\nCc at tt: [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF, within [format %.2f [expr {[dict get $bounds_cc least] * 1e12}]] pF (60 degrees at ff_cold_high, low MIM) and [format %.2f [expr {[dict get $bounds_cc cap] * 1e12}]] pF (5.5 MHz at ss_hot_low, high MIM)"
+    puts "Cc at tt: [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF, within [format %.2f [expr {[dict get $bounds_cc least] * 1e12}]] pF (60 degrees at ff_cold_high, low MIM) and [format %.2f [expr {[dict get $bounds_cc cap] * 1e12}]] pF (5.5 MHz at ss_hot_low, high MIM)"
 
     # noise, range, offset, area
     set rows {}
