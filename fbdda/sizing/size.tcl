@@ -193,7 +193,7 @@ proc okaweave::fbdda::report {design process corners figures drawn} {
         lappend rows [list $name [dict get $role model] [dict get $role w] [dict get $role l] [dict get $device fingers] \
             [dict get $device count] [micro [device_current $design $name]] [dict get $device about]]
     }
-    table "Devices (each finger W by L um, current of one device at tt's density)" \
+    table "Devices (W and L of each finger in um, planned current of one device)" \
         {device model W L fingers count uA about} $rows
 
     # passives
