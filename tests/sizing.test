@@ -211,6 +211,16 @@ test process-missing-figure "a role without its flicker figure stops" -body {
     dict unset process tt roles load kf
     okaweave::fbdda::check_process $process $okaweave::fbdda::design {tt}
 } -returnCodes error -match glob -result {*no kf for load at tt*}
+test process-other-passive "a process.tcl characterised with other Miller capacitor units stops" -body {
+    set process [okaweave::fbdda::read_generated [file join $sizing process.tcl] okaweave::fbdda::process]
+    dict set process design passives cc w 20
+    okaweave::fbdda::check_process $process $okaweave::fbdda::design {tt}
+} -returnCodes error -match glob -result {*passive cc was characterised with w 20, the design has 23*}
+test process-same-number "a density written another way is the same number" -body {
+    set process [okaweave::fbdda::read_generated [file join $sizing process.tcl] okaweave::fbdda::process]
+    dict set process design roles float_p id_finger 2.5e-7
+    okaweave::fbdda::check_process $process $okaweave::fbdda::design {tt}
+} -result {}
 test role-outside "a VDS outside the characterised table stops" -body {
     set process [okaweave::fbdda::read_generated [file join $sizing process.tcl] okaweave::fbdda::process]
     okaweave::fbdda::role_at $process tt load 0.05

@@ -10,13 +10,17 @@ proc okaweave::fbdda::check_process {process design corners} {
         error "sizing: process.tcl holds no design roles"
     }
     set characterised [dict get $process design]
-    dict for {name role} [dict get $design roles] {
-        if {![dict exists $characterised $name]} {
-            error "sizing: process.tcl has no role $name; run make characterise"
-        }
-        dict for {key value} $role {
-            if {![dict exists $characterised $name $key] || [dict get $characterised $name $key] ne $value} {
-                error "sizing: role $name was characterised with $key [expr {[dict exists $characterised $name $key] ? [dict get $characterised $name $key] : {missing}}], the design has $value; run make characterise"
+    foreach {group label} {roles role passives passive} {
+        dict for {name entry} [dict get $design $group] {
+            if {![dict exists $characterised $group $name]} {
+                error "sizing: process.tcl has no $label $name; run make characterise"
+            }
+            dict for {key value} $entry {
+                set found [expr {[dict exists $characterised $group $name $key] ? [dict get $characterised $group $name $key] : "missing"}]
+                set numbers [expr {[string is double -strict $found] && [string is double -strict $value]}]
+                if {$numbers ? $found != $value : $found ne $value} {
+                    error "sizing: $label $name was characterised with $key $found, the design has $value; run make characterise"
+                }
             }
         }
     }

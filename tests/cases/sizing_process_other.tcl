@@ -2,6 +2,8 @@
 # another current density than the design's.
 set okaweave::fbdda::process {
     design {
-        input {model nfet_01v8 pol 1 w 5 l 1 fingers 8 id_finger 2e-6 vds 0.6}
+        roles {
+            input {model nfet_01v8 pol 1 w 5 l 1 fingers 8 id_finger 2e-6 vds 0.6}
+        }
     }
 }

@@ -6,7 +6,8 @@ balanced differential difference amplifier (FBDDA) built from that library
 and a 16-row charge-domain compute-in-memory column pair read out by the
 FBDDA. Today the library has its matched pairs, current mirrors, guard
 rings, MIM capacitor arrays, resistor arrays and PNP arrays, each at three
-sizes. Everything else that the project plans is listed in
+sizes, and the FBDDA is sized by hand in Tcl from characterised process
+figures. Everything else that the project plans is listed in
 `signoff/pending`.
 
 ## Tools
@@ -41,8 +42,8 @@ make check
 ```
 
 `make` builds every layout, netlist and generator dict into `build/`.
-`make check` runs the tests in `tests/` and then `signoff run` on every
-configuration in `signoff/`. CI runs `.ci/run`, which installs what it
+`make check` runs the FBDDA's hand sizing (`make sizing`), the tests in
+`tests/` and then `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs what it
 needs, runs both, prints `signoff/pending` and fails when `signoff run`
 fails.
 
@@ -453,6 +454,24 @@ stands in for it: Magic's extraction of each built ring must give the port
 B alone and no device, and the paint connected to the B label must span
 the whole ring.
 
+## FBDDA hand sizing
+
+The FBDDA is sized by hand in `fbdda/sizing/`, from the equations of "A
+CMOS Fully Balanced Differential Difference Amplifier and Its
+Applications", Sections II and III, with process figures that ngspice
+measures on the kit's models at the seven corners of the specification.
+`make sizing` prints every device and passive, the voltage window of
+every stack, the supply current, DC gain, unity-gain frequency, noise,
+offset and drawn area, and fails when a figure breaks its bound.
+`make characterise` renews the process figures in
+`fbdda/sizing/process.tcl`, which is committed. The design, the bounds
+and the recorded tables are described in `fbdda/sizing/README.md`.
+
+The drawn area counts each library cell at the options the layout will
+use. Each Miller capacitor will be drawn without a ring of dummy units
+and placed over the output stages, so its area counts the plates and the
+guard ring only.
+
 ## Tests
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file in its own process,
@@ -485,6 +504,10 @@ from elsewhere in `tests/fixtures/`.
 | `pnp_ratio.test` | each built array's outer over unit emitter current from ngspice `.op` at tt with both emitters at 0.65 V, within 1 % of N, an array with EU and EN swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `exact_sizes.magic.test` | every cell of `prims/sizes.tcl` and seven neighbours of calls that the kit drew longer, each drawn, extracted flat by Magic and held to its dict's model, W and L to 1 nm, the kit's nfet drawn at W 0.445 and extracted as 0.45, and no file added or changed under `$PDK_ROOT` |
 | `sizes_compare.test` | device sizes read from Magic netlists (a continuation line, resistor widths and pnp sizes from the model name, a MIM with l ahead of w) and from a generator's dict with its dummies, a device 0.005 um wider than its dict, unequal lists in both orders, and a garbled line, a missing width, an unflattened instance, a netlist without devices and a missing file, which must fail |
+| `characterise.test` | the FBDDA characterisation's figures against a square-law device (K', VTH, gm/ID, lambda, VDSAT, diode VGS), an exponential one (n at two temperatures) and a known noise spectrum (kf, af, the thermal floor), the locked corners and the kit's model sections (`nokit` refused), and missing, garbled, short and empty inputs |
+| `characterise_point.test` | the input device biased from `fbdda/sizing/process.tcl` at tt against BSIM's own current, gm, gds, VDSAT and VTH, n in weak and K' in strong inversion, the gate noise at 1 kHz, and 100 pairs at another seed against the characterised mismatch; the VDSAT case is a listed miss |
+| `sizing.test` | each equation of the hand sizing against a hand figure, a case just past each bound that `make sizing` enforces, the least and greatest corner in both orders, the operating point's sums at tt, the least Cc against its phase margin, and a missing, garbled or stale characterisation, which must fail |
+| `fbdda_cells.magic.test` | the FBDDA cells' drawn area against signoff's area for one pair and a hand figure for the Miller capacitor's units and ring, and designs with a bad entry, an unknown generator or a garbled file, which must fail |
 | `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, MIM plate, resistor body and pnp emitter areas in an extracted netlist, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`
@@ -497,6 +520,7 @@ above. Renew it when a pair's outline changes.
 |---|---|
 | `lib/` | generators, one proc per file, and the drawing helpers in `lib/draw/` |
 | `prims/` | the size table, the build script and the library benches |
+| `fbdda/` | the FBDDA's hand sizing in `fbdda/sizing/` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
 | `study/` | short studies with their decks and reports |
