@@ -1,11 +1,5 @@
 # FBDDA process characterisation
 
-# Usage, from the project root:
-#   tclsh fbdda/sizing/characterise.tcl corner NAME OUT
-#   tclsh fbdda/sizing/characterise.tcl mismatch OUT
-#   tclsh fbdda/sizing/characterise.tcl merge OUT PART...
-# make characterise runs each corner and the mismatch run as its own job
-# and merges them into fbdda/sizing/process.tcl.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 foreach file {corners.tcl extract.tcl ngspice.tcl design.tcl} {
@@ -191,6 +185,6 @@ switch -- $command {
         okaweave::fbdda::write_dict $out $header okaweave::fbdda::process $process
     }
     default {
-        error "characterise: the first word must be corner, mismatch or merge, got '$command'"
+        error "characterise: use 'corner NAME OUT', 'mismatch OUT' or 'merge OUT PART...', not '$command'"
     }
 }

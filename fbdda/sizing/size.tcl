@@ -1,8 +1,5 @@
 # FBDDA hand sizing
 
-# Usage: tclsh fbdda/sizing/size.tcl [-process FILE] [-cells FILE]
-# Prints the sizes and every table, and exits 1 naming each figure that
-# breaks its bound.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 foreach file {corners.tcl equations.tcl evaluate.tcl design.tcl} {
@@ -140,27 +137,27 @@ proc okaweave::fbdda::failures {figures} {
     }
     dict for {corner entry} [dict get $figures corners] {
         if {[dict get $entry supply] > [dict get $bounds supply_max]} {
-            lappend failed "supply current at $corner is [format %.1f [expr {[dict get $entry supply] * 1e6}]] uA, over 105 uA"
+            lappend failed "supply current at $corner is [micro [dict get $entry supply]] uA, over [format %g [expr {[dict get $bounds supply_max] * 1e6}]] uA"
         }
         if {[dict get $entry unity] < [dict get $bounds unity_min]} {
-            lappend failed "unity-gain frequency at $corner is [format %.2f [expr {[dict get $entry unity] / 1e6}]] MHz, under 5.5 MHz"
+            lappend failed "unity-gain frequency at $corner is [format %.2f [expr {[dict get $entry unity] / 1e6}]] MHz, under [expr {[dict get $bounds unity_min] / 1e6}] MHz"
         }
         if {[dict get $entry gain_db] < [dict get $bounds gain_min_db]} {
-            lappend failed "DC gain at $corner is [format %.1f [dict get $entry gain_db]] dB, under 60 dB"
+            lappend failed "DC gain at $corner is [format %.1f [dict get $entry gain_db]] dB, under [dict get $bounds gain_min_db] dB"
         }
     }
     if {[dict get $figures ratio_doubled] <= [dict get $bounds fault_min]} {
-        lappend failed "supply current with the tail ratio doubled is [format %.1f [expr {[dict get $figures ratio_doubled] * 1e6}]] uA, not above 120 uA"
+        lappend failed "supply current with the tail ratio doubled is [micro [dict get $figures ratio_doubled]] uA, not above [format %g [expr {[dict get $bounds fault_min] * 1e6}]] uA"
     }
     set bounds_cc [dict get $figures cc_bounds]
     if {[dict get $bounds_cc drawn] > [dict get $bounds_cc cap]} {
-        lappend failed "Cc of [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF is over its [format %.2f [expr {[dict get $bounds_cc cap] * 1e12}]] pF cap for 5.5 MHz at ss_hot_low"
+        lappend failed "Cc of [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF is over its [format %.2f [expr {[dict get $bounds_cc cap] * 1e12}]] pF cap for [expr {[dict get $bounds unity_min] / 1e6}] MHz at ss_hot_low"
     }
     if {[dict get $bounds_cc drawn] < [dict get $bounds_cc least]} {
-        lappend failed "Cc of [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF is under the [format %.2f [expr {[dict get $bounds_cc least] * 1e12}]] pF that 60 degrees at ff_cold_high needs"
+        lappend failed "Cc of [format %.2f [expr {[dict get $bounds_cc drawn] * 1e12}]] pF is under the [format %.2f [expr {[dict get $bounds_cc least] * 1e12}]] pF that [dict get $bounds phase_margin_min] degrees at ff_cold_high needs"
     }
     if {[dict get $figures area] > [dict get $bounds area_max]} {
-        lappend failed "drawn cells take [format %.0f [dict get $figures area]] um2, over 20000 um2 before routing"
+        lappend failed "drawn cells take [format %.0f [dict get $figures area]] um2, over [dict get $bounds area_max] um2 before routing"
     }
     return $failed
 }
