@@ -65,7 +65,8 @@ build/sizing/cells.tcl: $(SIZING)/cells.tcl $(SIZING)/design.tcl prims/benches/g
 
 # FBDDA hand sizing, which fails when a figure breaks its bound
 sizing: build/sizing/cells.tcl
-	tclsh $(SIZING)/size.tcl
+	@started=$$(date +%s); status=0; tclsh $(SIZING)/size.tcl || status=$$?; \
+		echo "sizing: $$(( $$(date +%s) - started )) s"; exit $$status
 
 # FBDDA process characterisation, run by hand and committed, because
 # seven corners and the mismatch run take a few minutes
