@@ -51,23 +51,26 @@ fails.
 
 CI must finish within 60 minutes on a machine with two cores. `.ci/run`
 prints the time of each of its steps, and `make check` prints the time
-of the tests and of each `signoff run`. The figures below come from
-`.ci/run` on a clean clone of main at commit fd1ffa8, run under
-`taskset -c 0,1` with an empty environment and home on 2026-12-24.
+of the hand sizing, of the tests and of each `signoff run`. The figures
+below come from `.ci/run` on a clean clone of main at commit a09d13a, run
+under `taskset -c 0,1` with an empty environment and home on 2026-12-24.
 
 | step | time (s) |
 |---|---|
-| packages (`apt-get`) | 3 |
+| packages (`apt-get`) | 2 |
 | tools | 0 |
-| `make` (36 cells, two at a time) | 9 |
-| tests (567 cases, two files at a time) | 37 |
-| `signoff run signoff/prims.toml` (36 cells) | 59 |
-| total | 108 |
+| `make` (36 cells, two at a time) | 6 |
+| `make sizing` (14 FBDDA cells drawn, then the tables) | 1 |
+| tests (678 cases, two files at a time) | 18 |
+| `signoff run signoff/prims.toml` (36 cells) | 32 |
+| total | 59 |
 
-For the sign-off, `report.json` gives 30 s for DRC, 34 s for LVS, 45 s
-for extraction and 58 s for the benches. These overlap, because the whole
-run took 59 s. Four of the test files run ngspice, and each takes about
-11 s, most of it spent loading the kit's models twice.
+For the sign-off, `report.json` gives 18 s for DRC, 23 s for LVS, 26 s
+for extraction and 32 s for the benches. These overlap, because the whole
+run took 32 s. At commit fd1ffa8, with fewer tests and no sizing, the
+same command took 108 s on a machine of the same kind. Five of the test
+files run ngspice, and most of their time is spent loading the kit's
+models.
 
 ## Library
 
