@@ -25,8 +25,9 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - The output pfet and the PMOS loop are lvt at L = 1 um, sized from
        VSG at the working VDS. Hand sizing prints every stack's window and
        each output device's current at the four extreme corners.
-     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): stack windows and standby currents at the four extreme
-       corners; ``okaweave:fbdda:bench_op``, ``okaweave:fbdda:bench_openloop``
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: stack
+       windows and standby currents at the four extreme corners;
+       ``okaweave:fbdda:bench_op``, ``okaweave:fbdda:bench_openloop``
    * - 2
      - With 2 uA per input device and 1.3 pF, the unity-gain frequency is
        3.9 to 4.1 MHz at ss_hot_low with the high MIM corner.
@@ -34,7 +35,8 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - Cc is sized at ss_hot_low with high MIM from characterised gm1 with
        10 % margin, and phase margin is checked at ff_cold_high with low
        MIM.
-     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): UGF at ss_hot_low with high MIM and the two bounds on Cc;
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: UGF at
+       ss_hot_low with high MIM and the two bounds on Cc;
        ``okaweave:fbdda:bench_openloop``, ``okaweave:fbdda:bench_loop``
    * - 3
      - With 8 uA tails in a 48 uA budget, doubling the tail ratio reads
@@ -42,8 +44,9 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - Blocks a named fault.
      - The tails carry 44 of about 88 uA, the fault reads about 132 uA, and
        the supply current stays within 105 uA at every corner.
-     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): supply current at every corner and with the tail ratio
-       doubled; ``okaweave:fbdda:faults``
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: supply
+       current at every corner and with the tail ratio doubled;
+       ``okaweave:fbdda:faults``
    * - 4
      - The readout wired with both columns on port p puts plus or minus
        0.25 V on one pair, which compresses 6.3 % at the peak (THD of
@@ -84,7 +87,8 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - Loads with L of 2 um or more and WL of 40 um2 or more, and 3 sigma
        under 10 mV at tt as the aim. The rule gm5/gm1 at 0.5 or below was
        dropped after finding 11.
-     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): offset 3 sigma at tt from the characterised mismatch;
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: offset
+       3 sigma at tt from the characterised mismatch;
        ``okaweave:fbdda:bench_offset``, ``okaweave:fbdda:mc``
    * - 9
      - In the kit's combined library the sf section gives the faster nfet
@@ -126,8 +130,10 @@ models, and found the cases below.
        VDSAT at most half of VSG9 and L = 2 um, offset is held by its
        area, and the DC gain is checked at every corner with the CMFB
        resistors on the outputs.
-     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): the load's VSD less VDSAT at ff_hot_high and fs_hot_high, its
-       gate at sf_cold_low, and the DC gain at every corner;
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: the
+       load's VSD less VDSAT at ff_hot_high and fs_hot_high, its gate at
+       sf_cold_low, and the DC gain at every corner. The half-VSG9 rule
+       misses by 8 mV at fs_hot_high (``okaweave:fbdda:load_half_rule``);
        ``okaweave:fbdda:bench_openloop``
    * - 12
      - The two tails are two mirror outputs. Doubling one reads about
@@ -137,7 +143,8 @@ models, and found the cases below.
      - Both tails take one ratio entry from the sizing, and the fault
        doubles that entry. The sizing prints the current with one tail and
        with the ratio doubled.
-     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): supply current with one tail and with the ratio doubled;
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: supply
+       current with one tail and with the ratio doubled;
        ``okaweave:fbdda:faults``
    * - 13
      - A one-pole model misses the closed-form step of a two-pole loop by
@@ -154,8 +161,9 @@ models, and found the cases below.
      - The floating pfet and its string partner each sit in a well tied to
        its source. The output devices then draw more at fs_hot_high, so
        the 105 uA bound is checked there.
-     - The sizing run recorded in ``fbdda/sizing/README.md`` (``make sizing``): the PMOS string's bottom node, the NMOS string's top and each
-       output device's standby current at the four extreme corners;
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: the PMOS
+       string's bottom node, the NMOS string's top and each output
+       device's standby current at the four extreme corners;
        ``okaweave:fbdda:bench_op``
 
 A review of the column plan found the cases below by reading it. The
