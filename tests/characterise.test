@@ -67,6 +67,18 @@ test diode "the diode at 100 uA sits where the diagonal reaches it" -body {
 test vgs-unreached "a current the curve never reaches stops" -body {
     okaweave::fbdda::vgs_at [okaweave::fbdda::curve_at $grid 1.0] 1
 } -returnCodes error -match glob -result {*never reaches*}
+test current-outside "a VGS past the end of the curve stops" -body {
+    okaweave::fbdda::current_at [okaweave::fbdda::curve_at $grid 1.0] 1.3
+} -returnCodes error -match glob -result {*VGS = 1.3 V lies outside the curve*}
+test current-between "a VGS between two points reads between their currents" -body {
+    near [okaweave::fbdda::current_at {{0.6 0.8} {1e-5 3e-5}} 0.65] 1.5e-5 1e-12
+} -result ok
+test log-between "a log-log read halfway in log x of a 1/f line" -body {
+    near [okaweave::fbdda::log_interpolate {{10 1000} {1e-12 1e-14}} 100] 1e-13 1e-18
+} -result ok
+test log-outside "a frequency past the spectrum stops" -body {
+    okaweave::fbdda::log_interpolate {{10 1000} {1e-12 1e-14}} 2000
+} -returnCodes error -match glob -result {*2000 lies outside 10 to 1000*}
 test curve-missing "a VDS the grid doesn't hold stops" -body {
     okaweave::fbdda::curve_at $grid 1.5
 } -returnCodes error -match glob -result {*no curve at VDS = 1.5 V*}

@@ -80,15 +80,21 @@ proc okaweave::fbdda::vgs_at {curve current} {
 # current of a curve at one VGS, by linear interpolation
 proc okaweave::fbdda::current_at {curve gate} {
     lassign $curve vgs ids
-    for {set index 1} {$index < [llength $vgs]} {incr index} {
-        set v0 [lindex $vgs [expr {$index - 1}]]
-        set v1 [lindex $vgs $index]
-        if {$gate >= $v0 && $gate <= $v1} {
-            set i0 [lindex $ids [expr {$index - 1}]]
-            return [expr {$i0 + ($gate - $v0) / ($v1 - $v0) * ([lindex $ids $index] - $i0)}]
+    set index [bracket $vgs $gate "VGS = $gate V lies outside the curve"]
+    set v0 [lindex $vgs [expr {$index - 1}]]
+    set i0 [lindex $ids [expr {$index - 1}]]
+    return [expr {$i0 + ($gate - $v0) / ([lindex $vgs $index] - $v0) * ([lindex $ids $index] - $i0)}]
+}
+
+# index of the first point at or past x in a rising list
+# The point before it lies at or below x.
+proc okaweave::fbdda::bracket {xs x message} {
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        if {$x >= [lindex $xs [expr {$index - 1}]] && $x <= [lindex $xs $index]} {
+            return $index
         }
     }
-    error "extract: VGS = $gate V lies outside the curve"
+    error "extract: $message"
 }
 
 # small-signal figures at one current and VDS
@@ -206,19 +212,14 @@ proc okaweave::fbdda::flicker {rows cox area} {
 # a value at x, interpolated in log x and log y
 proc okaweave::fbdda::log_interpolate {curve x} {
     lassign $curve xs ys
-    for {set index 1} {$index < [llength $xs]} {incr index} {
-        set x0 [lindex $xs [expr {$index - 1}]]
-        set x1 [lindex $xs $index]
-        if {$x >= $x0 && $x <= $x1} {
-            set y0 [lindex $ys [expr {$index - 1}]]
-            set y1 [lindex $ys $index]
-            if {$x1 == $x0} {
-                return $y0
-            }
-            return [expr {exp(log($y0) + log($x / $x0) / log($x1 / $x0) * log($y1 / $y0))}]
-        }
+    set index [bracket $xs $x "$x lies outside [lindex $xs 0] to [lindex $xs end]"]
+    set x0 [lindex $xs [expr {$index - 1}]]
+    set x1 [lindex $xs $index]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    if {$x1 == $x0} {
+        return $y0
     }
-    error "extract: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    return [expr {exp(log($y0) + log($x / $x0) / log($x1 / $x0) * log([lindex $ys $index] / $y0))}]
 }
 
 # sample standard deviation
