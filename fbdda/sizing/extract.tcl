@@ -235,3 +235,22 @@ proc okaweave::fbdda::sigma {values} {
     }
     return [expr {sqrt($sum / ($count - 1))}]
 }
+
+# read a generated Tcl file that sets one variable
+proc okaweave::fbdda::read_generated {path variable} {
+    if {![file readable $path]} {
+        error "sizing: can't read $path"
+    }
+    set reader [interp create]
+    $reader eval {namespace eval okaweave::fbdda {}}
+    if {[catch {$reader eval [list source $path]} message]} {
+        interp delete $reader
+        error "sizing: $path can't be read as Tcl: $message"
+    }
+    if {[catch {$reader eval [list set $variable]} value] || [catch {dict size $value}]} {
+        interp delete $reader
+        error "sizing: $path sets no dict $variable"
+    }
+    interp delete $reader
+    return $value
+}

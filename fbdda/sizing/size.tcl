@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-foreach file {corners.tcl equations.tcl evaluate.tcl design.tcl} {
+foreach file {corners.tcl extract.tcl equations.tcl evaluate.tcl design.tcl} {
     source [file join $here $file]
 }
 
@@ -16,25 +16,6 @@ namespace eval okaweave::fbdda {
         area_max 20000
     }
     variable window_corners {ss_cold_low sf_cold_low ff_hot_high fs_hot_high}
-}
-
-# read a generated Tcl file that sets one variable
-proc okaweave::fbdda::read_generated {path variable} {
-    if {![file readable $path]} {
-        error "sizing: can't read $path"
-    }
-    set reader [interp create]
-    $reader eval {namespace eval okaweave::fbdda {}}
-    if {[catch {$reader eval [list source $path]} message]} {
-        interp delete $reader
-        error "sizing: $path can't be read as Tcl: $message"
-    }
-    if {[catch {$reader eval [list set $variable]} value] || [catch {dict size $value}]} {
-        interp delete $reader
-        error "sizing: $path sets no dict $variable"
-    }
-    interp delete $reader
-    return $value
 }
 
 # least Cc for the phase margin bound at one corner
