@@ -34,21 +34,26 @@ proc parse_figures {bench corner output} {
     return $figures
 }
 
-# one figure of a bench at tt, from signoff sim on the schematic
-proc simulated {bench name} {
+# one figure of a bench at a corner, from signoff sim on the schematic
+proc simulated {bench name {corner tt}} {
     global root
-    if {![dict exists $::simulated $bench]} {
-        puts "hand: signoff sim $bench at tt"
-        set status [catch {exec signoff sim [file join $root signoff fbdda.toml] $bench --schematic --corner tt 2>@1} output]
+    if {![dict exists $::simulated $bench $corner]} {
+        puts "hand: signoff sim $bench at $corner"
+        # signoff takes the working folder as the project's root, and a
+        # copy of the project (tests/planted.test) must not share its runs
+        set here [pwd]
+        cd $root
+        set status [catch {exec signoff sim signoff/fbdda.toml $bench --schematic --corner $corner 2>@1} output]
+        cd $here
         if {$status} {
             error "signoff sim $bench failed: [string range $output 0 300]"
         }
-        dict set ::simulated $bench [parse_figures $bench tt $output]
+        dict set ::simulated $bench $corner [parse_figures $bench $corner $output]
     }
-    if {![dict exists $::simulated $bench $name]} {
-        error "$bench printed no $name"
+    if {![dict exists $::simulated $bench $corner $name]} {
+        error "$bench printed no $name at $corner"
     }
-    return [dict get $::simulated $bench $name]
+    return [dict get $::simulated $bench $corner $name]
 }
 set simulated [dict create]
 
@@ -95,6 +100,38 @@ test unity "gm1 / (2 pi Cc) against openloop's unity-gain frequency" -body {
 } -result ok
 test hand-range "eq. 3 against the input at which one device carries 99 % of its tail" -body {
     within_factor [simulated range range_mv] [expr {[okaweave::fbdda::linear_range [dict get $hand tail] [dict get $hand input_k]] * 1e3}]
+} -result ok
+
+puts "hand: noise, slew and the CMFB loop at tt"
+set sized [okaweave::fbdda::size $design $process $corners [okaweave::fbdda::read_generated [file join $root build sizing cells.tcl] okaweave::fbdda::drawn]]
+foreach {frequency name} {1e3 vn_1k_nv 1e5 vn_100k_nv} {
+    test noise-$name "eqs. 4 and 5 against the noise bench's $name" -body {
+        within_factor [simulated noise $name] [expr {[dict get $sized noise $frequency total] * 1e9}]
+    } -result ok
+}
+
+# Each output's peak current, less its standby current, charges the
+# load, the CMFB capacitor and Cc; the differential output moves twice
+# as fast as either output.
+test hand-slew "peak drive current over the output's load against the slew bench" -body {
+    set fingers [dict get $design devices M9 fingers]
+    set drive [expr {([simulated slew drive_peak_ua] - [simulated slew drive_quiescent_ua]) * $fingers * 1e-6}]
+    set load [expr {[dict get $hand cl] + [dict get $hand cc]}]
+    within_factor [simulated slew sr_vus] [expr {2 * [okaweave::fbdda::slew_rate $drive $load] / 1e6}]
+} -result ok
+test slew-miller-ff_hot_high "a tail into each Cc against the slew bench at ff_hot_high, where the 1 V step holds" -body {
+    set fast [okaweave::fbdda::evaluate $design $process ff_hot_high [dict get $corners ff_hot_high vdd]]
+    within_factor [simulated slew sr_vus ff_hot_high] [expr {[dict get $fast slew_miller] / 1e6}]
+} -result ok
+test cmfb-settling "the CMFB loop's 1 % settling from its hand unity-gain frequency against the cmfb bench" -body {
+    within_factor [simulated cmfb cm_settle_ns] [expr {[okaweave::fbdda::settling_time [dict get $hand cmfb_unity] 0.01] * 1e9}]
+} -result ok
+test cmfb-unity-loop "the CMFB loop's hand unity-gain frequency against the loop bench's cm_ugf_mhz" -body {
+    within_factor [simulated loop cm_ugf_mhz] [expr {[dict get $hand cmfb_unity] / 1e6}]
+} -result ok
+
+test cmfb-settling-loop "the cmfb bench's settling against a first-order loop at the loop bench's cm_ugf_mhz" -body {
+    within_factor [simulated cmfb cm_settle_ns] [expr {[okaweave::fbdda::settling_time [expr {[simulated loop cm_ugf_mhz] * 1e6}] 0.01] * 1e9}]
 } -result ok
 
 puts "hand: the loop's phase margin against the open-loop phase"

@@ -26,6 +26,12 @@ proc okaweave::fbdda::noise_flicker {frequency cox kn wn ln kp lp mobility_ratio
     return [expr {2.0 / ($cox * $frequency) * (2 * $kn / ($wn * $ln) + $mobility_ratio * $kp * $ln / ($wn * $lp ** 2))}]
 }
 
+# flicker density carried from the frequency where kf was fitted, with
+# the characterised slope af
+proc okaweave::fbdda::flicker_at {density fitted frequency af} {
+    return [expr {$density * ($fitted / double($frequency)) ** $af}]
+}
+
 # eq. 6: DC gain, with the CMFB resistor rcm on each output
 proc okaweave::fbdda::dc_gain {gmn rds1 rds3 rds5 gm9 gm10 rds9 rds10 rcm} {
     return [expr {$gmn * [parallel $rds1 $rds3 $rds5] * ($gm9 + $gm10) * [parallel $rds9 $rds10 $rcm]}]
@@ -50,6 +56,18 @@ proc okaweave::fbdda::unity_gain_frequency {gm1 cc} {
 proc okaweave::fbdda::output_pole {gm2 cc c1 cl} {
     variable pi
     return [expr {$gm2 * $cc / ($c1 * $cl + $cc * ($c1 + $cl)) / (2 * $pi)}]
+}
+
+# slew rate of a node: current over capacitance (V/s)
+proc okaweave::fbdda::slew_rate {current capacitance} {
+    return [expr {double($current) / $capacitance}]
+}
+
+# time for a first-order loop of unity-gain frequency unity to settle
+# to a fraction of its step
+proc okaweave::fbdda::settling_time {unity fraction} {
+    variable pi
+    return [expr {-log($fraction) / (2 * $pi * $unity)}]
 }
 
 # phase margin in degrees

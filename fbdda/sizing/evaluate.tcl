@@ -188,6 +188,17 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     set diode_gm [expr {[dict get [role_at $process $corner load [dict get $load vgs]] gm_id] * [device_current $design MCD]}]
     dict set result load_gate_pole [expr {$diode_gm / (2 * 3.141592653589793 * $gate_load)}]
 
+    # CMFB loop: the sense pair's gm, copied by the diode's ratio into
+    # both loads, integrated on Cc
+    set cmfb_vds [expr {$vdd - [role $process $corner load vgs_diode] - ($vcm - [role $process $corner cmfb_n vgs_diode])}]
+    set cmfb_gm [expr {[dict get [role_at $process $corner cmfb_n $cmfb_vds] gm_id] * [device_current $design MC1-MC2]}]
+    set cmfb_ratio [expr {double([dict get $design devices M7-M8 fingers]) / [dict get $design devices MCD fingers]}]
+    dict set result cmfb_gm $cmfb_gm
+    dict set result cmfb_unity [unity_gain_frequency [expr {$cmfb_gm * $cmfb_ratio / 2}] $cc]
+
+    # Miller-limited slew: one tail's current into one Cc, on each output
+    dict set result slew_miller [expr {2 * [slew_rate $tail $cc]}]
+
     # windows of every stack
     set float_vdsat [expr {max([dict get $floating_p vdsat], [dict get $floating_n vdsat])}]
     set sink [role_at $process $corner bias_n 0.3]

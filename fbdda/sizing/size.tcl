@@ -88,10 +88,14 @@ proc okaweave::fbdda::size {design process corners drawn} {
     set thermal [noise_thermal [dict get $typical gm1] [dict get $typical gm5] $kelvin]
     set mobility [expr {[role $process tt load kprime] / [role $process tt input kprime]}]
     set noise [dict create]
+    set fitted 1e3
+    set flicker_fitted [noise_flicker $fitted [role $process tt input cox] [role $process tt input kf] \
+        [expr {[dict get $roles input w] * [dict get $design devices M1-M4 fingers] * 1e-6}] [expr {[dict get $roles input l] * 1e-6}] \
+        [role $process tt load kf] [expr {[dict get $roles load l] * 1e-6}] $mobility]
     foreach frequency {1e3 1e5} {
-        set flicker [noise_flicker $frequency [role $process tt input cox] [role $process tt input kf] \
-            [expr {[dict get $roles input w] * [dict get $design devices M1-M4 fingers] * 1e-6}] [expr {[dict get $roles input l] * 1e-6}] \
-            [role $process tt load kf] [expr {[dict get $roles load l] * 1e-6}] $mobility]
+        # kf is fitted at 1 kHz; the input pair's slope carries it on,
+        # since its term is the larger
+        set flicker [flicker_at $flicker_fitted $fitted $frequency [role $process tt input af]]
         dict set noise $frequency [dict create thermal $thermal flicker $flicker total [expr {sqrt($thermal + $flicker)}]]
     }
     dict set figures noise $noise
@@ -269,6 +273,9 @@ proc okaweave::fbdda::report {design process corners figures drawn} {
             [format %.1f [expr {sqrt([dict get $entry flicker]) * 1e9}]] [format %.1f [expr {[dict get $entry total] * 1e9}]]]
     }
     table "Input noise at tt (nV/rtHz)" {"frequency Hz" "thermal, eq. 4" "flicker, eq. 5" total} $rows
+    set typical [dict get $figures corners tt]
+    puts "\nMiller-limited differential slew at tt, a tail into each Cc: [format %.1f [expr {[dict get $typical slew_miller] / 1e6}]] V/us"
+    puts "CMFB loop at tt: unity gain at [format %.2f [expr {[dict get $typical cmfb_unity] / 1e6}]] MHz, 1 % settling in [format %.0f [expr {[settling_time [dict get $typical cmfb_unity] 0.01] * 1e9}]] ns"
     puts "\nLinear range at tt (eq. 3): [format %.0f [expr {[dict get $figures linear_range] * 1e3}]] mV"
     puts "Offset at tt, 3 sigma of both pairs and the loads: [format %.2f [expr {[dict get $figures offset] * 1e3}]] mV"
     set rows {}

@@ -1,0 +1,26 @@
+* FBDDA common-mode feedback step, Fig. 4(c) unity buffer
+
+Vsupply vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Ibias vdd ibias 2u
+
+Xdut vcm vop vcm von vop von vcm ibias vdd 0 fbdda
+Cop vop 0 2p
+Con von 0 2p
+
+* 10 uA drawn from each output at 1 us
+Istep_p vop 0 pwl(0 0 1u 0 1.001u 10u)
+Istep_n von 0 pwl(0 0 1u 0 1.001u 10u)
+
+.tran 1n 6u 0 2n
+.control
+save v(vop) v(von) v(vcm) @istep_p[current]
+run
+let injected = @istep_p[current]
+let common = (v(vop) + v(von)) / 2 - v(vcm)
+set numdgt=12
+set wr_vecnames
+set wr_singlescale
+wrdata cmfb.dat injected common
+.endc
+.end

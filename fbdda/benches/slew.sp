@@ -1,0 +1,33 @@
+* FBDDA slew and class AB drive, Fig. 4(c) unity buffer
+
+Vsupply vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Ibias vdd ibias 2u
+
+* differential input: 0 V, then +0.5 V, then 1 V steps down and up
+Vdiff diff 0 pwl(0 0 1u 0 1.001u 0.5 4u 0.5 4.001u -0.5 7u -0.5 7.001u 0.5 10u 0.5)
+Einp inp vcm diff 0 0.5
+Einn inn vcm diff 0 -0.5
+Xdut inp vop inn von vop von vcm ibias vdd 0 fbdda
+Cop vop 0 2p
+Con von 0 2p
+
+.tran 1n 10u 0 2n
+.control
+* one finger of each output device, for their drive against standby
+save v(vop) v(von) v(diff)
++ @m.xdut.xm9a_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm9b_1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xm10a_1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm10b_1.msky130_fd_pr__nfet_01v8[id]
+run
+let output = v(vop) - v(von)
+let input = v(diff)
+let m9a = @m.xdut.xm9a_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let m9b = @m.xdut.xm9b_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let m10a = @m.xdut.xm10a_1.msky130_fd_pr__nfet_01v8[id]
+let m10b = @m.xdut.xm10b_1.msky130_fd_pr__nfet_01v8[id]
+set numdgt=12
+set wr_vecnames
+set wr_singlescale
+wrdata slew.dat input output m9a m9b m10a m10b
+.endc
+.end

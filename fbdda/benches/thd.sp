@@ -1,0 +1,48 @@
+* FBDDA distortion, noninverting amplifier at 6 dB
+
+.param signal=10e3 periods=7 points=1024 settle=1
+.param step={periods / signal / points}
+.param start={settle / signal}
+
+Vsupply vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Ibias vdd ibias 2u
+Ibias_a vdd ibias_a 2u
+
+* 0.5 Vpp differential input for 1 Vpp differential output
+Vinp inp vcm dc 0 sin(0 0.125 {signal})
+Vinn inn vcm dc 0 sin(0 -0.125 {signal})
+
+* readout wiring, Fig. 4(c) category: each pair takes one input and
+* one tap of the ladder
+Xdut inp tapp inn tapn vop von vcm ibias vdd 0 fbdda
+Rtop vop tapp 100k
+Rmid tapp tapn 200k
+Rbot tapn von 100k
+Cop vop 0 2p
+Con von 0 2p
+
+* the same readout wired in the Fig. 4(a) category: both inputs on
+* port p, both taps on port n
+Xa inp inn tapp_a tapn_a vop_a von_a vcm ibias_a vdd 0 fbdda
+Rtop_a vop_a tapp_a 100k
+Rmid_a tapp_a tapn_a 200k
+Rbot_a tapn_a von_a 100k
+Cop_a vop_a 0 2p
+Con_a von_a 0 2p
+
+* The record ends one step short of a whole number of periods, so the
+* linearized samples hold exactly that many.
+.tran {step} {start + (points - 1) * step} {start} {step / 8}
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+.control
+set numdgt=12
+run
+linearize v(vop) v(von) v(vop_a) v(von_a)
+let thd = v(vop) - v(von)
+let readout_4a = v(vop_a) - v(von_a)
+set wr_vecnames
+set wr_singlescale
+wrdata thd.dat thd readout_4a
+.endc
+.end
