@@ -57,8 +57,16 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - Breaks the readout.
      - The readout is wired in the Fig. 4(c) category, with each column on
        its own pair.
-     - ``okaweave:fbdda:bench_thd``, ``okaweave:fbdda:bench_fig4``,
-       ``okaweave:cim:bench_mac``
+     - ``signoff run signoff/fbdda.toml`` on the schematic at 108095f, as
+       recorded in ``fbdda/README.md``: ``thd`` at tt reads -67.8 dB for
+       the readout wired in the Fig. 4(c) category and -31.9 dB for the
+       same readout in the Fig. 4(a) category; ``fig4`` at tt reads
+       -22.0 dB for the Fig. 4(a) unity buffer and -9.8 dB for Fig. 4(c)
+       with 1 Vpp differential input, where the 4(c) buffer loses its
+       output common mode (``okaweave:fbdda:fig4_margin``,
+       ``okaweave:fbdda:input_common_mode``); the readout's THD misses
+       -60 dB at the three 1.62 V corners
+       (``okaweave:fbdda:thd_low_supply``); ``okaweave:cim:bench_mac``
    * - 5
      - Each active row lifts only one column line, so the column common
        mode moves by up to 0.25 V.

@@ -486,7 +486,11 @@ guard ring only.
 at the seven corners, with no layout yet, so every binding row is judged
 on the schematic and the rows themselves stand in `signoff/pending`.
 `fbdda/README.md` describes the circuit, the benches, the two faults
-judged on the schematic and the figures at every corner.
+judged on the schematic and the figures at every corner, the stretch
+figures among them. In the Fig. 4(c) wiring the input pairs' common
+mode follows the outputs, and at 1.62 V it runs out for the readout's
+full swing, so the THD row is missed at the three 1.62 V corners. That
+is described there and listed in `signoff/pending`.
 
 ## Tests
 
@@ -526,7 +530,10 @@ from elsewhere in `tests/fixtures/`.
 | `fbdda_cells.magic.test` | the FBDDA cells' drawn area against signoff's area for one pair and a hand figure for the Miller capacitor's units and ring, and designs with a bad entry, an unknown generator or a garbled file, which must fail |
 | `fbdda_schematic.test` | the committed schematic against the writer's output, every device group's fingers, model and size against the sizing, the tails and fixed loads following `tail_ratio`, the Miller and CMFB passives, designs that are missing, garbled or have a bad ratio or entry, the netlist script on a good, a misspelt, a misnamed and a missing schematic, and the built netlist's ports, sizes and nets |
 | `fbdda_loop.test` | Tian's loop gain on a unilateral loop with real and complex gains and on positive feedback, the combined common-mode loop, the phase margin of two-pole and three-pole loops against the exact figure, a gain just above and just below 1 at the first point, a loop that never crosses, the least of two crossings in both orders, the unwrapped phase, and missing, garbled, short and mismatched tables |
-| `fbdda_hand.test` | eq. 11, eq. 6, the unity-gain frequency and eq. 3 at tt against `signoff sim` on the schematic within a factor of 1.6, Tian's phase margin against the open-loop margin, the band just inside and outside in both directions, and garbled or missing bench output; the eq. 3 case is a listed miss |
+| `fbdda_hand.test` | eq. 11, eq. 6, the unity-gain frequency, eq. 3, the input noise at 1 kHz and 100 kHz (eqs. 4 and 5), the slew from the peak drive current and, at ff_hot_high, from a tail into each Cc, and the CMFB loop's settling and unity-gain frequency, at tt against `signoff sim` on the schematic within a factor of 1.6, Tian's phase margin against the open-loop margin, the band just inside and outside in both directions, and garbled or missing bench output; the eq. 3 and peak-drive slew cases are listed misses |
+| `fbdda_thd.test` | the THD measurement on records with known harmonics (-50 and -70 dBc read -49.96 dB, in both orders, and two at -40 dBc), records just past each limit (7.001 and 8 periods, 1000 and 32 samples, an uneven step, the 10th harmonic above Nyquist, an empty signal bin) with the passing side of each, two records in one table in both column orders, and missing, garbled and empty tables and bad command lines |
+| `fbdda_waves.test` | the waveform reader, crossings and interpolation, the slew measurement on ramps of known rate with the slower edge first and last, the drive ratio with the greatest ratio on different devices and a larger peak that must not win, the CMFB settling on exponentials of known time constant, a decay just inside and just past the settling limit, the settled error of both signs, and refusals of wrong, unsettled, missing and garbled tables |
+| `planted.test` | each planted test bug in `tests/faults/planted_*.patch`, applied with `patch` to a copy of the project outside it, must fail the cases that it names, and the same cases pass on an unpatched copy |
 | `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, MIM plate, resistor body and pnp emitter areas in an extracted netlist, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
 The fixture `tests/fixtures/prims_area_um2.json` holds the `area_um2`

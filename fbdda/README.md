@@ -100,6 +100,12 @@ draws IBIAS from VDD through a 2 uA current source.
 | `loop` | Fig. 4(c) unity buffer with probes in both feedback wires | `pm_deg`, `cm_pm_deg` and the two crossover frequencies, computed by `loop.tcl` |
 | `offset` | Fig. 4(c) unity buffer, inputs at VCM | `vos_mv`, the differential output, and `cm_error_mv` |
 | `range` | port p swept, port n closing the loop on the differential output | `range_mv`, the input at which one device of pair p carries 99 % of its tail |
+| `cmfb` | Fig. 4(c) unity buffer, inputs at VCM, 10 uA drawn from each output at 1 us | `cm_settle_ns`, the time until the output common mode stays within 1 % of its largest excursion, and `cm_error_mv`, the settled common mode against VCM, computed by `cmfb.tcl` |
+| `slew` | Fig. 4(c) unity buffer, differential input stepped 0, +0.5, -0.5 and +0.5 V | `sr_vus`, the smaller of the falling and rising 10 to 90 % rates of the differential output, and `drive_ratio`, the greatest peak current of an output device over its standby current, computed by `slew.tcl` |
+| `noise` | Fig. 4(c) unity buffer driven by one differential source | `vn_1k_nv` and `vn_100k_nv`, input-referred |
+| `rejection` | Fig. 4(c) unity buffer, AC at 10 kHz from the input common mode and from VDD, 30 mismatch samples at tt | `cmrr_db` and `psrr_db`, each against the differential gain |
+| `thd` | noninverting amplifier at 6 dB (ladder of 100, 200 and 100 kohm between the outputs), 0.5 Vpp differential input at 10 kHz, wired as the readout (Fig. 4(c) category); a second copy wired in the Fig. 4(a) category | `thd_db` and `readout_4a_db`, computed by `thd.tcl` |
+| `fig4` | Fig. 4(a) and Fig. 4(c) unity buffers side by side, 1 Vpp differential input at 10 kHz | `thd_4a_db` and `thd_4c_db`, computed by `thd.tcl` |
 
 The differential loop gain is Tian's double injection, a voltage run and
 a current run with the probes driven in antiphase. The CMFB loop closes
@@ -115,6 +121,44 @@ network's impedance to the gate's (about 5 % at 10 MHz).
 `range` is not read by any row. `tests/fbdda_hand.test` holds it against
 eq. 3.
 
+THD is taken from a rectangular-window FFT of the differential output.
+The deck runs one settling period and then records 1024 samples that
+hold exactly 7 periods of 10 kHz, ending one step short of the eighth,
+and `linearize` puts them on a uniform grid. `thd.tcl` transforms the
+record with tcllib's `math::fourier::dft` and sums the power of the 2nd
+to 10th harmonics against the fundamental. It refuses a record that
+doesn't hold a prime, whole number of periods, one whose step isn't
+uniform or whose length isn't a power of two, and one whose largest bin
+isn't the signal's. At tt the even harmonics of the differential output
+read below -190 dB. One-off runs of the tt deck with a time-step
+ceiling 4 times finer, and with `reltol=1e-7`, gave the same 3rd
+harmonic (-67.9 dB) within 0.1 dB; those runs are not committed.
+
+Both outputs of `slew` and the device currents come from one finger of
+each output device, probed by name, so the bench needs the schematic.
+The devices of an extracted netlist are renumbered, and the bench will
+need another way to reach them once the layout exists.
+
+## Input common-mode range
+
+Each pair needs about VGS1 plus 0.1 V for its tail at its common mode,
+0.69 V at tt. In the Fig. 4(c) wiring each pair's common mode follows
+one output, so the output that swings down takes its pair with it. With
+1 V differential at the output, as in `slew` and `fig4`, that pair sits
+at 0.65 V at tt and at 0.56 V at ss_cold_low. Its tail falls into
+triode, the CMFB part of the loads (4 uA a side) can't make up the lost
+current, and the output common mode collapses to VSS. `slew` at tt then
+holds its output at plus and minus 1.07 V rather than 0.5 V and times
+that collapse, and `fig4` reads -9.8 dB for Fig. 4(c). The readout at
+6 dB swings each pair by half as much, which is enough at tt (-67.8 dB)
+and at 1.98 V, but not at the three 1.62 V corners, where VCM is 0.81 V.
+
+A what-if run with M1 to M4 swapped to nfet_01v8_lvt in a copy of the
+netlist read 9.0 V/us and a readout THD of -87.9 dB at tt, and -69.1 dB
+at ss_cold_low. The swap is not made here. The pair's flavour and size
+belong to the W/L study, and the open item is
+`okaweave:fbdda:input_common_mode` in `signoff/pending`.
+
 ## Sign-off on the schematic
 
 `signoff/fbdda.toml` names the xschem netlist as the schematic with no
@@ -125,6 +169,10 @@ its own: the least saturation margin, at least 50 mV at every corner.
 The locked pending list can't carry an own row before the layout exists,
 so the row is printed as a stretch row and a goal holds its least figure
 over the corners.
+Three more own rows are stretch rows with no limit: `drive_ratio` from
+`slew`, and `cm_settle` and `cm_error` from `cmfb`. With the nine
+stretch rows of the specification they are printed at every corner, the
+CMRR and PSRR at tt over 30 mismatch samples.
 
 Two faults are judged on the schematic, each a patch on `design.tcl`
 that `make schematic fbdda` carries into the netlist:
@@ -162,6 +210,37 @@ The least saturation margin at ss_cold_low is the tails'. The least
 phase margin at sf_cold_low comes from the output pole, where the
 standby current is lowest and the pfets slowest.
 
+### Stretch figures
+
+These come from `signoff run signoff/fbdda.toml` on the schematic at
+commit 108095f, on 2026-12-24. The THD row's limit is -60 dB, and it is
+missed at ss_cold_low, ss_hot_low and sf_cold_low. The other stretch
+rows have no limit.
+
+| corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | THD, 4(a) readout dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | CM PM deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 311 | 52.6 | -67.8 | -31.9 | -22.0 | -9.8 | 1.29 | 24.7 | 495 | -26.7 | 70.6 |
+| ss_cold_low | 300 | 48.9 | -12.8 | -27.6 | -22.6 | -14.8 | 0.79 | 21.7 | 727 | -23.3 | 66.2 |
+| ss_hot_low | 338 | 60.4 | -45.8 | -38.3 | -23.0 | -15.0 | 1.00 | 24.0 | 547 | -31.3 | 73.3 |
+| ff_cold_high | 306 | 49.7 | -79.7 | -26.5 | -23.0 | -54.9 | 10.6 | 12.1 | 459 | -29.4 | 68.2 |
+| ff_hot_high | 338 | 60.3 | -84.9 | -40.0 | -23.5 | -66.8 | 8.46 | 9.6 | 531 | -35.2 | 71.0 |
+| sf_cold_low | 298 | 48.1 | -36.6 | -28.2 | -23.0 | -16.3 | 0.93 | 19.9 | 431 | -14.2 | 63.4 |
+| fs_hot_high | 340 | 60.8 | -79.8 | -39.1 | -22.8 | -58.2 | 8.01 | 10.0 | 493 | -37.8 | 76.3 |
+
+At tt over 30 mismatch samples, the CMRR at 10 kHz reads 31.4 dB at
+worst (67.7 dB at best) and the PSRR 50.5 dB at worst (97.9 dB at best).
+A unity buffer in the Fig. 4(c) wiring keeps its output common mode at
+VCM, so an input common-mode signal drives each pair differentially and
+only the pairs' mismatch turns it into differential output. For that
+reason the CMRR gets no hand figure, and neither does the PSRR.
+
+The slew rates at tt and at the 1.62 V corners, and the drive ratios
+above 19 there, time the collapse described under Input common-mode
+range. At 1.98 V the step holds, and 8.0 to 10.6 V/us agrees with one
+tail current into each Cc. The settled output common mode sits 14 to
+38 mV below VCM at every corner, with or without the 10 uA load, and
+the cause has not been traced yet.
+
 ## Changes from the hand sizing
 
 Both were made on the schematic and carried back into `design.tcl`, with
@@ -191,6 +270,19 @@ holds each hand figure within a factor of 1.6 either way.
 | unity-gain frequency, gm1 / (2 pi Cc) | 8.13 MHz | 9.21 MHz | `openloop` |
 | linear range (eq. 3) | 71 mV | 222 mV | `range` |
 | phase margin, Tian against the open-loop phase | 75.8 degrees | 77.7 degrees | `loop`, `openloop` |
+| input noise at 1 kHz (eqs. 4 and 5) | 291 nV/rtHz | 311 nV/rtHz | `noise` |
+| input noise at 100 kHz (eq. 4, eq. 5 carried from 1 kHz by the input pair's af) | 46 nV/rtHz | 52.6 nV/rtHz | `noise` |
+| CMFB loop's 1 % settling, from gm(MC1) over Cc | 508 ns | 495 ns | `cmfb` |
+| CMFB loop's unity-gain frequency, gm(MC1) over Cc | 1.44 MHz | 1.22 MHz | `loop` |
+| 1 % settling of a first-order loop at the loop bench's CM unity-gain frequency | 603 ns | 495 ns | `loop`, `cmfb` |
+| slew, peak drive current over the output's load | 74 V/us | 1.29 V/us | `slew` |
+| slew at ff_hot_high, one tail into each Cc | 11.6 V/us | 8.46 V/us | `slew` |
+
+The slew at tt misses the band because the bench times the collapse
+of the output common mode. Even where the step holds, the peak current
+is a short spike at the start of the step, about 4 times the current
+that slews the output, and the Miller limit is the figure that agrees.
+Both misses stay in the test as listed misses.
 
 The linear range misses the band. Eq. 3 is a square law, and the input
 devices work in weak to moderate inversion, where the pair steers its
