@@ -124,15 +124,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh fbdda/benches/slew.tcl FILE (FILE in \$SIGNOFF_DIR when that is set)"
         exit 2
     }
-    set path [lindex $argv 0]
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-        set path [file join $env(SIGNOFF_DIR) $path]
-    }
-    if {[catch {okaweave::slew::figures $path} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.4g" $name $value]
-    }
+    okaweave::wave::post [lindex $argv 0] okaweave::slew::figures
 }

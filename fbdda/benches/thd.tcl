@@ -101,19 +101,10 @@ proc okaweave::thd::figures {path signal} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3 || [lindex $argv 0] ne "--signal"
-            || ![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} [lindex $argv 1]] || [lindex $argv 1] <= 0} {
+            || ![okaweave::wave::number [lindex $argv 1]] || [lindex $argv 1] <= 0} {
         puts stderr "usage: tclsh fbdda/benches/thd.tcl --signal HZ FILE (FILE in \$SIGNOFF_DIR when that is set)"
         exit 2
     }
     lassign $argv - signal path
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-        set path [file join $env(SIGNOFF_DIR) $path]
-    }
-    if {[catch {okaweave::thd::figures $path $signal} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.4g" $name $value]
-    }
+    okaweave::wave::post $path okaweave::thd::figures $signal
 }

@@ -2,6 +2,11 @@
 
 namespace eval okaweave::wave {}
 
+# true for a finite number as a table or a command line writes it
+proc okaweave::wave::number {text} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+}
+
 # read a wrdata table written with one scale: a dict of lists by column
 # A bench's post names the columns it needs, in order after the scale.
 proc okaweave::wave::read_table {path scale columns {label wave}} {
@@ -39,7 +44,7 @@ proc okaweave::wave::read_table {path scale columns {label wave}} {
             error "$label: $path line $number has [llength $fields] fields, expected [llength $expected]"
         }
         foreach name $expected field $fields {
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]} {
+            if {![number $field]} {
                 error "$label: $path line $number holds '$field', not a finite number"
             }
             dict lappend table $name $field
@@ -102,4 +107,21 @@ proc okaweave::wave::value_at {times values time} {
         }
     }
     return [lindex $values 0]
+}
+
+# run a post's figures proc on a table and print name = value lines
+# A relative path names a file in the run folder when signoff runs the
+# post. Any error ends the post with status 1, so the run fails.
+proc okaweave::wave::post {path command args} {
+    global env
+    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
+        set path [file join $env(SIGNOFF_DIR) $path]
+    }
+    if {[catch {$command $path {*}$args} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.4g" $name $value]
+    }
 }
