@@ -55,25 +55,27 @@ fails.
 CI must finish within 60 minutes on a machine with two cores. `.ci/run`
 prints the time of each of its steps, and `make check` prints the time
 of the hand sizing, of the tests and of each `signoff run`. The figures
-below come from `.ci/run` on a clean clone of main at commit a7de581, run
+below come from `.ci/run` on a clean clone of main at commit d700242, run
 under `taskset -c 0,1` with an empty environment and home on 2026-12-24.
 
 | step | time (s) |
 |---|---|
-| packages (`apt-get`) | 2 |
+| packages (`apt-get`) | 4 |
 | tools | 0 |
-| `make` (36 cells and the FBDDA netlist, two at a time) | 8 |
+| `make` (36 cells and the FBDDA netlist, two at a time) | 7 |
 | `make sizing` (15 FBDDA cells drawn, then the tables) | 1 |
-| tests (856 cases, two of them listed misses, two files at a time) | 31 |
-| `signoff run signoff/prims.toml` (36 cells) | 37 |
-| `signoff run signoff/fbdda.toml` (4 benches at 7 corners, 30 offset samples, 2 faults) | 74 |
-| total | 154 |
+| tests (952 cases, three of them listed misses, two files at a time) | 139 |
+| `signoff run signoff/prims.toml` (36 cells) | 36 |
+| `signoff run signoff/fbdda.toml` (10 benches at 7 corners, 30 offset and 30 rejection samples, 2 faults) | 404 |
+| total | 591 |
 
-For the FBDDA, `report.json` gives 43 s for the benches and 30 s for the
-two faults, each of which runs one row at the seven corners. The longest
-test file is `fbdda_hand.test` (18 s), which runs `signoff sim` four
-times. Most of the time of the ngspice runs is spent loading the kit's
-models.
+For the FBDDA, `report.json` gives 378 s for the benches and 26 s for
+the two faults, each of which runs one row at the seven corners. The
+transient benches take most of it: `fig4` and `thd` each simulate two
+amplifiers over 8 periods of 10 kHz. The longest test file is
+`planted.test` (119 s), which runs `fbdda_hand.test` twice on copies of
+the project, and `fbdda_hand.test` itself takes 42 s for its eight
+`signoff sim` runs.
 
 ## Library
 
