@@ -95,7 +95,6 @@ proc okaweave::slew::figures {path} {
 
     # drive of each device from the first edge on, against the first sample
     set first [lindex $found 0 1]
-    set best ""
     foreach device $devices {
         set currents [dict get $table $device]
         set quiescent [expr {abs([lindex $currents 0])}]
@@ -109,8 +108,7 @@ proc okaweave::slew::figures {path} {
             }
         }
         set ratio [expr {$peak / $quiescent}]
-        if {$best eq "" || $ratio > [dict get $result drive_ratio]} {
-            set best $device
+        if {![dict exists $result drive_ratio] || $ratio > [dict get $result drive_ratio]} {
             dict set result drive_ratio $ratio
             dict set result drive_peak_ua [expr {$peak * 1e6}]
             dict set result drive_quiescent_ua [expr {$quiescent * 1e6}]
