@@ -43,8 +43,12 @@ build/gds/%.gds: prims/build.tcl prims/sizes.tcl $(LIBRARY)
 	@test -s build/spice/$*.spice && test -s build/prims/$*.dict && test -s $@ \
 		|| { cat build/log/$*.log; echo "build: $* left no views"; exit 1; }
 
-# FBDDA netlist for sign-off on the schematic
-fbdda: build/fbdda/fbdda.spice
+# FBDDA netlist for sign-off on the schematic, and the levels that
+# every bench reads
+fbdda: build/fbdda/fbdda.spice build/fbdda/levels.spice
+
+build/fbdda/levels.spice: fbdda/benches/levels.tcl $(SIZING)/design.tcl $(SIZING)/extract.tcl
+	tclsh fbdda/benches/levels.tcl $@
 
 build/fbdda/fbdda.spice: fbdda/fbdda.sch fbdda/netlist.tcl fbdda/xschemrc
 	tclsh fbdda/netlist.tcl fbdda/fbdda.sch $@ fbdda "VPP VPN VNP VNN VOP VON VCM IBIAS VDD VSS"

@@ -1,7 +1,7 @@
 * FBDDA open-loop gain and unity-gain frequency
 
 Vsupply vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
+Vcm vcm 0 {vcm_level}
 Ibias vdd ibias 2u
 
 * differential input on VPP and VNP
@@ -17,6 +17,12 @@ Cfp vpn vcm 1
 Cfn vnn vcm 1
 Cop vop 0 2p
 Con von 0 2p
+* wiring expected after layout, and a start at VCM
+Cwop vop 0 {output_wiring}
+Cwon von 0 {output_wiring}
+Cwx1 xdut.x1 0 {node_wiring}
+Cwx2 xdut.x2 0 {node_wiring}
+.nodeset v(vop)={vcm_level} v(von)={vcm_level}
 
 .control
 ac dec 40 1 1e9

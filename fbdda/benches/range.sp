@@ -1,7 +1,7 @@
 * FBDDA input pair steering, DC sweep of port p
 
 Vsupply vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
+Vcm vcm 0 {vcm_level}
 Ibias vdd ibias 2u
 
 * Port p takes the sweep and port n closes the loop on the differential
@@ -15,6 +15,12 @@ Enn vnn vcm vop von -0.5
 Xdut vpp vpn vnp vnn vop von vcm ibias vdd 0 fbdda
 Cop vop 0 2p
 Con von 0 2p
+* wiring expected after layout, and a start at VCM
+Cwop vop 0 {output_wiring}
+Cwon von 0 {output_wiring}
+Cwx1 xdut.x1 0 {node_wiring}
+Cwx2 xdut.x2 0 {node_wiring}
+.nodeset v(vop)={vcm_level} v(von)={vcm_level}
 
 .control
 save all @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8[id]

@@ -1,7 +1,7 @@
 * FBDDA common-mode and supply rejection at 10 kHz, Fig. 4(c) unity buffer
 
 Vsupply vdd 0 dc {vdd} ac 0
-Vcm vcm 0 {vdd/2}
+Vcm vcm 0 {vcm_level}
 Ibias vdd ibias 2u
 
 * differential and common-mode inputs
@@ -13,6 +13,12 @@ Ecommon vcm_in vcm common 0 1
 Xdut inp vop inn von vop von vcm ibias vdd 0 fbdda
 Cop vop 0 2p
 Con von 0 2p
+* wiring expected after layout, and a start at VCM
+Cwop vop 0 {output_wiring}
+Cwon von 0 {output_wiring}
+Cwx1 xdut.x1 0 {node_wiring}
+Cwx2 xdut.x2 0 {node_wiring}
+.nodeset v(vop)={vcm_level} v(von)={vcm_level}
 
 .control
 * differential gain

@@ -5,7 +5,7 @@
 .param start={settle / signal}
 
 Vsupply vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
+Vcm vcm 0 {vcm_level}
 Ibias vdd ibias 2u
 Ibias_a vdd ibias_a 2u
 
@@ -21,6 +21,12 @@ Rmid tapp tapn 200k
 Rbot tapn von 100k
 Cop vop 0 2p
 Con von 0 2p
+* wiring expected after layout, and a start at VCM
+Cwop vop 0 {output_wiring}
+Cwon von 0 {output_wiring}
+Cwx1 xdut.x1 0 {node_wiring}
+Cwx2 xdut.x2 0 {node_wiring}
+.nodeset v(vop)={vcm_level} v(von)={vcm_level}
 
 * the same readout wired in the Fig. 4(a) category: both inputs on
 * port p, both taps on port n
@@ -30,6 +36,12 @@ Rmid_a tapp_a tapn_a 200k
 Rbot_a tapn_a von_a 100k
 Cop_a vop_a 0 2p
 Con_a von_a 0 2p
+* wiring expected after layout, and a start at VCM
+Cwop_a vop_a 0 {output_wiring}
+Cwon_a von_a 0 {output_wiring}
+Cwx1_a xa.x1 0 {node_wiring}
+Cwx2_a xa.x2 0 {node_wiring}
+.nodeset v(vop_a)={vcm_level} v(von_a)={vcm_level}
 
 * The record ends one step short of a whole number of periods, so the
 * linearized samples hold exactly that many.

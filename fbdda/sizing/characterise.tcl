@@ -116,7 +116,9 @@ switch -- $command {
         foreach role_name $order {
             set role [dict get $roles $role_name]
             set vsb 0
-            if {[dict exists $role body]} {
+            if {[dict exists $role vsb]} {
+                set vsb [dict get $role vsb]
+            } elseif {[dict exists $role body]} {
                 set vsb [format %.4f [dict get $result roles [dict get $role body] vgs_diode]]
             }
             puts "characterise: $name $role_name"

@@ -7,35 +7,40 @@ namespace eval okaweave::fbdda {}
 # A device takes its role's finger width and carries id_finger in each
 # finger. The schematic and the layout read tail_ratio, the tail current
 # over IBIAS, for both tails and for the fixed part of both loads, which
-# tail_copies names with the device each copies.
+# tail_copies names with the device each copies. A role with vsb is
+# characterised with its source that far above its body.
 set okaweave::fbdda::design {
     ibias 2e-6
     tail_ratio 12
     tail_copies {MT MB M5-M6 MLR}
-    vcm_fraction 0.5
+    vcm 1.09
+    swing 0.25
     cload 2e-12
-    wiring 0.2e-12
+    wiring 0.25e-12
+    node_wiring 0.1e-12
     float_current 4e-6
     string_current 2e-6
     cmfb_current 4e-6
     reference_current 4e-6
 
     roles {
-        input   {model nfet_01v8     pol 1  w 5  l 1 fingers 8  id_finger 1.5e-6  vds 0.6}
-        load    {model pfet_01v8     pol -1 w 9  l 2 fingers 28 id_finger 1e-6    vds 0.3}
-        out_p   {model pfet_01v8_lvt pol -1 w 2  l 1 fingers 10 id_finger 1e-6    vds 0.9}
-        float_p {model pfet_01v8_lvt pol -1 w 12 l 1 fingers 8  id_finger 0.25e-6 vds 0.2}
-        out_n   {model nfet_01v8     pol 1  w 2  l 1 fingers 10 id_finger 1e-6    vds 0.9}
-        float_n {model nfet_01v8     pol 1  w 6  l 1 fingers 8  id_finger 0.25e-6 vds 0.2 body out_n}
-        bias_n  {model nfet_01v8     pol 1  w 4  l 2 fingers 2  id_finger 1e-6    vds 0.3}
-        bias_p  {model pfet_01v8     pol -1 w 4  l 2 fingers 2  id_finger 1e-6    vds 0.3}
-        cmfb_n  {model nfet_01v8     pol 1  w 4  l 1 fingers 2  id_finger 1e-6    vds 0.3}
+        input      {model nfet_01v8     pol 1  w 10 l 1 fingers 8  id_finger 1.5e-6  vds 0.6}
+        input_body {model nfet_01v8     pol 1  w 10 l 1 fingers 8  id_finger 1.5e-6  vds 0.6 vsb 0.7}
+        load       {model pfet_01v8     pol -1 w 9  l 2 fingers 28 id_finger 1e-6    vds 0.3}
+        out_p      {model pfet_01v8_lvt pol -1 w 6  l 1 fingers 10 id_finger 1e-6    vds 0.9}
+        float_p    {model pfet_01v8_lvt pol -1 w 12 l 1 fingers 8  id_finger 0.25e-6 vds 0.2}
+        out_n      {model nfet_01v8     pol 1  w 2  l 1 fingers 10 id_finger 1e-6    vds 0.9}
+        float_n    {model nfet_01v8     pol 1  w 6  l 1 fingers 8  id_finger 0.25e-6 vds 0.2 body out_n}
+        bias_n     {model nfet_01v8     pol 1  w 8  l 2 fingers 2  id_finger 1e-6    vds 0.3}
+        bias_p     {model pfet_01v8     pol -1 w 4  l 2 fingers 2  id_finger 1e-6    vds 0.3}
+        cmfb_n     {model nfet_01v8     pol 1  w 4  l 1 fingers 2  id_finger 1e-6    vds 0.3}
+        cmfb_p     {model pfet_01v8_lvt pol -1 w 9  l 2 fingers 2  id_finger 1e-6    vds 0.3}
     }
 
     devices {
         M1-M4   {role input   fingers 8  count 4 about "input pairs, port p (M1, M2) and port n (M3, M4)"}
         M5-M6   {role load    fingers 24 count 2 about "first-stage loads, fixed part"}
-        M7-M8   {role load    fingers 4  count 2 about "first-stage loads, part set by the CMFB"}
+        M7-M8   {role cmfb_p  fingers 4  count 2 about "first-stage loads, part set by the CMFB"}
         M9      {role out_p   fingers 10 count 2 about "output pfets"}
         M10     {role out_n   fingers 10 count 2 about "output nfets"}
         MFP     {role float_p fingers 8  count 2 about "floating pfets, each in its own well on its source"}
@@ -55,7 +60,7 @@ set okaweave::fbdda::design {
         MLR     {role load    fingers 2  count 1 about "fixed load reference diode"}
         MRL     {role bias_n  fingers 2  count 1 about "fixed load reference sink"}
         MC1-MC2 {role cmfb_n  fingers 2  count 2 about "CMFB pair"}
-        MCD     {role load    fingers 2  count 2 about "CMFB diodes, the sense side driving M7 and M8"}
+        MCD     {role cmfb_p  fingers 2  count 2 about "CMFB diodes, the sense side driving M7 and M8"}
     }
 
     passives {
@@ -66,15 +71,15 @@ set okaweave::fbdda::design {
     }
 
     cells {
-        input_pair {count 2 call {pair_centroid -w 5 -l 1 -fingers 8 -ratio 8 -ring 1}}
-        tail       {count 2 call {mirror_nfet -w 4 -l 2 -fingers 2 -ratio 12}}
+        input_pair {count 2 call {pair_centroid -w 10 -l 1 -fingers 8 -ratio 8 -ring 1}}
+        tail       {count 2 call {mirror_nfet -w 8 -l 2 -fingers 2 -ratio 12}}
         load       {count 2 call {mirror_pfet -w 9 -l 2 -fingers 2 -ratio 12}}
-        load_cmfb  {count 2 call {mirror_pfet -w 9 -l 2 -fingers 2 -ratio 2}}
-        output_p   {count 1 call {mirror_pfet -device pfet_01v8_lvt -w 2 -l 1 -fingers 2 -ratio 10}}
+        load_cmfb  {count 2 call {mirror_pfet -device pfet_01v8_lvt -w 9 -l 2 -fingers 2 -ratio 2}}
+        output_p   {count 1 call {mirror_pfet -device pfet_01v8_lvt -w 6 -l 1 -fingers 2 -ratio 10}}
         output_n   {count 1 call {mirror_nfet -w 2 -l 1 -fingers 2 -ratio 10}}
         floating_p {count 3 call {mirror_pfet -device pfet_01v8_lvt -w 12 -l 1 -fingers 4 -ratio 1}}
         floating_n {count 3 call {mirror_nfet -w 6 -l 1 -fingers 4 -ratio 1}}
-        bias_n     {count 1 call {mirror_nfet -w 4 -l 2 -fingers 2 -ratio 10}}
+        bias_n     {count 1 call {mirror_nfet -w 8 -l 2 -fingers 2 -ratio 10}}
         bias_p     {count 1 call {mirror_pfet -w 4 -l 2 -fingers 4 -ratio 1}}
         cmfb_pair  {count 1 call {pair_interdigitated -w 4 -l 1 -fingers 4 -ratio 2}}
         cc         {count 2 mim {-w 24 -l 24 -fingers 2 -rows 2}}

@@ -84,13 +84,13 @@ proc okaweave::fbdda::device_current {design device} {
 # The tails carry tail_ratio IBIAS, scaled in both tails by tail_scale
 # and in port p's tail alone by tail_p_scale, for the fault cases.
 proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p_scale 1}} {
-    set vcm [expr {$vdd * [dict get $design vcm_fraction]}]
+    set vcm [dict get $design vcm]
     set result [dict create corner $corner vdd $vdd]
 
     # output stages: split translinear loops, solved with the floating
-    # pair at the VDS that the loops leave it
-    set out_p_table [role_at $process $corner out_p [expr {$vdd / 2}]]
-    set out_n_table [role_at $process $corner out_n [expr {$vdd / 2}]]
+    # pair at the VDS that the loops leave it, outputs at VCM
+    set out_p_table [role_at $process $corner out_p [expr {$vdd - $vcm}]]
+    set out_n_table [role_at $process $corner out_n $vcm]
     set vsg9 [dict get $out_p_table vgs]
     set vgs10 [dict get $out_n_table vgs]
     for {set pass 0} {$pass < 8} {incr pass} {
@@ -168,7 +168,7 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     set rc [dict get $process $corner passives rc]
     set scale9 [expr {double([dict get $design devices M9 fingers]) / [dict get $design roles out_p fingers]}]
     set scale10 [expr {double([dict get $design devices M10 fingers]) / [dict get $design roles out_n fingers]}]
-    set c1 [expr {$scale9 * [role $process $corner out_p cgg_bias] + $scale10 * [role $process $corner out_n cgg_bias]}]
+    set c1 [expr {$scale9 * [role $process $corner out_p cgg_bias] + $scale10 * [role $process $corner out_n cgg_bias] + [dict get $design node_wiring]}]
     set cl [expr {[dict get $design cload] + [dict get $process $corner passives ccm] + [dict get $design wiring]}]
     set gm2 [expr {$gm9 + $gm10}]
     set unity [unity_gain_frequency $gm1 $cc]
@@ -183,14 +183,15 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     # pole at the gates of M7 and M8, inside the CMFB loop, where the
     # sense side's diode drives the CMFB part of both loads
     set diode_fingers [dict get $design devices MCD fingers]
-    set gate_load [expr {[role $process $corner load cgg_bias] * double(2 * [dict get $design devices M7-M8 fingers] + $diode_fingers) \
-        / [dict get $design roles load fingers]}]
-    set diode_gm [expr {[dict get [role_at $process $corner load [dict get $load vgs]] gm_id] * [device_current $design MCD]}]
+    set diode_vsg [role $process $corner cmfb_p vgs_diode]
+    set gate_load [expr {[role $process $corner cmfb_p cgg_bias] * double(2 * [dict get $design devices M7-M8 fingers] + $diode_fingers) \
+        / [dict get $design roles cmfb_p fingers]}]
+    set diode_gm [expr {[dict get [role_at $process $corner cmfb_p $diode_vsg] gm_id] * [device_current $design MCD]}]
     dict set result load_gate_pole [expr {$diode_gm / (2 * 3.141592653589793 * $gate_load)}]
 
     # CMFB loop: the sense pair's gm, copied by the diode's ratio into
     # both loads, integrated on Cc
-    set cmfb_vds [expr {$vdd - [role $process $corner load vgs_diode] - ($vcm - [role $process $corner cmfb_n vgs_diode])}]
+    set cmfb_vds [expr {$vdd - $diode_vsg - ($vcm - [role $process $corner cmfb_n vgs_diode])}]
     set cmfb_gm [expr {[dict get [role_at $process $corner cmfb_n $cmfb_vds] gm_id] * [device_current $design MC1-MC2]}]
     set cmfb_ratio [expr {double([dict get $design devices M7-M8 fingers]) / [dict get $design devices MCD fingers]}]
     dict set result cmfb_gm $cmfb_gm
@@ -216,7 +217,7 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
         tail [expr {$tail_vds - [dict get $bias vdsat]}] \
         input [expr {$vds1 - [dict get $input vdsat]}] \
         load [expr {$vsg9 - [dict get $load vdsat]}] \
-        cmfb_pair [expr {$load_gate - ($vcm - $cmfb_vgs) - [dict get [role_at $process $corner cmfb_n 0.3] vdsat]}] \
+        cmfb_pair [expr {$cmfb_vds - [dict get [role_at $process $corner cmfb_n $cmfb_vds] vdsat]}] \
         cmfb_tail [expr {$vcm - $cmfb_vgs - [dict get $sink vdsat]}] \
         pmos_string [expr {$string_bottom - [dict get $sink vdsat]}] \
         nmos_string [expr {$vdd - $string_top - [dict get $source vdsat]}] \
