@@ -20,7 +20,9 @@ namespace eval okaweave::fbdda::schematic {
 
     # device groups: instance, sizing entry, drain gate source body
     # Side A drives VOP from X1, side B drives VON from X2. The floating
-    # pfets and D2 sit in wells on their sources.
+    # pfets, D2 and MLC sit in wells on their sources. MLC and MRC hold the
+    # fixed load's reference chain at the VDS that M5, M6 and the tails
+    # see, so the copies carry no surplus into X1 and X2.
     variable transistors {
         MB    MB      {IBIAS IBIAS VSS VSS}
         MTP   MT      {TP IBIAS VSS VSS}
@@ -51,8 +53,10 @@ namespace eval okaweave::fbdda::schematic {
         MSN   MSN     {NB PREF VDD VDD}
         MPR   MPR     {PREF PREF VDD VDD}
         MR    MR      {PREF IBIAS VSS VSS}
-        MLR   MLR     {PL PL VDD VDD}
-        MRL   MRL     {PL IBIAS VSS VSS}
+        MLR   MLR     {PD PL VDD VDD}
+        MLC   MLC     {PL PB PD PD}
+        MRC   MRC     {PL VCM RL VSS}
+        MRL   MRL     {RL IBIAS VSS VSS}
         MC1   MC1-MC2 {CG VS CT VSS}
         MC2   MC1-MC2 {CR VCM CT VSS}
         MCT   MCT     {CT IBIAS VSS VSS}

@@ -119,7 +119,10 @@ test hand-slew "peak drive current over the output's load against the slew bench
     set load [expr {[dict get $hand cl] + [dict get $hand cc]}]
     within_factor [simulated slew sr_vus] [expr {2 * [okaweave::fbdda::slew_rate $drive $load] / 1e6}]
 } -result ok
-test slew-miller-ff_hot_high "a tail into each Cc against the slew bench at ff_hot_high, where the 1 V step holds" -body {
+test slew-miller-tt "a tail into each Cc against the slew bench at tt" -body {
+    within_factor [simulated slew sr_vus] [expr {[dict get $hand slew_miller] / 1e6}]
+} -result ok
+test slew-miller-ff_hot_high "a tail into each Cc against the slew bench at ff_hot_high" -body {
     set fast [okaweave::fbdda::evaluate $design $process ff_hot_high [dict get $corners ff_hot_high vdd]]
     within_factor [simulated slew sr_vus ff_hot_high] [expr {[dict get $fast slew_miller] / 1e6}]
 } -result ok

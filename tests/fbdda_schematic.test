@@ -22,7 +22,7 @@ set transistor_groups {
     M5 M5-M6  M6 M5-M6  M7 M7-M8  M8 M7-M8  M9A M9  M9B M9
     M10A M10  M10B M10  MFPA MFP  MFPB MFP  MFNA MFN  MFNB MFN
     MSA MS  MSB MS  D1 D1  D2 D2  MSP MSP  D3 D3  D4 D4  MSN MSN
-    MPR MPR  MR MR  MLR MLR  MRL MRL  MC1 MC1-MC2  MC2 MC1-MC2
+    MPR MPR  MR MR  MLR MLR  MLC MLC  MRC MRC  MRL MRL  MC1 MC1-MC2  MC2 MC1-MC2
     MCT MCT  MCD1 MCD  MCD2 MCD
 }
 set passive_groups {CCA cc  CCB cc  RCA rc  RCB rc  CMA ccm  CMB ccm  RCM rcm}

@@ -208,7 +208,7 @@ test slew-edges "the input's full steps are a fall at 4.0005 us and a rise at 7.
 } -result {{fall ok} {rise ok}}
 test slew-edge-rate "the fall at 4 V/us held until 7 us reads 4 V/us and a step of -1 V" -body {
     set table [okaweave::wave::read_table $fall_slower time {input output m9a m9b m10a m10b}]
-    set edge [okaweave::slew::edge_rate [dict get $table time] [dict get $table output] fall 4.0005e-6 7.0005e-6]
+    set edge [okaweave::slew::edge_rate [dict get $table time] [dict get $table input] [dict get $table output] fall 4.0005e-6 7.0005e-6]
     list [within [dict get $edge rate] 4 0.01] [near [dict get $edge step] -1 1e-9]
 } -result {ok ok}
 test slew-fall-slower "a rise at 10 V/us and a fall at 4 V/us read within 1 %, and sr_vus is the fall's" -body {
@@ -247,6 +247,12 @@ set against [synthetic::slew_table [file join $scratch against.dat] [dict create
     {0 0 1100000 0 1200000 0.5 4100000 0.5 4350000 1.5 7100000 1.5 7200000 0.5 10000000 0.5}]]
 set unsettled [synthetic::slew_table [file join $scratch unsettled.dat] [dict create output \
     {0 0 1100000 0 1200000 0.5 4100000 0.5 7050000 -0.5 7100000 -0.5 7200000 0.5 10000000 0.5}]]
+set short [synthetic::slew_table [file join $scratch short.dat] [dict create output \
+    {0 0 1100000 0 1200000 0.5 4100000 0.5 4350000 -0.479 7100000 -0.479 7200000 0.5 10000000 0.5}]]
+set near_target [synthetic::slew_table [file join $scratch near_target.dat] [dict create output \
+    {0 0 1100000 0 1200000 0.5 4100000 0.5 4350000 -0.481 7100000 -0.481 7200000 0.5 10000000 0.5}]]
+set feedthrough [synthetic::slew_table [file join $scratch feedthrough.dat] [dict create output \
+    {0 0 1100000 0 1200000 0.5 4000000 0.5 4001000 0.48 4100000 0.48 4350000 -0.5 7000000 -0.5 7001000 -0.48 7100000 -0.48 7200000 0.5 10000000 0.5}]]
 set rise_only [synthetic::slew_table [file join $scratch rise_only.dat] [dict create \
     input {0 -0.5 4000000 -0.5 4001000 0.5 10000000 0.5} \
     output {0 -0.5 4100000 -0.5 4200000 0.5 10000000 0.5}]]
@@ -258,6 +264,15 @@ test slew-against "an output that rises 1 V on a fall of the input is refused" -
 test slew-unsettled "an output still ramping at the end of the fall's hold is refused" -body {
     okaweave::slew::figures $unsettled
 } -returnCodes error -match glob -result "*hasn't settled within the hold after the fall*"
+test slew-short "an output that settles 21 mV short of -0.5 V, over 2 % of the 1 V input step, is refused" -body {
+    okaweave::slew::figures $short
+} -returnCodes error -match glob -result "*settles at -0.479 V after the fall*not at its target of -0.5 V"
+test slew-near-target "an output that settles 19 mV short of -0.5 V is measured" -body {
+    dict exists [okaweave::slew::figures $near_target] sr_vus
+} -result 1
+test slew-feedthrough "a 20 mV kick within each 1 ns input edge doesn't read as an unsettled output" -body {
+    dict exists [okaweave::slew::figures $feedthrough] sr_vus
+} -result 1
 test slew-rise-only "an input with a rise and no fall is refused" -body {
     okaweave::slew::figures $rise_only
 } -returnCodes error -match glob -result "*makes 'rise' steps, it needs a rise and a fall"

@@ -256,9 +256,21 @@ test evaluate-one-tail "doubling port p's tail alone adds one tail" -body {
     set doubled [okaweave::fbdda::evaluate $design $process tt 1.8 1 2]
     near [expr {[dict get $doubled supply] - [dict get $typical supply]}] [expr {[dict get $typical branches tails] / 2}] 1e-9
 } -result ok
-test evaluate-unity "the UGF is gm1 over 2 pi Cc" -body {
-    near [dict get $typical unity] [expr {[dict get $typical gm1] / (2 * 3.141592653589793 * [dict get $typical cc])}] 1e-9
+test evaluate-unity "the UGF is gm1 over 2 pi Cc, lifted by the Miller zero" -body {
+    set gm2 [expr {[dict get $typical gm9] + [dict get $typical gm10]}]
+    set lift [expr {[dict get $typical gm1] * ([dict get $process tt passives rc] - 1.0 / $gm2)}]
+    near [dict get $typical unity] [expr {[dict get $typical gm1] / (2 * 3.141592653589793 * [dict get $typical cc]) / sqrt(1 - $lift ** 2)}] 1e-9
 } -result ok
+test miller-unity-no-lift "with Rc at 1/gm2 the UGF is gm1 over 2 pi Cc" -body {
+    near [okaweave::fbdda::miller_unity 200e-6 4e-12 5000 2e-4] 7.95775e6 1e-5
+} -result ok
+test miller-unity-lift "a lift of 0.6 raises the UGF by 1.25, either sign of the zero" -body {
+    list [near [okaweave::fbdda::miller_unity 200e-6 4e-12 8000 2e-4] [expr {1.25 * 7.95775e6}] 1e-5] \
+        [near [okaweave::fbdda::miller_unity 200e-6 4e-12 2000 2e-4] [expr {1.25 * 7.95775e6}] 1e-5]
+} -result {ok ok}
+test miller-unity-no-crossing "a lift just over 1 has no crossing" -body {
+    okaweave::fbdda::miller_unity 200e-6 4e-12 10001 2e-4
+} -returnCodes error -match glob -result {*never crosses unity*}
 test least-cc-margin "the least Cc gives 60 degrees at ff_cold_high, and 10 % less gives under 60" -body {
     set least [okaweave::fbdda::least_cc $design $process ff_cold_high 1.98 60]
     set base [okaweave::fbdda::evaluate $design $process ff_cold_high 1.98]
@@ -266,14 +278,14 @@ test least-cc-margin "the least Cc gives 60 degrees at ff_cold_high, and 10 % le
     set rc [dict get $process ff_cold_high passives rc]
     set margins {}
     foreach cc [list $least [expr {0.9 * $least}]] {
-        set unity [okaweave::fbdda::unity_gain_frequency [dict get $base gm1] $cc]
+        set unity [okaweave::fbdda::miller_unity [dict get $base gm1] $cc $rc $gm2]
         set pole [okaweave::fbdda::output_pole $gm2 $cc [dict get $base c1] [dict get $base cl]]
         lappend margins [format %.2f [okaweave::fbdda::phase_margin $unity $pole $gm2 $cc $rc [dict get $base c1]]]
     }
     list [lindex $margins 0] [expr {[lindex $margins 1] < 60}]
 } -result {60.00 1}
 test least-cc-unreached "a margin that Cc can't reach stops" -body {
-    okaweave::fbdda::least_cc $design $process ff_cold_high 1.98 130
-} -returnCodes error -match glob -result {*doesn't cross 130 degrees*}
+    okaweave::fbdda::least_cc $design $process ff_cold_high 1.98 179
+} -returnCodes error -match glob -result {*doesn't cross 179 degrees*}
 
 cleanupTests

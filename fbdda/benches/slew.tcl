@@ -45,11 +45,17 @@ proc okaweave::slew::edges {times input} {
 }
 
 # 10 to 90 % slew of the output after an edge, in V/us
-# The output's own levels are taken just before the edge and at the end
-# of the hold, which must have settled to 1 % of the step.
-proc okaweave::slew::edge_rate {times output direction start stop} {
-    set initial [okaweave::wave::value_at $times $output $start]
-    set final [okaweave::wave::value_at $times $output $stop]
+# The levels are read 2 % of the hold before each edge's middle, because
+# the input pair's and Cc's feedthrough moves the output within the 1 ns
+# edge itself. The output must have settled to 1 % of its step and must
+# reach the input's level to 2 % of the input's step, so a buffer that
+# loses its common mode reads as a failure, not as a slow edge.
+proc okaweave::slew::edge_rate {times input output direction start stop} {
+    set guard [expr {0.02 * ($stop - $start)}]
+    set before [expr {$start - $guard}]
+    set after [expr {$stop - $guard}]
+    set initial [okaweave::wave::value_at $times $output $before]
+    set final [okaweave::wave::value_at $times $output $after]
     set step [expr {$final - $initial}]
     if {($direction eq "rise") != ($step > 0) || $step == 0} {
         error "slew: the output steps [format %.4g $step] V on a $direction of the input"
@@ -57,6 +63,11 @@ proc okaweave::slew::edge_rate {times output direction start stop} {
     set tail [okaweave::wave::value_at $times $output [expr {$stop - 0.1 * ($stop - $start)}]]
     if {abs($final - $tail) > 0.01 * abs($step)} {
         error "slew: the output hasn't settled within the hold after the $direction at [format %.4g $start] s"
+    }
+    set target [okaweave::wave::value_at $times $input $after]
+    set input_step [expr {$target - [okaweave::wave::value_at $times $input $before]}]
+    if {abs($final - $target) > 0.02 * abs($input_step)} {
+        error "slew: the output settles at [format %.4g $final] V after the $direction at [format %.4g $start] s, not at its target of [format %.4g $target] V"
     }
     set first [okaweave::wave::crossing $times $output [expr {$initial + 0.1 * $step}] $start]
     set second [okaweave::wave::crossing $times $output [expr {$initial + 0.9 * $step}] $start]
@@ -85,7 +96,7 @@ proc okaweave::slew::figures {path} {
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $found $index] direction start
         set stop [expr {$index + 1 < $count ? [lindex $found [expr {$index + 1}] 1] : [lindex $times end]}]
-        set edge [edge_rate $times $output $direction $start $stop]
+        set edge [edge_rate $times [dict get $table input] $output $direction $start $stop]
         if {![dict exists $rates $direction] || [dict get $edge rate] < [dict get $rates $direction]} {
             dict set rates $direction [dict get $edge rate]
         }

@@ -58,15 +58,17 @@ set okaweave::fbdda::design {
         MPR     {role bias_p  fingers 2  count 1 about "pfet reference diode"}
         MSN     {role bias_p  fingers 2  count 1 about "NMOS string source"}
         MLR     {role load    fingers 2  count 1 about "fixed load reference diode"}
+        MLC     {role float_p fingers 8  count 1 about "fixed load reference cascode, a copy of D2 in its own well, holding the drain of MLR at P1"}
         MRL     {role bias_n  fingers 2  count 1 about "fixed load reference sink"}
+        MRC     {role input   fingers 1  count 1 about "fixed load reference sink cascode, gate on VCM, holding the drain of MRL at the tails' level"}
         MC1-MC2 {role cmfb_n  fingers 2  count 2 about "CMFB pair"}
         MCD     {role cmfb_p  fingers 2  count 2 about "CMFB diodes, the sense side driving M7 and M8"}
     }
 
     passives {
-        cc  {model cap_mim_m3_1 w 24 l 24 units 4 about "Miller capacitor, each output"}
+        cc  {model cap_mim_m3_1 w 30 l 30 units 4 about "Miller capacitor, each output"}
         ccm {model cap_mim_m3_1 w 10 l 10 units 1 about "CMFB capacitor, each output"}
-        rc  {model res_high_po_1p41 w 1.41 l 5.5 segments 4 about "Miller zero resistor, each output"}
+        rc  {model res_high_po_1p41 w 1.41 l 4.75 segments 4 about "Miller zero resistor, each output"}
         rcm {model res_high_po_0p35 w 0.35 l 20 segments 16 about "CMFB resistors, both outputs, sense node at the middle"}
     }
 
@@ -77,14 +79,14 @@ set okaweave::fbdda::design {
         load_cmfb  {count 2 call {mirror_pfet -device pfet_01v8_lvt -w 9 -l 2 -fingers 2 -ratio 2}}
         output_p   {count 1 call {mirror_pfet -device pfet_01v8_lvt -w 6 -l 1 -fingers 2 -ratio 10}}
         output_n   {count 1 call {mirror_nfet -w 2 -l 1 -fingers 2 -ratio 10}}
-        floating_p {count 3 call {mirror_pfet -device pfet_01v8_lvt -w 12 -l 1 -fingers 4 -ratio 1}}
+        floating_p {count 4 call {mirror_pfet -device pfet_01v8_lvt -w 12 -l 1 -fingers 4 -ratio 1}}
         floating_n {count 3 call {mirror_nfet -w 6 -l 1 -fingers 4 -ratio 1}}
         bias_n     {count 1 call {mirror_nfet -w 8 -l 2 -fingers 2 -ratio 10}}
         bias_p     {count 1 call {mirror_pfet -w 4 -l 2 -fingers 4 -ratio 1}}
         cmfb_pair  {count 1 call {pair_interdigitated -w 4 -l 1 -fingers 4 -ratio 2}}
-        cc         {count 2 mim {-w 24 -l 24 -fingers 2 -rows 2}}
+        cc         {count 2 mim {-w 30 -l 30 -fingers 2 -rows 2}}
         ccm        {count 2 mim {-w 10 -l 10 -fingers 1 -rows 1}}
-        rc         {count 2 call {res_array -w 1.41 -l 5.5 -fingers 4}}
+        rc         {count 2 call {res_array -w 1.41 -l 4.75 -fingers 4}}
         rcm        {count 1 call {res_array -w 0.35 -l 20 -fingers 16 -ratio 8}}
     }
 }

@@ -51,6 +51,19 @@ proc okaweave::fbdda::unity_gain_frequency {gm1 cc} {
     return [expr {$gm1 / (2 * $pi * $cc)}]
 }
 
+# unity-gain frequency with the lift of the Miller zero
+# The zero at 1 / (Cc (Rc - 1/gm2)) slows the fall of the gain, so the
+# crossing lies above gm1 / Cc by 1 / sqrt(1 - (gm1 (Rc - 1/gm2))^2); the
+# output pole is left out. At a lift of 1 the gain never crosses.
+proc okaweave::fbdda::miller_unity {gm1 cc rc gm2} {
+    variable pi
+    set lift [expr {$gm1 * ($rc - 1.0 / $gm2)}]
+    if {abs($lift) >= 1} {
+        error "sizing: gm1 (Rc - 1/gm2) is [format %.3f $lift], so the Miller stage's gain never crosses unity"
+    }
+    return [expr {$gm1 / (2 * $pi * $cc * sqrt(1 - $lift ** 2))}]
+}
+
 # second pole of the Miller-compensated stage
 # c1 is the capacitance at the first-stage node, cl at the output.
 proc okaweave::fbdda::output_pole {gm2 cc c1 cl} {

@@ -2,10 +2,12 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-foreach file {corners.tcl extract.tcl equations.tcl evaluate.tcl design.tcl} {
+foreach file {corners.tcl extract.tcl equations.tcl evaluate.tcl window.tcl design.tcl} {
     source [file join $here $file]
 }
 
+# window_margin is both each device's least VDS over VDSAT at the edges
+# of the common-mode window and VCM's least distance inside them.
 namespace eval okaweave::fbdda {
     variable bounds {
         supply_max 105e-6
@@ -14,6 +16,7 @@ namespace eval okaweave::fbdda {
         gain_min_db 60
         phase_margin_min 60
         area_max 20000
+        window_margin 0.05
     }
     variable window_corners {ss_cold_low sf_cold_low ff_hot_high fs_hot_high}
 }
@@ -29,7 +32,7 @@ proc okaweave::fbdda::least_cc {design process corner vdd target} {
     set low [expr {$drawn / 20}]
     set high [expr {$drawn * 20}]
     foreach bound [list $low $high] expected {0 1} {
-        set unity [unity_gain_frequency [dict get $base gm1] $bound]
+        set unity [miller_unity [dict get $base gm1] $bound $rc $gm2]
         set margin [phase_margin $unity [output_pole $gm2 $bound [dict get $base c1] [dict get $base cl]] $gm2 $bound $rc [dict get $base c1]]
         if {($margin >= $target) != $expected} {
             error "sizing: the phase margin at $corner doesn't cross $target degrees between [format %.2f [expr {$low * 1e12}]] and [format %.2f [expr {$high * 1e12}]] pF"
@@ -37,7 +40,7 @@ proc okaweave::fbdda::least_cc {design process corner vdd target} {
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        set unity [unity_gain_frequency [dict get $base gm1] $middle]
+        set unity [miller_unity [dict get $base gm1] $middle $rc $gm2]
         set margin [phase_margin $unity [output_pole $gm2 $middle [dict get $base c1] [dict get $base cl]] $gm2 $middle $rc [dict get $base c1]]
         if {$margin >= $target} {
             set high $middle
@@ -66,6 +69,9 @@ proc okaweave::fbdda::size {design process corners drawn} {
         dict set figures corners $corner [evaluate $design $process $corner $vdd]
     }
 
+    # common-mode window of the unity buffer
+    dict set figures window [vcm_windows $design $process $corners [dict get $figures corners] [dict get $bounds window_margin]]
+
     # faulted tails at tt
     set vdd [dict get $corners tt vdd]
     dict set figures one_tail_doubled [dict get [evaluate $design $process tt $vdd 1 2] supply]
@@ -74,8 +80,7 @@ proc okaweave::fbdda::size {design process corners drawn} {
     # Cc bounds, each as the drawn value at tt
     set nominal [dict get $process tt passives cc]
     set hot [dict get $figures corners ss_hot_low]
-    set cap [expr {[dict get $hot gm1] / (2 * $::okaweave::fbdda::pi * [dict get $bounds unity_min]) \
-        * $nominal / [dict get $hot cc]}]
+    set cap [expr {[dict get $hot unity] / [dict get $bounds unity_min] * $nominal}]
     set least [expr {[least_cc $design $process ff_cold_high [dict get $corners ff_cold_high vdd] [dict get $bounds phase_margin_min]] \
         * $nominal / [dict get $process ff_cold_high passives cc]}]
     dict set figures cc_bounds [dict create least $least cap $cap drawn $nominal]
@@ -175,6 +180,7 @@ proc okaweave::fbdda::micro {value} {
 # print the whole sizing
 proc okaweave::fbdda::report {design process corners figures drawn} {
     variable window_corners
+    variable bounds
 
     # devices
     set rows {}
@@ -223,6 +229,7 @@ proc okaweave::fbdda::report {design process corners figures drawn} {
         lappend rows $row
     }
     table "Stack windows (V above saturation; output at VDD/2)" [list window {*}$window_corners] $rows
+    window_report $design [dict get $figures window] [dict get $bounds window_margin]
 
     # supply current
     set rows {}
@@ -295,22 +302,24 @@ proc okaweave::fbdda::by_value {values left right} {
 
 # run from the command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set options [dict create -process [file join $here process.tcl] -cells [file join $root build sizing cells.tcl]]
+    set options [dict create -process [file join $here process.tcl] -cells [file join $root build sizing cells.tcl] \
+        -design [file join $here design.tcl]]
     foreach {key value} $argv {
         if {![dict exists $options $key]} {
-            puts stderr "sizing: unknown option '$key' (use -process or -cells)"
+            puts stderr "sizing: unknown option '$key' (use -process, -cells or -design)"
             exit 2
         }
         dict set options $key $value
     }
     if {[catch {
-        set design $okaweave::fbdda::design
+        set design [okaweave::fbdda::read_generated [dict get $options -design] okaweave::fbdda::design]
         set corners [okaweave::fbdda::read_corners [file join $root signoff fbdda.limits.toml]]
         set process [okaweave::fbdda::read_generated [dict get $options -process] okaweave::fbdda::process]
         set drawn [okaweave::fbdda::read_generated [dict get $options -cells] okaweave::fbdda::drawn]
         set figures [okaweave::fbdda::size $design $process $corners $drawn]
         okaweave::fbdda::report $design $process $corners $figures $drawn
-        set failed [okaweave::fbdda::failures $figures]
+        set failed [concat [okaweave::fbdda::failures $figures] [okaweave::fbdda::window_failures [dict get $figures window] \
+            [dict get $design vcm] [dict get $okaweave::fbdda::bounds window_margin]]]
     } message]} {
         puts stderr $message
         puts "sizing: FAIL, the sizing could not be computed"

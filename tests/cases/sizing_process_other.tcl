@@ -3,7 +3,7 @@
 set okaweave::fbdda::process {
     design {
         roles {
-            input {model nfet_01v8 pol 1 w 5 l 1 fingers 8 id_finger 2e-6 vds 0.6}
+            input {model nfet_01v8 pol 1 w 10 l 1 fingers 8 id_finger 2e-6 vds 0.6}
         }
     }
 }

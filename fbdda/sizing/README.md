@@ -54,6 +54,8 @@ runs `size.tcl`. `make characterise` takes about five minutes on two
 cores and is run by hand whenever `design.tcl` changes a role or a
 passive, because `size.tcl` stops when the characterised densities differ
 from the design's. Commit the new `process.tcl` with the change.
+`size.tcl` takes `-design`, `-process` and `-cells` to run on other
+files than the committed ones, as the tests do.
 
 | file | contents |
 |---|---|
@@ -64,6 +66,7 @@ from the design's. Commit the new `process.tcl` with the change.
 | `corners.tcl`, `extract.tcl`, `ngspice.tcl` | corner reading, figure extraction from the ngspice data, deck runs |
 | `equations.tcl` | one proc per equation of the paper and per hand figure |
 | `evaluate.tcl` | the operating point and figures at one corner |
+| `window.tcl` | the common-mode window of the unity buffer at each corner |
 | `size.tcl` | the tables, the bounds and the command |
 | `cells.tcl` | draws each cell of `design.tcl` and writes its drawn area |
 
@@ -137,6 +140,73 @@ every device at its working VDS and the outputs at VDD/2.
 - Supply current counts IBIAS, the two pfet reference branches, both tails, the
   floating sinks, both strings, the CMFB tail and both output stages.
 
+## Common-mode window
+
+In the Fig. 4(c) unity buffer each pair's second input sits on its own
+output. With the outputs at VCM + swing and VCM - swing (`swing` in
+`design.tcl`, 0.25 V, so 1 Vpp differential), port p's pair sits at the
+crest and port n's pair at the trough. `window.tcl` finds, at each corner
+and its own supply, the least VCM (the floor) and the greatest (the
+ceiling) at which every device whose VDS moves with VCM stays 50 mV over
+its VDSAT, taken as 2 ID / gm from its role's table as in the stack
+windows. `make sizing` fails when the design's VCM sits less than the
+same 50 mV (`window_margin` in `size.tcl`) inside either edge at any
+corner.
+
+Each device's VDS at its edge is where VDS less VDSAT is 50 mV in its
+role's table. The edges are then:
+
+| edge | device | VCM at the edge |
+|---|---|---|
+| floor | MT under the trough pair | swing + VDS(MT) + VGS1, with VSB = VDS(MT) |
+| floor | MCT | VDS(MCT) + VGS of the CMFB pair, with VSB = VDS(MCT) |
+| floor | M10 at the trough | swing + VDS(M10) |
+| ceiling | MC1-MC2 | VDD - VSG(MCD) - VDS(MC1) + VGS of the pair, with VSB at its source |
+| ceiling | M1 at the crest | X1 - VDS(M1) + VGS1 - swing, with VSB = X1 - VDS(M1) |
+| ceiling | M9 at the crest | VDD - swing - VSD(M9) |
+
+X1 is VDD less M9's standby VSG from the translinear loop, raised by
+M9's table for its smaller VSD at the crest. The input pair's VGS and
+VDSAT at a VSB between the input role (VSB 0) and `input_body` (VSB
+0.7 V) follow the square-root body law with 2 phi_F = 0.7 V, which
+`tests/fbdda_window.test` holds within 2 mV of ngspice at VSB 0.2 and
+0.5 V, where a straight line between the two roles reads up to 5 mV
+low. The CMFB pair has no body data of its own and takes the input
+device's shift. MCT's VDS grows with VCM, so it bounds the floor, not the
+ceiling.
+
+The table below was printed by `make sizing` on 2026-12-24, on the
+working tree with the new Cc and Rc of `design.tcl` (the window reads no
+passive). The tail under the trough pair sets every floor and M9 every
+ceiling.
+
+| corner       | floor V | floor set by | ceiling V | ceiling set by | VCM - floor mV | ceiling - VCM mV |
+| ------------ | ------- | ------------ | --------- | -------------- | -------------- | ---------------- |
+| tt           | 0.980   | MT           | 1.362     | M9             | 110            | 272              |
+| ss_cold_low  | 1.030   | MT           | 1.207     | M9             | 60             | 117              |
+| ss_hot_low   | 0.959   | MT           | 1.163     | M9             | 131            | 73               |
+| ff_cold_high | 0.995   | MT           | 1.561     | M9             | 95             | 471              |
+| ff_hot_high  | 0.923   | MT           | 1.517     | M9             | 167            | 427              |
+| sf_cold_low  | 0.986   | MT           | 1.209     | M9             | 104            | 119              |
+| fs_hot_high  | 0.968   | MT           | 1.513     | M9             | 122            | 423              |
+
+```
+Least room under VCM of 1.090 V: 60 mV at ss_cold_low, floor set by MT (bound 50 mV)
+Least room over VCM of 1.090 V: 73 mV at ss_hot_low, ceiling set by M9 (bound 50 mV)
+```
+
+`tests/fbdda_window.test` sweeps VCM in the buffer on the schematic
+netlist at sf_cold_low and ss_cold_low, in 25 mV steps from the design
+VCM each way, reads VDS less BSIM's own `vdsat` for one finger of every
+such device, and finds where the least of them crosses 50 mV. In its
+run of 2026-12-24 the floors read 0.949 and 0.993 V (the trough tail,
+MTN) and the ceilings 1.233 and 1.235 V (M9A), so the simulated window
+lies 24 to 37 mV wider than the hand one at each edge. Nearly all of the
+difference is the definition of VDSAT: in one `.op` run at ss_cold_low
+and VCM 1.03 V, made for this note and not committed, MTN's BSIM
+`vdsat` read 47 mV, 2 ID / gm of the same finger 75 mV (the table's
+76 mV), and the tail node sat 2 mV above the hand figure.
+
 ## Bounds
 
 `make sizing` prints each figure that breaks a bound and exits 1.
@@ -151,6 +221,7 @@ every device at its working VDS and the outputs at VDD/2.
 | DC gain | at least 60 dB | every corner |
 | Cc | between its two bounds | |
 | drawn area of the cells | at most 20000 um2 | |
+| VCM inside the common-mode window | at least 50 mV from each edge | every corner |
 
 ## Results
 
@@ -317,5 +388,10 @@ the corner reading against the locked limits and garbled files.
 `tests/characterise_point.test` biases the input device from
 `process.tcl` and compares each figure at tt with BSIM's own operating
 point, and the mismatch with 100 more pairs at another seed.
+`tests/sizing_window.test` holds the window's edges, a VCM 1 mV either
+side of 50 mV inside the tightest floor and ceiling, the worst corner
+in both orders, and missing or garbled inputs, through `size.tcl` as
+well. `tests/fbdda_window.test` holds the window against ngspice as
+above.
 `tests/fbdda_cells.magic.test` holds the drawn areas against signoff's
 area and a hand figure for the Miller capacitor.
