@@ -13,6 +13,10 @@ Cwon von 0 {output_wiring}
 Cwx1 xdut.x1 0 {node_wiring}
 Cwx2 xdut.x2 0 {node_wiring}
 .nodeset v(vop)={vcm_level} v(von)={vcm_level}
+* first stage 0.5 V below VDD, the middle of its corner range
+* Without it Newton fails at ff_cold_high, and ngspice's transient
+* fallback can't charge the 1 F injection capacitor.
+.nodeset v(xdut.x1)={vdd - 0.5} v(xdut.x2)={vdd - 0.5}
 
 * Tian probes in both feedback wires
 Vzp vpn vop dc 0 ac 0
@@ -27,6 +31,16 @@ Vinject inject 0 dc 0 ac 0
 Cinject inject xdut.vs 1
 
 .control
+* hold the DC point at VCM
+* A run whose output common mode sits off VCM exits with status 1 and
+* writes no table, so every row that reads the bench fails.
+op
+let cm_offset_mv = ((v(vop) + v(von)) / 2 - v(vcm)) * 1e3
+if abs(cm_offset_mv) > 50
+  echo "loop: the output common mode sits $&cm_offset_mv mV off VCM, more than 50 mV, so the DC point is wrong and no table is written"
+  quit 1
+end
+
 * differential voltage and current injection
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1

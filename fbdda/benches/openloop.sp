@@ -23,8 +23,20 @@ Cwon von 0 {output_wiring}
 Cwx1 xdut.x1 0 {node_wiring}
 Cwx2 xdut.x2 0 {node_wiring}
 .nodeset v(vop)={vcm_level} v(von)={vcm_level}
+* first stage 0.5 V below VDD, the middle of its corner range
+.nodeset v(xdut.x1)={vdd - 0.5} v(xdut.x2)={vdd - 0.5}
 
 .control
+* hold the DC point at VCM
+* A run whose output common mode sits off VCM exits with status 1 and
+* prints no figure, so every row that reads the bench fails.
+op
+let cm_offset_mv = ((v(vop) + v(von)) / 2 - v(vcm)) * 1e3
+if abs(cm_offset_mv) > 50
+  echo "openloop: the output common mode sits $&cm_offset_mv mV off VCM, more than 50 mV, so the DC point is wrong and no figure is printed"
+  quit 1
+end
+
 ac dec 40 1 1e9
 let gain = abs(v(vop) - v(von))
 let gain_db = db(gain[0])

@@ -21,12 +21,23 @@ Cwon von 0 {output_wiring}
 Cwx1 xdut.x1 0 {node_wiring}
 Cwx2 xdut.x2 0 {node_wiring}
 .nodeset v(vop)={vcm_level} v(von)={vcm_level}
+* first stage 0.5 V below VDD, the middle of its corner range
+.nodeset v(xdut.x1)={vdd - 0.5} v(xdut.x2)={vdd - 0.5}
 
 .control
 save all @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8[id]
-* Every point of this high-gain loop falls back to gmin stepping, which
-* a higher itl2 doesn't avoid, so the sweep takes 10 mV steps.
+* sweep port p in 10 mV steps
 dc vdiff 0 0.3 0.01
+
+* hold the output common mode at VCM over the sweep
+* A sweep whose output common mode strays from VCM exits with status 1
+* and prints no figure, so every row that reads the bench fails.
+let cm_offset_mv = vecmax(abs((v(vop) + v(von)) / 2 - v(vcm))) * 1e3
+if cm_offset_mv > 50
+  echo "range: the output common mode strays $&cm_offset_mv mV from VCM in the sweep, more than 50 mV, so the DC points are wrong and no figure is printed"
+  quit 1
+end
+
 let first = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[id]
 let second = @m.xdut.xm2_1.msky130_fd_pr__nfet_01v8[id]
 let steering = (first - second) / (first + second)
