@@ -57,16 +57,13 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - Breaks the readout.
      - The readout is wired in the Fig. 4(c) category, with each column on
        its own pair.
-     - ``signoff run signoff/fbdda.toml`` on the schematic at 108095f, as
-       recorded in ``fbdda/README.md``: ``thd`` at tt reads -67.8 dB for
-       the readout wired in the Fig. 4(c) category and -31.9 dB for the
-       same readout in the Fig. 4(a) category; ``fig4`` at tt reads
-       -22.0 dB for the Fig. 4(a) unity buffer and -9.8 dB for Fig. 4(c)
-       with 1 Vpp differential input, where the 4(c) buffer loses its
-       output common mode (``okaweave:fbdda:fig4_margin``,
-       ``okaweave:fbdda:input_common_mode``); the readout's THD misses
-       -60 dB at the three 1.62 V corners
-       (``okaweave:fbdda:thd_low_supply``); ``okaweave:cim:bench_mac``
+     - ``signoff run signoff/fbdda.toml`` on the schematic at fff13b9, as
+       recorded in ``fbdda/README.md``: ``thd`` reads -96.7 to -108.5 dB
+       at the seven corners for the readout wired in the Fig. 4(c)
+       category, and -27.7 dB at tt for the same readout in the Fig. 4(a)
+       category; ``fig4`` reads -19.2 to -21.4 dB for the Fig. 4(a) unity
+       buffer and -83.7 to -92.0 dB for Fig. 4(c) with 1 Vpp differential
+       input; ``okaweave:cim:bench_mac``
    * - 5
      - Each active row lifts only one column line, so the column common
        mode moves by up to 0.25 V.
@@ -181,6 +178,112 @@ models, and found the cases below.
        ``signoff run signoff/fbdda.toml`` on the schematic, as recorded in ``fbdda/README.md``: ``op`` at sf_cold_low and fs_hot_high (8.1 and 15.3 uA in each
        output device, 100.0 uA in all at fs_hot_high)
 
+The benches of the schematic stage found the first case below at seven
+corners. The common-mode window, the ``startup`` bench and the run
+budget were then reviewed by reading and by one-thread ngspice runs on
+the schematic netlist, which found the other five.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - In every Fig. 4(c) wiring each pair's common mode follows the
+       signal. With VCM at 0.81 V, the readout at 6 dB takes the low pair
+       to 0.685 V, its tail leaves saturation and the output common mode
+       collapses to VSS (``thd`` -12.8 dB at ss_cold_low, ``slew`` timing
+       the collapse at 1.29 V/us at tt).
+     - Blocks the readout at 1.62 V and the thd row.
+     - VCM is a design value (1.09 V in ``fbdda/sizing/design.tcl``) that
+       every bench reads from ``build/fbdda/levels.spice``. ``make
+       sizing`` prints the window's floor and ceiling at each corner and
+       fails when VCM lies less than 50 mV inside either. The input pairs
+       stay nfet_01v8.
+     - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: 60 mV
+       over the floor at ss_cold_low, 73 mV under the ceiling at
+       ss_hot_low; ``tests/sizing_window.test``; ``signoff run
+       signoff/fbdda.toml`` on the schematic at fff13b9, as recorded in
+       ``fbdda/README.md``: ``thd`` -96.7 to -108.5 dB, ``fig4`` 4(c)
+       62 to 72 dB better than 4(a), and ``slew`` 4.7 to 6.8 V/us with the
+       output at its target, at the seven corners
+   * - 16
+     - At 1.62 V the window's ceiling is set by the CMFB pair, whose drain
+       sits at VDD less the VSG of a slow pfet diode, and lies under the
+       floor. At 1.04 V the low tail just reaches 50 mV over VDSAT at
+       ss_cold_low, while the CMFB pair is in triode at sf_cold_low.
+     - Blocks the readout at 1.62 V, thd and fig4.
+     - The CMFB diodes and the CMFB part of the loads are lvt, which
+       raises the pair's drain, and M9, the tails and the input pairs are
+       wider, which lowers the floor. The window counts MC1, MC2, MCT, the
+       input device at the crest and M9 at the crest.
+     - ``make sizing`` as above; ``tests/fbdda_window.test``, a DC sweep
+       of VCM in the unity buffer at sf_cold_low and ss_cold_low with the
+       trough and the crest applied (edges within 7 and 10 mV with VDSAT
+       as 2 ID / gm; the floors with BSIM's vdsat 40 and 41 mV off,
+       ``okaweave:test:window-floor-bsim``)
+   * - 17
+     - The ``loop`` failure at tt was ngspice's fallback, not a latch.
+       Gmin and source stepping fail, and the transient operating point
+       can't charge the 1 F injection capacitor, so the bench reads both
+       outputs at 1.5 mV.
+     - Voids phase_margin once VCM moves.
+     - Every bench starts from nodesets on VOP, VON, X1 and X2, and prints
+       the reason and exits 1, so that its rows fail, when its output
+       common mode sits more than 50 mV from VCM. The Fig. 4(a) copies in
+       ``thd`` and ``fig4``, whose wiring has a second DC solution, are
+       held at VCM for the first microsecond and leave out their record
+       when they stray.
+     - ``tests/fbdda_op.test``: every bench stops at 51 mV on a stand-in
+       and passes at 49 mV, and ``op`` and ``cmfb`` stop on the planted
+       ``tests/faults/guard_cmfb_sense_tied.patch``; ``signoff run
+       signoff/fbdda.toml`` at fff13b9: ``loop`` at the seven corners
+       (62.4 to 95.0 degrees, 86.0 at ff_cold_high, where Newton failed
+       without the nodesets)
+   * - 18
+     - A start-up figure against the output's own settled value reads
+       zero when the amplifier is stuck (519 mV from VCM at sf_cold_low
+       with VCM at 1.06 V, settled to 10 uV).
+     - The check can't catch what it is for.
+     - ``startup`` ramps VDD, VCM and IBIAS from zero in 10 us and prints
+       ``startup_error_mv``, the larger of the output common mode's
+       distance from VCM and the differential output's distance from
+       zero, 50 us after the ramp, held by an own goal of at most 50 mV.
+     - ``signoff run signoff/fbdda.toml`` at fff13b9: ``startup`` 3.5 to
+       7.3 mV at the seven corners; ``tests/fbdda_startup.test``: the
+       planted ``tests/faults/startup_stuck.patch`` reads 738 mV at tt
+   * - 19
+     - Raising VCM and adding the pre-layout loads take the phase margin
+       under 55 degrees at sf_cold_low (53.8 degrees with 0.2 pF more per
+       output and 30 fF per first-stage node).
+     - Blocks phase_margin after extraction.
+     - The benches carry 0.25 pF more on each output and 0.1 pF on each
+       first-stage node, and Cc and Rc were chosen again after VCM (4
+       units of 30 um, 4 segments of 4.75 um), aiming for 60 degrees on
+       the schematic at every corner.
+     - ``signoff run signoff/fbdda.toml`` at fff13b9: ``loop`` 66.5
+       degrees at sf_cold_low and 62.4 at fs_hot_high, the least two; the
+       fault ``cc_quarter`` reads 19.0 to 30.6 degrees; after extraction,
+       ``okaweave:fbdda:layout``
+   * - 20
+     - With device instances renamed as extraction renames them, ``op``
+       prints ``sat_margin_mv = 1e9``, which passes its goal, and the
+       device currents read 0.
+     - The only gating guard on the window passes silently.
+     - ``op`` counts the values it reads and withholds the margin and
+       exits 1 when one is missing. Every VDS comes from net voltages, and
+       MC1, MC2, MCT and the floating-pair sinks join its groups. VDSAT
+       and the output currents are still read by device name.
+     - ``tests/fbdda_op.test``: a renamed group, a renamed finger and a
+       wrong flavour each withhold the margin; ``signoff run
+       signoff/fbdda.toml`` at fff13b9: ``op`` least margin 74.2 mV (M7
+       and M8 at fs_hot_high); on the extracted netlist,
+       ``okaweave:fbdda:op_extracted``
+
 A review of the column plan found the cases below by reading it. The
 first was confirmed by a one-corner simulation; the second holds by
 reasoning on the plan's bench.
@@ -194,7 +297,7 @@ reasoning on the plan's bench.
      - Severity
      - Fix
      - Covered by
-   * - 15
+   * - 21
      - At ss_cold_low with VDD = 1.62 V, a small transmission gate of
        standard devices passing VCM reads 3.4 Mohm (27 kohm at tt), so the
        column reset takes microseconds after a weight write, and a gain
@@ -208,7 +311,7 @@ reasoning on the plan's bench.
        margin is probed at each gain setting.
      - ``study/switch_at_vcm`` (run.sh); ``okaweave:cim:switch_at_vcm``,
        ``okaweave:cim:readout_loop_per_gain``
-   * - 16
+   * - 22
      - Column N stores the complement of column P and the compute path
        outputs only their difference. With every read device of column N
        stuck, a row with weight 1 gives +u in place of +2u and one with
@@ -220,6 +323,8 @@ reasoning on the plan's bench.
        reads both values in every cell.
      - ``okaweave:cim:pattern_per_cell``
 
-The CI run time was not part of the review. The CMFB loop's phase margin
-was not computed, and it stands as a stretch row
-(``okaweave:fbdda:stretch``).
+The column plan's rows were numbered 15 and 16 before the review of the
+common-mode window, and are now 21 and 22. The CI run time was not part
+of the column review. The CMFB loop's phase margin was not computed
+there, and it stands as the stretch row ``cm_phase_margin``
+(``okaweave:fbdda:cm_loop_second_look``).

@@ -24,7 +24,7 @@ the equations, the stack windows and the device table.
 | VPP, VPN | input | port p, pair M1, M2 |
 | VNP, VNN | input | port n, pair M3, M4 |
 | VOP, VON | output | differential output, 2 pF load on each |
-| VCM | input | output common-mode reference, nominally VDD/2 |
+| VCM | input | output common-mode reference, 1.09 V (`vcm` in `sizing/design.tcl`) |
 | IBIAS | input | 2 uA bias current into the block |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -38,13 +38,28 @@ pair (MCD1) and supplies the floating pair's 4 uA, trimming whatever the
 two mirrors leave. The CMFB pair compares the sense node VS, the middle
 of the Rcm string, with VCM.
 
+The fixed load's reference chain is cascoded so that each mirror copies
+at the VDS of its copies. MRC, a single input-sized finger with its gate
+on VCM, holds the drain of the sink MRL at VCM less an input VGS, the
+level of the tail nodes. MLC, a copy of D2 with its gate on PB, holds
+the drain of MLR at P1, which is VDD less the VSG of an M9 replica, the
+level of X1 and X2. Without them MRL copied MB at the VDS of PL (0.73 V
+at tt and 1.07 V at ff_hot_high, against 0.43 to 0.50 V at the tails),
+so the fixed loads carried up to 1.5 uA more than the tails took, and
+the CMFB pair had to cancel it with its own imbalance. The loop turns a
+current at each first-stage node into output common-mode error at about
+25 mV per uA at tt (39 uS), so the settled common mode sat 15 mV below
+VCM at tt and 32 mV below at ff_hot_high. The residue of 1 to 6 mV comes
+mostly from the floating-pair sinks MS, whose drains sit at Y, above the
+level of the other nfet copies. These figures come from operating-point
+runs of the cmfb bench's wiring at tt, ss_cold_low and ff_hot_high on
+the netlists before and after the cascodes, which are not committed.
+
 The split keeps the CMFB loop stable. With the whole load of 28 fingers
 on the CMFB diode, the gate pole of the loads sits near 1 MHz by the
 sizing's formula, under a common-mode crossover of 3.3 MHz, and the loop bench read a
 common-mode phase margin of 9 degrees at tt and 2 degrees at
-ss_cold_low. The CMFB part has a range of about 4 uA each way, so a DC
-imbalance at the first-stage nodes moves the output common mode by about
-10 mV per uA.
+ss_cold_low. The CMFB part has a range of about 4 uA each way.
 
 `tail_ratio` in `sizing/design.tcl` sets both tails and the fixed load
 parts. Doubling it doubles the current that the first stage draws, which
@@ -83,19 +98,45 @@ other than `fbdda` with its ten ports in order.
 `tests/fbdda_schematic.test` holds the committed schematic equal to the
 writer's output and checks every device group against the sizing.
 
-Dummy devices are left to the layout. The floating pfets and D2 have
-their bodies on their sources. Every other pfet has its body on VDD and
+Dummy devices are left to the layout. The floating pfets, D2 and MLC
+have their bodies on their sources. Every other pfet has its body on VDD and
 every nfet on VSS.
 
 ## Benches
 
 The benches in `benches/` are plain ngspice decks that signoff runs with
 the kit's models at each corner. Each loads both outputs with 2 pF and
-draws IBIAS from VDD through a 2 uA current source.
+draws IBIAS from VDD through a 2 uA current source. Every bench reads VCM
+and the pre-layout loads from `build/fbdda/levels.spice`, which
+`benches/levels.tcl` writes from `sizing/design.tcl`. The loads are
+0.25 pF more on each output (the bottom plate of Cc and the routing) and
+0.1 pF on each first-stage node.
+
+Every bench starts from nodesets at VCM on both outputs and at VDD less
+0.5 V on X1 and X2, nets that the layout labels. After its operating
+point each bench compares the output common mode with VCM, and where it
+sits more than 50 mV away the bench prints the reason and exits with
+status 1, so every row that reads it fails. `range` applies the check
+over its whole sweep. `op` counts the values that it reads and withholds
+`sat_margin_mv` when a device or net is missing. It takes every VDS from
+net voltages, but VDSAT and the output currents still come from devices
+by name, so on an extracted netlist its run will fail until the bench
+is split (`okaweave:fbdda:op_extracted`).
+
+The Fig. 4(a) copies in `thd` and `fig4` take both inputs of pair n from
+the outputs, so that wiring has a second DC solution with both outputs
+at VSS and pair n off, and the operating point finds it at ff_hot_high
+and fs_hot_high. A switch holds those outputs at VCM through 1 kohm for
+the first microsecond of the transient, and the bench leaves out the
+Fig. 4(a) record, with a line that says so, where that copy's common mode
+sits more than 50 mV from VCM over the record. A cold-start transient of
+the Fig. 4(a) buffer alone at ff_hot_high settles at VCM (a one-off run,
+not committed). The Fig. 4(c) wirings have no such state, because each
+pair keeps one input at the signal.
 
 | bench | configuration | prints |
 |---|---|---|
-| `op` | Fig. 4(c) unity buffer at VCM | `idd_ua` (VDD current, IBIAS included), the current of each output device summed over its fingers, and `sat_margin_mv`, the least VDS less BSIM's VDSAT of the input pairs, the tails, both load parts, the output devices and the floating pairs |
+| `op` | Fig. 4(c) unity buffer at VCM | `idd_ua` (VDD current, IBIAS included), the current of each output device summed over its fingers, and `sat_margin_mv`, the least VDS less BSIM's VDSAT of the input pairs, the tails, both load parts, the output devices, the floating pairs and their sinks, the CMFB pair and its tail MCT |
 | `openloop` | open loop, the DC point held by 1 Gohm and 1 F from each output to its feedback input | `gain_db` at 1 Hz, `ugf_mhz`, and `open_pm_deg`, the open-loop phase margin |
 | `loop` | Fig. 4(c) unity buffer with probes in both feedback wires | `pm_deg`, `cm_pm_deg` and the two crossover frequencies, computed by `loop.tcl` |
 | `offset` | Fig. 4(c) unity buffer, inputs at VCM | `vos_mv`, the differential output, and `cm_error_mv` |
@@ -106,12 +147,15 @@ draws IBIAS from VDD through a 2 uA current source.
 | `rejection` | Fig. 4(c) unity buffer, AC at 10 kHz from the input common mode and from VDD, 30 mismatch samples at tt | `cmrr_db` and `psrr_db`, each against the differential gain |
 | `thd` | noninverting amplifier at 6 dB (ladder of 100, 200 and 100 kohm between the outputs), 0.5 Vpp differential input at 10 kHz, wired as the readout (Fig. 4(c) category); a second copy wired in the Fig. 4(a) category | `thd_db` and `readout_4a_db`, computed by `thd.tcl` |
 | `fig4` | Fig. 4(a) and Fig. 4(c) unity buffers side by side, 1 Vpp differential input at 10 kHz | `thd_4a_db` and `thd_4c_db`, computed by `thd.tcl` |
+| `startup` | Fig. 4(c) unity buffer, inputs at VCM, VDD, VCM and IBIAS ramped from zero in 10 us, all nodes from zero | `startup_error_mv`, the larger of the output common mode's distance from VCM and the differential output's distance from zero, 50 us after the ramp |
 
 The differential loop gain is Tian's double injection, a voltage run and
 a current run with the probes driven in antiphase. The CMFB loop closes
 inside the block, where no probe can be placed in series, so `loop.sp`
 drives the sense node through 1 F (node `xdut.vs`) with the feedback
-wires closed. The wires' own common-mode loop is taken by Tian's method
+wires closed. Without the nodesets on X1 and X2, Newton fails at
+ff_cold_high, and ngspice's transient fallback can't charge that
+capacitor, so the bench would read a dead amplifier. The wires' own common-mode loop is taken by Tian's method
 with that node held. `loop.tcl` forms the common-mode loop gain from the
 product of the two return differences, finds every downward unity
 crossing and reports the least margin. This is a voltage injection at a
@@ -139,48 +183,57 @@ each output device, probed by name, so the bench needs the schematic.
 The devices of an extracted netlist are renumbered, and the bench will
 need another way to reach them once the layout exists.
 
-## Input common-mode range
+## Common-mode window
 
-Each pair needs about VGS1 plus 0.1 V for its tail at its common mode,
-0.69 V at tt. In the Fig. 4(c) wiring each pair's common mode follows
-one output, so the output that swings down takes its pair with it. With
-1 V differential at the output, as in `slew` and `fig4`, that pair sits
-at 0.65 V at tt and at 0.56 V at ss_cold_low. Its tail falls into
-triode, the CMFB part of the loads (4 uA a side) can't make up the lost
-current, and the output common mode collapses to VSS. `slew` at tt then
-holds its output at plus and minus 1.07 V rather than 0.5 V and times
-that collapse, and `fig4` reads -9.8 dB for Fig. 4(c). The readout at
-6 dB swings each pair by half as much, which is enough at tt (-67.8 dB)
-and at 1.98 V, but not at the three 1.62 V corners, where VCM is 0.81 V.
+In every Fig. 4(c) wiring each pair's common mode follows one output, so
+with 1 V differential at the output (the unity buffer in `slew` and
+`fig4`) the pair at the low output sits at VCM less 0.25 V and the pair
+at the high output at VCM plus 0.25 V. The trough sets a floor on VCM,
+where each tail keeps 50 mV over its VDSAT, and the crest sets a
+ceiling, where M9 and the input device keep theirs. `make sizing` prints
+both edges at each corner and fails when VCM lies less than 50 mV inside
+either. At VCM = 1.09 V the least room is 60 mV over the floor at
+ss_cold_low (MT) and 73 mV under the ceiling at ss_hot_low (M9), as
+`sizing/README.md` gives in full. `tests/fbdda_window.test` holds the
+edges at sf_cold_low and ss_cold_low against a DC sweep of VCM in the
+buffer with the trough and the crest applied.
 
-A what-if run with M1 to M4 swapped to nfet_01v8_lvt in a copy of the
-netlist read 9.0 V/us and a readout THD of -87.9 dB at tt, and -69.1 dB
-at ss_cold_low. The swap is not made here. The pair's flavour and size
-belong to the W/L study, and the open item is
-`okaweave:fbdda:input_common_mode` in `signoff/pending`.
+At VDD/2 the window at 1.62 V was empty, the low pair's tail left
+saturation, and the output common mode collapsed to VSS. The raised VCM,
+lvt CMFB diodes and loads, and the wider M9, tails and input pairs hold
+the buffer at 1 Vpp at every corner. `slew` now reaches its target of
+plus and minus 0.5 V at every corner, and `slew.tcl` refuses an edge
+whose output settles more than 2 % of the input step from the input.
 
 ## Sign-off on the schematic
 
 `signoff/fbdda.toml` names the xschem netlist as the schematic with no
 layout, so signoff runs every bench on the schematic and judges each row
 as ROW/schematic, which gates CI. The rows themselves stand in
-`signoff/pending` until the layout exists. The project adds one row of
-its own: the least saturation margin, at least 50 mV at every corner.
-The locked pending list can't carry an own row before the layout exists,
-so the row is printed as a stretch row and a goal holds its least figure
-over the corners.
-Three more own rows are stretch rows with no limit: `drive_ratio` from
-`slew`, and `cm_settle` and `cm_error` from `cmfb`. With the nine
-stretch rows of the specification they are printed at every corner, the
-CMRR and PSRR at tt over 30 mismatch samples.
+`signoff/pending` until the layout exists. The project adds two rows of
+its own, the least saturation margin (at least 50 mV) and
+`startup_error_mv` (at most 50 mV) at every corner. The locked pending
+list can't carry an own row before the layout exists, so each is printed
+as a stretch row and a goal holds its worst figure over the corners. A
+third goal binds the stretch row `thd` at -60 dB, because the CIM readout
+runs at 1.62 V. Three more own rows are stretch rows with no limit:
+`drive_ratio` from `slew`, and `cm_settle` and `cm_error` from `cmfb`.
+With the nine stretch rows of the specification they are printed at
+every corner, the CMRR and PSRR at tt over 30 mismatch samples.
 
 Two faults are judged on the schematic, each a patch on `design.tcl`
 that `make schematic fbdda` carries into the netlist:
 
 | fault | patch | must fail | read |
 |---|---|---|---|
-| `tail_ratio_double` | `tail_ratio` 12 to 24 | supply_current/schematic | 104.7 to 146.3 uA, six corners over 120 uA |
-| `cc_quarter` | one Cc unit of four | phase_margin/schematic | 11.1 to 21.1 degrees |
+| `tail_ratio_double` | `tail_ratio` 12 to 24 | supply_current/schematic | 129.5 to 151.6 uA, seven corners over 120 uA |
+| `cc_quarter` | one Cc unit of four | phase_margin/schematic | 19.0 to 30.6 degrees |
+
+signoff judges no fault on a stretch row, so the planted stuck case of
+`startup` (`tests/faults/startup_stuck.patch`, which ties the gates of
+M10A and M10B to VSS) is applied to a copy by `tests/fbdda_startup.test`.
+The intact copy reads 14 mV there and the stuck one 738 mV, with both
+outputs near VDD.
 
 To run one bench at one corner while you work on the circuit:
 
@@ -191,99 +244,108 @@ signoff sim signoff/fbdda.toml loop --schematic --corner sf_cold_low
 ## Results
 
 The figures below come from `signoff run signoff/fbdda.toml` on the
-schematic at commit 6ad1562, on 2026-12-24. The offset is the 3 sigma
-spread about the mean of 30 mismatch samples at tt, -4.59 to 4.36 mV
-against 15 mV.
+schematic at commit fff13b9, on 2026-12-24. The offset is 3.28 mV, the
+3 sigma spread about the mean of 30 mismatch samples at tt, against
+15 mV.
 
 | corner | gain dB | UGF MHz | PM deg | CM PM deg | supply uA | M9 standby uA | saturation margin mV |
 |---|---|---|---|---|---|---|---|
-| tt | 65.4 | 9.21 | 75.8 | 70.6 | 89.8 | 11.1 | 172 |
-| ss_cold_low | 63.8 | 7.81 | 73.7 | 66.2 | 81.0 | 8.2 | 63 |
-| ss_hot_low | 65.0 | 7.30 | 84.0 | 73.3 | 89.7 | 10.9 | 112 |
-| ff_cold_high | 65.4 | 11.05 | 72.0 | 68.2 | 90.8 | 11.7 | 237 |
-| ff_hot_high | 65.2 | 9.81 | 76.6 | 71.0 | 98.1 | 14.2 | 231 |
-| sf_cold_low | 62.6 | 8.06 | 59.8 | 63.4 | 81.8 | 8.1 | 102 |
-| fs_hot_high | 66.4 | 15.40 | 66.9 | 76.3 | 100.0 | 15.3 | 185 |
+| tt | 65.6 | 7.66 | 88.5 | 81.7 | 92.2 | 11.5 | 361 |
+| ss_cold_low | 63.1 | 6.21 | 80.2 | 81.1 | 83.9 | 8.2 | 214 |
+| ss_hot_low | 64.4 | 5.71 | 95.0 | 83.7 | 92.6 | 11.3 | 292 |
+| ff_cold_high | 66.3 | 10.17 | 86.0 | 80.8 | 93.2 | 12.3 | 350 |
+| ff_hot_high | 64.1 | 7.92 | 93.3 | 81.1 | 101.7 | 15.5 | 131 |
+| sf_cold_low | 61.7 | 6.18 | 66.5 | 77.5 | 84.4 | 8.1 | 211 |
+| fs_hot_high | 63.3 | 17.33 | 62.4 | 85.1 | 104.2 | 17.0 | 74 |
 | limit | 60 | 5 | 55 | | 120 | | 50 |
 
-The least saturation margin at ss_cold_low is the tails'. The least
-phase margin at sf_cold_low comes from the output pole, where the
-standby current is lowest and the pfets slowest.
+The least saturation margin, at fs_hot_high, is that of M7 and M8, the
+CMFB part of the loads. At fs_hot_high the gain above the Miller zero is
+gm1 Rc gm9 over the load, so the crossover lies near 17 MHz rather than
+near gm1 / Cc, and the phase margin there moves steeply with Rc (a grid
+of Cc and Rc at sf_cold_low and fs_hot_high, not committed, read 52 to
+104 degrees at fs_hot_high for Rc from 4.5 to 5.5 um segments).
 
 ### Stretch figures
 
-These come from `signoff run signoff/fbdda.toml` on the schematic at
-commit 108095f, on 2026-12-24. The THD row's limit is -60 dB, and it is
-missed at ss_cold_low, ss_hot_low and sf_cold_low. The other stretch
-rows have no limit.
+These come from the same run. The THD row's limit is -60 dB, and the
+start-up row's own limit is 50 mV. The other stretch rows have no limit.
 
-| corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | THD, 4(a) readout dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | CM PM deg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 311 | 52.6 | -67.8 | -31.9 | -22.0 | -9.8 | 1.29 | 24.7 | 495 | -26.7 | 70.6 |
-| ss_cold_low | 300 | 48.9 | -12.8 | -27.6 | -22.6 | -14.8 | 0.79 | 21.7 | 727 | -23.3 | 66.2 |
-| ss_hot_low | 338 | 60.4 | -45.8 | -38.3 | -23.0 | -15.0 | 1.00 | 24.0 | 547 | -31.3 | 73.3 |
-| ff_cold_high | 306 | 49.7 | -79.7 | -26.5 | -23.0 | -54.9 | 10.6 | 12.1 | 459 | -29.4 | 68.2 |
-| ff_hot_high | 338 | 60.3 | -84.9 | -40.0 | -23.5 | -66.8 | 8.46 | 9.6 | 531 | -35.2 | 71.0 |
-| sf_cold_low | 298 | 48.1 | -36.6 | -28.2 | -23.0 | -16.3 | 0.93 | 19.9 | 431 | -14.2 | 63.4 |
-| fs_hot_high | 340 | 60.8 | -79.8 | -39.1 | -22.8 | -58.2 | 8.01 | 10.0 | 493 | -37.8 | 76.3 |
+| corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | start-up mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 220 | 39.8 | -98.2 | -19.6 | -85.4 | 5.67 | 8.8 | 793 | 3.4 | 4.5 |
+| ss_cold_low | 212 | 36.2 | -97.5 | -19.2 | -83.7 | 5.55 | 11.8 | 865 | 5.5 | 6.5 |
+| ss_hot_low | 242 | 46.9 | -108.5 | -20.1 | -86.4 | 4.69 | 9.4 | 1095 | 2.0 | 3.7 |
+| ff_cold_high | 212 | 36.2 | -97.6 | -20.9 | -85.2 | 6.76 | 8.1 | 611 | 4.6 | 5.4 |
+| ff_hot_high | 243 | 46.9 | -98.8 | -21.4 | -86.9 | 5.95 | 6.8 | 789 | 0.9 | 3.5 |
+| sf_cold_low | 212 | 36.2 | -102.1 | -19.9 | -92.0 | 6.06 | 11.3 | 743 | 6.3 | 7.3 |
+| fs_hot_high | 244 | 47.2 | -96.7 | -20.8 | -84.3 | 5.24 | 6.7 | 961 | 2.1 | 5.9 |
 
-At tt over 30 mismatch samples, the CMRR at 10 kHz reads 31.4 dB at
-worst (67.7 dB at best) and the PSRR 50.5 dB at worst (97.9 dB at best).
-A unity buffer in the Fig. 4(c) wiring keeps its output common mode at
-VCM, so an input common-mode signal drives each pair differentially and
-only the pairs' mismatch turns it into differential output. For that
-reason the CMRR gets no hand figure, and neither does the PSRR.
+The Fig. 4(c) buffer is 62 to 72 dB better than the Fig. 4(a) buffer at
+every corner. At tt over 30 mismatch samples, the CMRR at 10 kHz reads
+37.5 dB at worst (64.7 dB at best) and the PSRR 74.5 dB at worst
+(103.9 dB at best). A unity buffer in the Fig. 4(c) wiring keeps its
+output common mode at VCM, so an input common-mode signal drives each
+pair differentially and only the pairs' mismatch turns it into
+differential output. For that reason the CMRR gets no hand figure, and
+neither does the PSRR.
 
-The slew rates at tt and at the 1.62 V corners, and the drive ratios
-above 19 there, time the collapse described under Input common-mode
-range. At 1.98 V the step holds, and 8.0 to 10.6 V/us agrees with one
-tail current into each Cc. The settled output common mode sits 14 to
-38 mV below VCM at every corner, with or without the 10 uA load, and
-the cause has not been traced yet.
+The slew of 4.7 to 6.8 V/us agrees with one tail current into each Cc.
+The CM settling grew from about 500 ns with the larger Cc, on which the
+CMFB loop integrates. The start-up figure is the settled common-mode
+error, since every corner comes up at its operating point. Over the 30
+mismatch samples of the offset bench at tt the output common mode sits
+6.9 mV above VCM on average with a sigma of 11.6 mV (-19.2 to 25.6 mV),
+so the DC guard's 50 mV is about 4 sigma from the mean.
 
 ## Changes from the hand sizing
 
-Both were made on the schematic and carried back into `design.tcl`, with
-`make characterise` and `make sizing` run again.
+The changes below were made on the schematic and carried back into
+`design.tcl`, with `make characterise` and `make sizing` run again.
 
 | change | reason |
 |---|---|
 | first-stage load split into a fixed part of 24 fingers and a CMFB part of 4, with a reference diode MLR and its sink MRL (2 uA more supply) | the whole-load CMFB read 9 degrees of common-mode margin at tt |
-| Cc units from 23 to 24 um (4.29 to 4.67 pF), Rc segments from 5 to 5.5 um (5.7 to 6.3 kohm) | the phase margin read 52.5 degrees at sf_cold_low |
+| VCM from VDD/2 to 1.09 V, CMFB diodes and loads to lvt, M9, tails and input pairs widened | the common-mode window at 1.62 V was empty |
+| Cc units from 24 to 30 um (4.67 to 7.27 pF), Rc segments from 5.5 to 4.75 um (6.3 to 5.5 kohm) | with the pre-layout loads the phase margin read 58.0 degrees at sf_cold_low and 44.8 at fs_hot_high |
+| cascodes MRC and MLC in the fixed load's reference chain | the output common mode sat 15 to 34 mV off VCM |
 
-Cc and Rc were chosen from a grid on the schematic, each point run at the
-seven corners. The least phase margins were 58.1 degrees (25 um, 5 um),
-62.6 (25 um, 5.5 um), 59.8 (24 um, 5.5 um) and 63.9 (24 um, 6 um), the
-last with 58.2 degrees at fs_hot_high, where the zero pushes the
-crossover up to 16 MHz. 25 um units break the sizing's bound of 5.5 MHz
-at ss_hot_low by hand, so 24 um and 5.5 um were taken.
+Cc and Rc were chosen from a grid on the schematic, run at sf_cold_low
+and fs_hot_high and then at the seven corners (not committed). The two
+corners pull Rc opposite ways, and with 24 um units no Rc gave 60
+degrees at both. Splitting Cc between X and the gate of M10 read worse
+at sf_cold_low (47.7 degrees) and was dropped. The hand sizing's
+unity-gain frequency now counts the lift of the Miller zero, which at
+ss_hot_low reads 5.90 MHz by hand against 5.71 MHz on the bench.
 
 ## Hand figures against ngspice
 
 `tests/fbdda_hand.test` runs `signoff sim` at tt on the schematic and
-holds each hand figure within a factor of 1.6 either way.
+holds each hand figure within a factor of 1.6 either way. The ngspice
+figures below come from the run named under Results, and the hand
+figures from `make sizing` on the same commit.
 
 | figure | hand | ngspice | bench |
 |---|---|---|---|
-| standby current of each output device (eq. 11) | 10.0 uA | 11.07 uA | `op` |
-| DC gain (eq. 6) | 67.8 dB | 65.4 dB | `openloop` |
-| unity-gain frequency, gm1 / (2 pi Cc) | 8.13 MHz | 9.21 MHz | `openloop` |
-| linear range (eq. 3) | 71 mV | 222 mV | `range` |
-| phase margin, Tian against the open-loop phase | 75.8 degrees | 77.7 degrees | `loop`, `openloop` |
-| input noise at 1 kHz (eqs. 4 and 5) | 291 nV/rtHz | 311 nV/rtHz | `noise` |
-| input noise at 100 kHz (eq. 4, eq. 5 carried from 1 kHz by the input pair's af) | 46 nV/rtHz | 52.6 nV/rtHz | `noise` |
-| CMFB loop's 1 % settling, from gm(MC1) over Cc | 508 ns | 495 ns | `cmfb` |
-| CMFB loop's unity-gain frequency, gm(MC1) over Cc | 1.44 MHz | 1.22 MHz | `loop` |
-| 1 % settling of a first-order loop at the loop bench's CM unity-gain frequency | 603 ns | 495 ns | `loop`, `cmfb` |
-| slew, peak drive current over the output's load | 74 V/us | 1.29 V/us | `slew` |
-| slew at ff_hot_high, one tail into each Cc | 11.6 V/us | 8.46 V/us | `slew` |
+| standby current of each output device (eq. 11) | 10.0 uA | 11.48 uA | `op` |
+| DC gain (eq. 6) | 68.1 dB | 65.6 dB | `openloop` |
+| unity-gain frequency, gm1 / (2 pi Cc) lifted by the Miller zero | 8.81 MHz | 7.66 MHz | `openloop` |
+| linear range (eq. 3) | 50 mV | 210 mV | `range` |
+| phase margin, Tian against the open-loop phase | 88.5 degrees | 90.8 degrees | `loop`, `openloop` |
+| input noise at 1 kHz (eqs. 4 and 5) | 211 nV/rtHz | 220 nV/rtHz | `noise` |
+| input noise at 100 kHz (eq. 4, eq. 5 carried from 1 kHz by the input pair's af) | 35.1 nV/rtHz | 39.8 nV/rtHz | `noise` |
+| CMFB loop's 1 % settling, from gm(MC1) over Cc | 795 ns | 793 ns | `cmfb` |
+| CMFB loop's unity-gain frequency, gm(MC1) over Cc | 0.92 MHz | 0.86 MHz | `loop` |
+| 1 % settling of a first-order loop at the loop bench's CM unity-gain frequency | 853 ns | 793 ns | `loop`, `cmfb` |
+| slew, peak drive current over the output's load | 18.4 V/us | 5.67 V/us | `slew` |
+| slew, one tail into each Cc | 6.6 V/us | 5.67 V/us | `slew` |
+| slew at ff_hot_high, one tail into each Cc | 7.6 V/us | 5.95 V/us | `slew` |
 
-The slew at tt misses the band because the bench times the collapse
-of the output common mode. Even where the step holds, the peak current
-is a short spike at the start of the step, about 4 times the current
-that slews the output, and the Miller limit is the figure that agrees.
-Both misses stay in the test as listed misses.
-
-The linear range misses the band. Eq. 3 is a square law, and the input
-devices work in weak to moderate inversion, where the pair steers its
-tail more gradually. The case stays in the test as a listed miss.
+The range bench's range_mv (210 mV) is from a `signoff sim` run at tt,
+because no row reads that bench. The slew from the peak drive current
+misses the band. The peak is a short spike at the start of each step,
+about 3 times the current that slews the output, and the Miller limit is
+the figure that agrees. The linear range misses the band too. Eq. 3 is
+a square law, and the input devices work in weak to moderate inversion,
+where the pair steers its tail more gradually. Both cases stay in the
+test as listed misses.
