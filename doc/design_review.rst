@@ -225,7 +225,8 @@ the schematic netlist, which found the other five.
        of VCM in the unity buffer at sf_cold_low and ss_cold_low with the
        trough and the crest applied (edges within 7 and 10 mV with VDSAT
        as 2 ID / gm; the floors with BSIM's vdsat 40 and 41 mV off,
-       ``okaweave:test:window-floor-bsim``)
+       ``okaweave:test:floor-bsim-sf_cold_low``,
+       ``okaweave:test:floor-bsim-ss_cold_low``)
    * - 17
      - The ``loop`` failure at tt was ngspice's fallback, not a latch.
        Gmin and source stepping fail, and the transient operating point

@@ -257,10 +257,10 @@ test sweep-missing "a missing sweep file stops" -body {
 
 foreach corner {sf_cold_low ss_cold_low} {
     puts "window: hand window against ngspice at $corner"
-    test floor-$corner "the floor at $corner within 40 mV of the VCM where the buffer's least margin falls under 50 mV" -body {
+    test floor-bsim-$corner "the floor at $corner within 40 mV of the VCM where the buffer's least margin, with BSIM's vdsat, falls under 50 mV" -body {
         edge_holds $corner floor down
     } -result ok
-    test ceiling-$corner "the ceiling at $corner within 40 mV of the VCM where the buffer's least margin falls under 50 mV" -body {
+    test ceiling-bsim-$corner "the ceiling at $corner within 40 mV of the VCM where the buffer's least margin, with BSIM's vdsat, falls under 50 mV" -body {
         edge_holds $corner ceiling up
     } -result ok
     test floor-sizing-$corner "the floor at $corner within 40 mV of ngspice's, with VDSAT taken as 2 ID / gm as the sizing takes it" -body {

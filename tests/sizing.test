@@ -256,21 +256,42 @@ test evaluate-one-tail "doubling port p's tail alone adds one tail" -body {
     set doubled [okaweave::fbdda::evaluate $design $process tt 1.8 1 2]
     near [expr {[dict get $doubled supply] - [dict get $typical supply]}] [expr {[dict get $typical branches tails] / 2}] 1e-9
 } -result ok
-test evaluate-unity "the UGF is gm1 over 2 pi Cc, lifted by the Miller zero" -body {
+test evaluate-unity "the UGF is the Miller stage's crossing with the zero and the output pole" -body {
     set gm2 [expr {[dict get $typical gm9] + [dict get $typical gm10]}]
-    set lift [expr {[dict get $typical gm1] * ([dict get $process tt passives rc] - 1.0 / $gm2)}]
-    near [dict get $typical unity] [expr {[dict get $typical gm1] / (2 * 3.141592653589793 * [dict get $typical cc]) / sqrt(1 - $lift ** 2)}] 1e-9
+    set unity [dict get $typical unity]
+    set w [expr {2 * 3.141592653589793 * $unity}]
+    set zero_time [expr {[dict get $typical cc] * ([dict get $process tt passives rc] - 1.0 / $gm2)}]
+    set ratio [expr {$w / (2 * 3.141592653589793 * [dict get $typical pole])}]
+    near [expr {[dict get $typical gm1] * sqrt(1 + ($w * $zero_time) ** 2) / ($w * [dict get $typical cc] * sqrt(1 + $ratio ** 2))}] 1 1e-9
 } -result ok
-test miller-unity-no-lift "with Rc at 1/gm2 the UGF is gm1 over 2 pi Cc" -body {
-    near [okaweave::fbdda::miller_unity 200e-6 4e-12 5000 2e-4] 7.95775e6 1e-5
+test miller-unity-no-lift "with Rc at 1/gm2 and the pole far out the UGF is gm1 over 2 pi Cc" -body {
+    near [okaweave::fbdda::miller_unity 200e-6 4e-12 5000 2e-4 1e15] 7.95775e6 1e-5
 } -result ok
-test miller-unity-lift "a lift of 0.6 raises the UGF by 1.25, either sign of the zero" -body {
-    list [near [okaweave::fbdda::miller_unity 200e-6 4e-12 8000 2e-4] [expr {1.25 * 7.95775e6}] 1e-5] \
-        [near [okaweave::fbdda::miller_unity 200e-6 4e-12 2000 2e-4] [expr {1.25 * 7.95775e6}] 1e-5]
+test miller-unity-lift "a lift of 0.6 with the pole far out raises the UGF by 1.25, either sign of the zero" -body {
+    list [near [okaweave::fbdda::miller_unity 200e-6 4e-12 8000 2e-4 1e15] [expr {1.25 * 7.95775e6}] 1e-5] \
+        [near [okaweave::fbdda::miller_unity 200e-6 4e-12 2000 2e-4 1e15] [expr {1.25 * 7.95775e6}] 1e-5]
 } -result {ok ok}
-test miller-unity-no-crossing "a lift just over 1 has no crossing" -body {
-    okaweave::fbdda::miller_unity 200e-6 4e-12 10001 2e-4
-} -returnCodes error -match glob -result {*never crosses unity*}
+test miller-unity-full-lift "a lift of exactly 1 crosses at the geometric mean of gm1 / (2 pi Cc) and the 20 MHz pole" -body {
+    near [okaweave::fbdda::miller_unity 200e-6 4e-12 10000 2e-4 20e6] [expr {sqrt(7.95775e6 * 20e6)}] 1e-5
+} -result ok
+test miller-unity-pole "with no zero a pole at the crossing's own frequency lowers it by the root of the golden ratio" -body {
+    near [okaweave::fbdda::miller_unity 200e-6 4e-12 5000 2e-4 7.95775e6] [expr {7.95775e6 / sqrt((1 + sqrt(5)) / 2)}] 1e-5
+} -result ok
+test miller-unity-no-pole "an output pole at zero stops" -body {
+    okaweave::fbdda::miller_unity 200e-6 4e-12 5000 2e-4 0
+} -returnCodes error -match glob -result {*output pole must be above zero*}
+test most-cc-unity "the greatest Cc gives 5.5 MHz at ss_hot_low, and 10 % more gives under 5.5 MHz" -body {
+    set most [okaweave::fbdda::most_cc $design $process ss_hot_low 1.62 5.5e6]
+    set base [okaweave::fbdda::evaluate $design $process ss_hot_low 1.62]
+    set gm2 [expr {[dict get $base gm9] + [dict get $base gm10]}]
+    set rc [dict get $process ss_hot_low passives rc]
+    set unities {}
+    foreach cc [list $most [expr {1.1 * $most}]] {
+        set pole [okaweave::fbdda::output_pole $gm2 $cc [dict get $base c1] [dict get $base cl]]
+        lappend unities [okaweave::fbdda::miller_unity [dict get $base gm1] $cc $rc $gm2 $pole]
+    }
+    list [format %.3f [expr {[lindex $unities 0] / 1e6}]] [expr {[lindex $unities 1] < 5.5e6}]
+} -result {5.500 1}
 test least-cc-margin "the least Cc gives 60 degrees at ff_cold_high, and 10 % less gives under 60" -body {
     set least [okaweave::fbdda::least_cc $design $process ff_cold_high 1.98 60]
     set base [okaweave::fbdda::evaluate $design $process ff_cold_high 1.98]
@@ -278,8 +299,8 @@ test least-cc-margin "the least Cc gives 60 degrees at ff_cold_high, and 10 % le
     set rc [dict get $process ff_cold_high passives rc]
     set margins {}
     foreach cc [list $least [expr {0.9 * $least}]] {
-        set unity [okaweave::fbdda::miller_unity [dict get $base gm1] $cc $rc $gm2]
         set pole [okaweave::fbdda::output_pole $gm2 $cc [dict get $base c1] [dict get $base cl]]
+        set unity [okaweave::fbdda::miller_unity [dict get $base gm1] $cc $rc $gm2 $pole]
         lappend margins [format %.2f [okaweave::fbdda::phase_margin $unity $pole $gm2 $cc $rc [dict get $base c1]]]
     }
     list [lindex $margins 0] [expr {[lindex $margins 1] < 60}]

@@ -66,9 +66,9 @@ set okaweave::fbdda::design {
     }
 
     passives {
-        cc  {model cap_mim_m3_1 w 30 l 30 units 4 about "Miller capacitor, each output"}
+        cc  {model cap_mim_m3_1 w 28.5 l 28.5 units 4 about "Miller capacitor, each output"}
         ccm {model cap_mim_m3_1 w 10 l 10 units 1 about "CMFB capacitor, each output"}
-        rc  {model res_high_po_1p41 w 1.41 l 4.75 segments 4 about "Miller zero resistor, each output"}
+        rc  {model res_high_po_1p41 w 1.41 l 4.6 segments 4 about "Miller zero resistor, each output"}
         rcm {model res_high_po_0p35 w 0.35 l 20 segments 16 about "CMFB resistors, both outputs, sense node at the middle"}
     }
 
@@ -84,9 +84,9 @@ set okaweave::fbdda::design {
         bias_n     {count 1 call {mirror_nfet -w 8 -l 2 -fingers 2 -ratio 10}}
         bias_p     {count 1 call {mirror_pfet -w 4 -l 2 -fingers 4 -ratio 1}}
         cmfb_pair  {count 1 call {pair_interdigitated -w 4 -l 1 -fingers 4 -ratio 2}}
-        cc         {count 2 mim {-w 30 -l 30 -fingers 2 -rows 2}}
+        cc         {count 2 mim {-w 28.5 -l 28.5 -fingers 2 -rows 2}}
         ccm        {count 2 mim {-w 10 -l 10 -fingers 1 -rows 1}}
-        rc         {count 2 call {res_array -w 1.41 -l 4.75 -fingers 4}}
+        rc         {count 2 call {res_array -w 1.41 -l 4.6 -fingers 4}}
         rcm        {count 1 call {res_array -w 0.35 -l 20 -fingers 16 -ratio 8}}
     }
 }

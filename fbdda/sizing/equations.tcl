@@ -51,17 +51,29 @@ proc okaweave::fbdda::unity_gain_frequency {gm1 cc} {
     return [expr {$gm1 / (2 * $pi * $cc)}]
 }
 
-# unity-gain frequency with the lift of the Miller zero
-# The zero at 1 / (Cc (Rc - 1/gm2)) slows the fall of the gain, so the
-# crossing lies above gm1 / Cc by 1 / sqrt(1 - (gm1 (Rc - 1/gm2))^2); the
-# output pole is left out. At a lift of 1 the gain never crosses.
-proc okaweave::fbdda::miller_unity {gm1 cc rc gm2} {
+# unity-gain frequency with the Miller zero and the output pole
+# Above the zero at 1 / (Cc (Rc - 1/gm2)) the gain falls slower than
+# gm1 / (w Cc), and above the output pole faster again. The crossing of
+# |gm1 (1 + s tz) / (s Cc (1 + s / wp))| is the positive root of a
+# quadratic in w^2, which exists for every zero.
+proc okaweave::fbdda::miller_unity {gm1 cc rc gm2 pole} {
     variable pi
-    set lift [expr {$gm1 * ($rc - 1.0 / $gm2)}]
-    if {abs($lift) >= 1} {
-        error "sizing: gm1 (Rc - 1/gm2) is [format %.3f $lift], so the Miller stage's gain never crosses unity"
+    if {$pole <= 0} {
+        error "sizing: the output pole must be above zero, got $pole"
     }
-    return [expr {$gm1 / (2 * $pi * $cc * sqrt(1 - $lift ** 2))}]
+    set zero_time [expr {$cc * ($rc - 1.0 / $gm2)}]
+    set wp [expr {2 * $pi * $pole}]
+    set a [expr {$cc ** 2 / $wp ** 2}]
+    set b [expr {$cc ** 2 - ($gm1 * $zero_time) ** 2}]
+    set root [expr {sqrt($b ** 2 + 4 * $a * $gm1 ** 2)}]
+
+    # take the root in the form that doesn't cancel
+    if {$b >= 0} {
+        set square [expr {2 * $gm1 ** 2 / ($b + $root)}]
+    } else {
+        set square [expr {($root - $b) / (2 * $a)}]
+    }
+    return [expr {sqrt($square) / (2 * $pi)}]
 }
 
 # second pole of the Miller-compensated stage

@@ -171,8 +171,8 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     set c1 [expr {$scale9 * [role $process $corner out_p cgg_bias] + $scale10 * [role $process $corner out_n cgg_bias] + [dict get $design node_wiring]}]
     set cl [expr {[dict get $design cload] + [dict get $process $corner passives ccm] + [dict get $design wiring]}]
     set gm2 [expr {$gm9 + $gm10}]
-    set unity [miller_unity $gm1 $cc $rc $gm2]
     set pole [output_pole $gm2 $cc $c1 $cl]
+    set unity [miller_unity $gm1 $cc $rc $gm2 $pole]
     dict set result cc $cc
     dict set result c1 $c1
     dict set result cl $cl

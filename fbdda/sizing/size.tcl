@@ -32,16 +32,18 @@ proc okaweave::fbdda::least_cc {design process corner vdd target} {
     set low [expr {$drawn / 20}]
     set high [expr {$drawn * 20}]
     foreach bound [list $low $high] expected {0 1} {
-        set unity [miller_unity [dict get $base gm1] $bound $rc $gm2]
-        set margin [phase_margin $unity [output_pole $gm2 $bound [dict get $base c1] [dict get $base cl]] $gm2 $bound $rc [dict get $base c1]]
+        set pole [output_pole $gm2 $bound [dict get $base c1] [dict get $base cl]]
+        set unity [miller_unity [dict get $base gm1] $bound $rc $gm2 $pole]
+        set margin [phase_margin $unity $pole $gm2 $bound $rc [dict get $base c1]]
         if {($margin >= $target) != $expected} {
             error "sizing: the phase margin at $corner doesn't cross $target degrees between [format %.2f [expr {$low * 1e12}]] and [format %.2f [expr {$high * 1e12}]] pF"
         }
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        set unity [miller_unity [dict get $base gm1] $middle $rc $gm2]
-        set margin [phase_margin $unity [output_pole $gm2 $middle [dict get $base c1] [dict get $base cl]] $gm2 $middle $rc [dict get $base c1]]
+        set pole [output_pole $gm2 $middle [dict get $base c1] [dict get $base cl]]
+        set unity [miller_unity [dict get $base gm1] $middle $rc $gm2 $pole]
+        set margin [phase_margin $unity $pole $gm2 $middle $rc [dict get $base c1]]
         if {$margin >= $target} {
             set high $middle
         } else {
@@ -49,6 +51,34 @@ proc okaweave::fbdda::least_cc {design process corner vdd target} {
         }
     }
     return $high
+}
+
+# greatest Cc for the unity-gain frequency bound at one corner
+# Bisection as for least_cc; the unity-gain frequency falls with Cc.
+proc okaweave::fbdda::most_cc {design process corner vdd target} {
+    set base [evaluate $design $process $corner $vdd]
+    set drawn [dict get $base cc]
+    set gm1 [dict get $base gm1]
+    set gm2 [expr {[dict get $base gm9] + [dict get $base gm10]}]
+    set rc [dict get $process $corner passives rc]
+    set low [expr {$drawn / 20}]
+    set high [expr {$drawn * 20}]
+    foreach bound [list $low $high] expected {1 0} {
+        set unity [miller_unity $gm1 $bound $rc $gm2 [output_pole $gm2 $bound [dict get $base c1] [dict get $base cl]]]
+        if {($unity >= $target) != $expected} {
+            error "sizing: the unity-gain frequency at $corner doesn't cross [expr {$target / 1e6}] MHz between [format %.2f [expr {$low * 1e12}]] and [format %.2f [expr {$high * 1e12}]] pF"
+        }
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set unity [miller_unity $gm1 $middle $rc $gm2 [output_pole $gm2 $middle [dict get $base c1] [dict get $base cl]]]
+        if {$unity >= $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
 }
 
 # every figure of the sizing
@@ -80,7 +110,8 @@ proc okaweave::fbdda::size {design process corners drawn} {
     # Cc bounds, each as the drawn value at tt
     set nominal [dict get $process tt passives cc]
     set hot [dict get $figures corners ss_hot_low]
-    set cap [expr {[dict get $hot unity] / [dict get $bounds unity_min] * $nominal}]
+    set cap [expr {[most_cc $design $process ss_hot_low [dict get $corners ss_hot_low vdd] [dict get $bounds unity_min]] \
+        * $nominal / [dict get $process ss_hot_low passives cc]}]
     set least [expr {[least_cc $design $process ff_cold_high [dict get $corners ff_cold_high vdd] [dict get $bounds phase_margin_min]] \
         * $nominal / [dict get $process ff_cold_high passives cc]}]
     dict set figures cc_bounds [dict create least $least cap $cap drawn $nominal]

@@ -528,13 +528,17 @@ from elsewhere in `tests/fixtures/`.
 | `sizes_compare.test` | device sizes read from Magic netlists (a continuation line, resistor widths and pnp sizes from the model name, a MIM with l ahead of w) and from a generator's dict with its dummies, a device 0.005 um wider than its dict, unequal lists in both orders, and a garbled line, a missing width, an unflattened instance, a netlist without devices and a missing file, which must fail |
 | `characterise.test` | the FBDDA characterisation's figures against a square-law device (K', VTH, gm/ID, lambda, VDSAT, diode VGS), an exponential one (n at two temperatures) and a known noise spectrum (kf, af, the thermal floor), the locked corners and the kit's model sections (`nokit` refused), and missing, garbled, short and empty inputs |
 | `characterise_point.test` | the input device biased from `fbdda/sizing/process.tcl` at tt against BSIM's own current, gm, gds, VDSAT and VTH, n in weak and K' in strong inversion, the gate noise at 1 kHz, and 100 pairs at another seed against the characterised mismatch; the VDSAT case is a listed miss |
-| `sizing.test` | each equation of the hand sizing against a hand figure, a case just past each bound that `make sizing` enforces, the least and greatest corner in both orders, the operating point's sums at tt, the least Cc against its phase margin, and a missing, garbled or stale characterisation, which must fail |
+| `sizing.test` | each equation of the hand sizing against a hand figure (the unity-gain frequency with the Miller zero's lift of either sign and just past a lift of 1), a case just past each bound that `make sizing` enforces, the least and greatest corner in both orders, the operating point's sums at tt, the least Cc against its phase margin, and a missing, garbled or stale characterisation, which must fail |
+| `sizing_window.test` | the common-mode window of `make sizing` with VCM 49 and 51 mV from the highest floor and the lowest ceiling, the worst corner picked with unequal windows in both orders, the body effect's square-root law, `make sizing` at VCM 1.00 and 1.13 V, and a missing and a garbled `process.tcl`, which must fail |
+| `fbdda_window.test` | the window's floor and ceiling at sf_cold_low and ss_cold_low against a DC sweep of VCM in the unity buffer with the trough and the crest applied, within 40 mV, once with BSIM's vdsat and once with 2 ID / gm, the input device's body effect against ngspice, and synthetic sweeps (a crossing, the device that sets it, a sweep that never crosses or starts under the margin, nan, garbled and missing files); the two BSIM floor cases are listed misses |
+| `fbdda_op.test` | `op` on the built netlist, on copies with a group renamed, a finger renamed and a wrong flavour, and on a garbled and a missing netlist, which must withhold the margin, every bench's DC guard on a stand-in at 49 and 51 mV either side of VCM, each amplifier of `thd` and `fig4` alone, the end of the `range` sweep, and the planted `guard_cmfb_sense_tied.patch` on `op` and `cmfb` |
+| `fbdda_startup.test` | `startup` on the built netlist and on a copy with the planted `startup_stuck.patch`, which must read over 50 mV, stand-ins with the common mode and the difference unequal in both orders and signs, 49 and 51 mV, a late offset, and missing, cut, doubled and nan figures, a non-zero exit and an ngspice error, which must fail |
 | `fbdda_cells.magic.test` | the FBDDA cells' drawn area against signoff's area for one pair and a hand figure for the Miller capacitor's units and ring, and designs with a bad entry, an unknown generator or a garbled file, which must fail |
 | `fbdda_schematic.test` | the committed schematic against the writer's output, every device group's fingers, model and size against the sizing, the tails and fixed loads following `tail_ratio`, the Miller and CMFB passives, designs that are missing, garbled or have a bad ratio or entry, the netlist script on a good, a misspelt, a misnamed and a missing schematic, and the built netlist's ports, sizes and nets |
 | `fbdda_loop.test` | Tian's loop gain on a unilateral loop with real and complex gains and on positive feedback, the combined common-mode loop, the phase margin of two-pole and three-pole loops against the exact figure, a gain just above and just below 1 at the first point, a loop that never crosses, the least of two crossings in both orders, the unwrapped phase, and missing, garbled, short and mismatched tables |
-| `fbdda_hand.test` | eq. 11, eq. 6, the unity-gain frequency, eq. 3, the input noise at 1 kHz and 100 kHz (eqs. 4 and 5), the slew from the peak drive current and, at ff_hot_high, from a tail into each Cc, and the CMFB loop's settling and unity-gain frequency, at tt against `signoff sim` on the schematic within a factor of 1.6, Tian's phase margin against the open-loop margin, the band just inside and outside in both directions, and garbled or missing bench output; the eq. 3 and peak-drive slew cases are listed misses |
+| `fbdda_hand.test` | eq. 11, eq. 6, the unity-gain frequency, eq. 3, the input noise at 1 kHz and 100 kHz (eqs. 4 and 5), the slew from the peak drive current and, at tt and ff_hot_high, from a tail into each Cc, and the CMFB loop's settling and unity-gain frequency, at tt against `signoff sim` on the schematic within a factor of 1.6, Tian's phase margin against the open-loop margin, the band just inside and outside in both directions, and garbled or missing bench output; the eq. 3 and peak-drive slew cases are listed misses |
 | `fbdda_thd.test` | the THD measurement on records with known harmonics (-50 and -70 dBc read -49.96 dB, in both orders, and two at -40 dBc), records just past each limit (7.001 and 8 periods, 1000 and 32 samples, an uneven step, the 10th harmonic above Nyquist, an empty signal bin) with the passing side of each, two records in one table in both column orders, and missing, garbled and empty tables and bad command lines |
-| `fbdda_waves.test` | the waveform reader, crossings and interpolation, the slew measurement on ramps of known rate with the slower edge first and last, the drive ratio with the greatest ratio on different devices and a larger peak that must not win, the CMFB settling on exponentials of known time constant, a decay just inside and just past the settling limit, the settled error of both signs, and refusals of wrong, unsettled, missing and garbled tables |
+| `fbdda_waves.test` | the waveform reader, crossings and interpolation, the slew measurement on ramps of known rate with the slower edge first and last, the drive ratio with the greatest ratio on different devices and a larger peak that must not win, the CMFB settling on exponentials of known time constant, a decay just inside and just past the settling limit, the settled error of both signs, an output that settles 19 and 21 mV short of its target and a 20 mV kick within the input edge, and refusals of wrong, unsettled, missing and garbled tables |
 | `planted.test` | each planted test bug in `tests/faults/planted_*.patch`, applied with `patch` to a copy of the project outside it, must fail the cases that it names, and the same cases pass on an unpatched copy |
 | `utilisation.test` | the percentage and its limits, the GDS bounding box with shapes in both orders, placed and arrayed cells, cut and missing files, MIM plate, resistor body and pnp emitter areas in an extracted netlist, and the drawn area of `pair_interdigitated_small` against signoff's `area_um2` |
 
