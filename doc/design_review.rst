@@ -57,12 +57,12 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - Breaks the readout.
      - The readout is wired in the Fig. 4(c) category, with each column on
        its own pair.
-     - ``signoff run signoff/fbdda.toml`` on the schematic at fff13b9, as
-       recorded in ``fbdda/README.md``: ``thd`` reads -96.7 to -108.5 dB
+     - ``signoff run signoff/fbdda.toml`` on the schematic at 1161847, as
+       recorded in ``fbdda/README.md``: ``thd`` reads -96.7 to -109.1 dB
        at the seven corners for the readout wired in the Fig. 4(c)
-       category, and -27.7 dB at tt for the same readout in the Fig. 4(a)
-       category; ``fig4`` reads -19.2 to -21.4 dB for the Fig. 4(a) unity
-       buffer and -83.7 to -92.0 dB for Fig. 4(c) with 1 Vpp differential
+       category, and -28.3 dB at tt for the same readout in the Fig. 4(a)
+       category; ``fig4`` reads -19.8 to -22.0 dB for the Fig. 4(a) unity
+       buffer and -83.6 to -92.0 dB for Fig. 4(c) with 1 Vpp differential
        input; ``okaweave:cim:bench_mac``
    * - 5
      - Each active row lifts only one column line, so the column common
@@ -207,9 +207,9 @@ the schematic netlist, which found the other five.
      - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: 60 mV
        over the floor at ss_cold_low, 73 mV under the ceiling at
        ss_hot_low; ``tests/sizing_window.test``; ``signoff run
-       signoff/fbdda.toml`` on the schematic at fff13b9, as recorded in
-       ``fbdda/README.md``: ``thd`` -96.7 to -108.5 dB, ``fig4`` 4(c)
-       62 to 72 dB better than 4(a), and ``slew`` 4.7 to 6.8 V/us with the
+       signoff/fbdda.toml`` on the schematic at 1161847, as recorded in
+       ``fbdda/README.md``: ``thd`` -96.7 to -109.1 dB, ``fig4`` 4(c)
+       63 to 72 dB better than 4(a), and ``slew`` 4.9 to 7.4 V/us with the
        output at its target, at the seven corners
    * - 16
      - At 1.62 V the window's ceiling is set by the CMFB pair, whose drain
@@ -242,8 +242,8 @@ the schematic netlist, which found the other five.
      - ``tests/fbdda_op.test``: every bench stops at 51 mV on a stand-in
        and passes at 49 mV, and ``op`` and ``cmfb`` stop on the planted
        ``tests/faults/guard_cmfb_sense_tied.patch``; ``signoff run
-       signoff/fbdda.toml`` at fff13b9: ``loop`` at the seven corners
-       (62.4 to 95.0 degrees, 86.0 at ff_cold_high, where Newton failed
+       signoff/fbdda.toml`` at 1161847: ``loop`` at the seven corners
+       (61.5 to 90.0 degrees, 80.6 at ff_cold_high, where Newton failed
        without the nodesets)
    * - 18
      - A start-up figure against the output's own settled value reads
@@ -254,7 +254,7 @@ the schematic netlist, which found the other five.
        ``startup_error_mv``, the larger of the output common mode's
        distance from VCM and the differential output's distance from
        zero, 50 us after the ramp, held by an own goal of at most 50 mV.
-     - ``signoff run signoff/fbdda.toml`` at fff13b9: ``startup`` 3.5 to
+     - ``signoff run signoff/fbdda.toml`` at 1161847: ``startup`` 3.5 to
        7.3 mV at the seven corners; ``tests/fbdda_startup.test``: the
        planted ``tests/faults/startup_stuck.patch`` reads 738 mV at tt
    * - 19
@@ -264,11 +264,11 @@ the schematic netlist, which found the other five.
      - Blocks phase_margin after extraction.
      - The benches carry 0.25 pF more on each output and 0.1 pF on each
        first-stage node, and Cc and Rc were chosen again after VCM (4
-       units of 30 um, 4 segments of 4.75 um), aiming for 60 degrees on
+       units of 28.5 um, 4 segments of 4.6 um), aiming for 60 degrees on
        the schematic at every corner.
-     - ``signoff run signoff/fbdda.toml`` at fff13b9: ``loop`` 66.5
-       degrees at sf_cold_low and 62.4 at fs_hot_high, the least two; the
-       fault ``cc_quarter`` reads 19.0 to 30.6 degrees; after extraction,
+     - ``signoff run signoff/fbdda.toml`` at 1161847: ``loop`` 61.5
+       degrees at sf_cold_low and 63.2 at fs_hot_high, the least two; the
+       fault ``cc_quarter`` reads 16.0 to 26.4 degrees; after extraction,
        ``okaweave:fbdda:layout``
    * - 20
      - With device instances renamed as extraction renames them, ``op``
@@ -281,7 +281,7 @@ the schematic netlist, which found the other five.
        and the output currents are still read by device name.
      - ``tests/fbdda_op.test``: a renamed group, a renamed finger and a
        wrong flavour each withhold the margin; ``signoff run
-       signoff/fbdda.toml`` at fff13b9: ``op`` least margin 74.2 mV (M7
+       signoff/fbdda.toml`` at 1161847: ``op`` least margin 74.2 mV (M7
        and M8 at fs_hot_high); on the extracted netlist,
        ``okaweave:fbdda:op_extracted``
 

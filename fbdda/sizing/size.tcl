@@ -259,7 +259,7 @@ proc okaweave::fbdda::report {design process corners figures drawn} {
         }
         lappend rows $row
     }
-    table "Stack windows (V above saturation; output at VDD/2)" [list window {*}$window_corners] $rows
+    table "Stack windows (V above saturation; outputs at VCM)" [list window {*}$window_corners] $rows
     window_report $design [dict get $figures window] [dict get $bounds window_margin]
 
     # supply current

@@ -55,27 +55,27 @@ fails.
 CI must finish within 60 minutes on a machine with two cores. `.ci/run`
 prints the time of each of its steps, and `make check` prints the time
 of the hand sizing, of the tests and of each `signoff run`. The figures
-below come from `.ci/run` on a clean clone of main at commit d700242, run
+below come from `.ci/run` on a clean clone of main at commit 1161847, run
 under `taskset -c 0,1` with an empty environment and home on 2026-12-24.
 
 | step | time (s) |
 |---|---|
-| packages (`apt-get`) | 4 |
+| packages (`apt-get`) | 3 |
 | tools | 0 |
-| `make` (36 cells and the FBDDA netlist, two at a time) | 7 |
+| `make` (36 cells and the FBDDA netlist, two at a time) | 9 |
 | `make sizing` (15 FBDDA cells drawn, then the tables) | 1 |
-| tests (952 cases, three of them listed misses, two files at a time) | 139 |
-| `signoff run signoff/prims.toml` (36 cells) | 36 |
-| `signoff run signoff/fbdda.toml` (10 benches at 7 corners, 30 offset and 30 rejection samples, 2 faults) | 404 |
-| total | 591 |
+| tests (1067 cases, five of them listed misses, two files at a time) | 184 |
+| `signoff run signoff/prims.toml` (36 cells) | 49 |
+| `signoff run signoff/fbdda.toml` (11 benches at 7 corners, 30 offset and 30 rejection samples, 2 faults) | 577 |
+| total | 825 |
 
-For the FBDDA, `report.json` gives 378 s for the benches and 26 s for
+For the FBDDA, `report.json` gives 563 s for the benches and 14 s for
 the two faults, each of which runs one row at the seven corners. The
 transient benches take most of it: `fig4` and `thd` each simulate two
 amplifiers over 8 periods of 10 kHz. The longest test file is
-`planted.test` (119 s), which runs `fbdda_hand.test` twice on copies of
-the project, and `fbdda_hand.test` itself takes 42 s for its eight
-`signoff sim` runs.
+`planted.test` (120 s), which runs `fbdda_hand.test` twice on copies of
+the project, and then `fbdda_startup.test` (47 s) and `fbdda_op.test`
+(35 s), which run ngspice on copies of the netlist.
 
 ## Library
 

@@ -227,7 +227,7 @@ that `make schematic fbdda` carries into the netlist:
 | fault | patch | must fail | read |
 |---|---|---|---|
 | `tail_ratio_double` | `tail_ratio` 12 to 24 | supply_current/schematic | 129.5 to 151.6 uA, seven corners over 120 uA |
-| `cc_quarter` | one Cc unit of four | phase_margin/schematic | 19.0 to 30.6 degrees |
+| `cc_quarter` | one Cc unit of four | phase_margin/schematic | 16.0 to 26.4 degrees |
 
 signoff judges no fault on a stretch row, so the planted stuck case of
 `startup` (`tests/faults/startup_stuck.patch`, which ties the gates of
@@ -244,19 +244,19 @@ signoff sim signoff/fbdda.toml loop --schematic --corner sf_cold_low
 ## Results
 
 The figures below come from `signoff run signoff/fbdda.toml` on the
-schematic at commit fff13b9, on 2026-12-24. The offset is 3.28 mV, the
+schematic at commit 1161847, on 2026-12-24. The offset is 3.28 mV, the
 3 sigma spread about the mean of 30 mismatch samples at tt, against
 15 mV.
 
 | corner | gain dB | UGF MHz | PM deg | CM PM deg | supply uA | M9 standby uA | saturation margin mV |
 |---|---|---|---|---|---|---|---|
-| tt | 65.6 | 7.66 | 88.5 | 81.7 | 92.2 | 11.5 | 361 |
-| ss_cold_low | 63.1 | 6.21 | 80.2 | 81.1 | 83.9 | 8.2 | 214 |
-| ss_hot_low | 64.4 | 5.71 | 95.0 | 83.7 | 92.6 | 11.3 | 292 |
-| ff_cold_high | 66.3 | 10.17 | 86.0 | 80.8 | 93.2 | 12.3 | 350 |
-| ff_hot_high | 64.1 | 7.92 | 93.3 | 81.1 | 101.7 | 15.5 | 131 |
-| sf_cold_low | 61.7 | 6.18 | 66.5 | 77.5 | 84.4 | 8.1 | 211 |
-| fs_hot_high | 63.3 | 17.33 | 62.4 | 85.1 | 104.2 | 17.0 | 74 |
+| tt | 65.6 | 8.13 | 83.2 | 79.9 | 92.2 | 11.5 | 361 |
+| ss_cold_low | 63.1 | 6.61 | 74.9 | 79.3 | 83.9 | 8.2 | 214 |
+| ss_hot_low | 64.4 | 6.07 | 90.0 | 82.0 | 92.6 | 11.3 | 292 |
+| ff_cold_high | 66.3 | 10.76 | 80.6 | 78.9 | 93.2 | 12.3 | 350 |
+| ff_hot_high | 64.1 | 8.62 | 87.7 | 79.3 | 101.7 | 15.5 | 131 |
+| sf_cold_low | 61.7 | 6.67 | 61.5 | 75.6 | 84.4 | 8.1 | 211 |
+| fs_hot_high | 63.3 | 16.84 | 63.2 | 83.4 | 104.2 | 17.0 | 74 |
 | limit | 60 | 5 | 55 | | 120 | | 50 |
 
 The least saturation margin, at fs_hot_high, is that of M7 and M8, the
@@ -273,24 +273,24 @@ start-up row's own limit is 50 mV. The other stretch rows have no limit.
 
 | corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | start-up mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 220 | 39.8 | -98.2 | -19.6 | -85.4 | 5.67 | 8.8 | 793 | 3.4 | 4.5 |
-| ss_cold_low | 212 | 36.2 | -97.5 | -19.2 | -83.7 | 5.55 | 11.8 | 865 | 5.5 | 6.5 |
-| ss_hot_low | 242 | 46.9 | -108.5 | -20.1 | -86.4 | 4.69 | 9.4 | 1095 | 2.0 | 3.7 |
-| ff_cold_high | 212 | 36.2 | -97.6 | -20.9 | -85.2 | 6.76 | 8.1 | 611 | 4.6 | 5.4 |
-| ff_hot_high | 243 | 46.9 | -98.8 | -21.4 | -86.9 | 5.95 | 6.8 | 789 | 0.9 | 3.5 |
-| sf_cold_low | 212 | 36.2 | -102.1 | -19.9 | -92.0 | 6.06 | 11.3 | 743 | 6.3 | 7.3 |
-| fs_hot_high | 244 | 47.2 | -96.7 | -20.8 | -84.3 | 5.24 | 6.7 | 961 | 2.1 | 5.9 |
+| tt | 220 | 39.8 | -98.2 | -20.2 | -85.4 | 5.96 | 8.8 | 693 | 3.4 | 4.5 |
+| ss_cold_low | 212 | 36.2 | -97.5 | -19.8 | -83.6 | 5.78 | 11.8 | 769 | 5.5 | 6.5 |
+| ss_hot_low | 242 | 46.9 | -109.1 | -20.7 | -86.4 | 4.90 | 9.4 | 969 | 2.0 | 3.7 |
+| ff_cold_high | 212 | 36.2 | -97.6 | -21.6 | -85.2 | 7.13 | 8.1 | 527 | 4.6 | 5.4 |
+| ff_hot_high | 243 | 46.9 | -98.8 | -22.0 | -86.9 | 7.40 | 6.8 | 681 | 0.9 | 3.5 |
+| sf_cold_low | 212 | 36.2 | -102.3 | -20.6 | -92.0 | 6.31 | 11.3 | 653 | 6.3 | 7.3 |
+| fs_hot_high | 244 | 47.2 | -96.7 | -21.3 | -84.3 | 6.70 | 6.7 | 851 | 2.1 | 5.9 |
 
-The Fig. 4(c) buffer is 62 to 72 dB better than the Fig. 4(a) buffer at
+The Fig. 4(c) buffer is 63 to 72 dB better than the Fig. 4(a) buffer at
 every corner. At tt over 30 mismatch samples, the CMRR at 10 kHz reads
-37.5 dB at worst (64.7 dB at best) and the PSRR 74.5 dB at worst
-(103.9 dB at best). A unity buffer in the Fig. 4(c) wiring keeps its
+37.5 dB at worst (64.7 dB at best) and the PSRR 75.3 dB at worst
+(104.2 dB at best). A unity buffer in the Fig. 4(c) wiring keeps its
 output common mode at VCM, so an input common-mode signal drives each
 pair differentially and only the pairs' mismatch turns it into
 differential output. For that reason the CMRR gets no hand figure, and
 neither does the PSRR.
 
-The slew of 4.7 to 6.8 V/us agrees with one tail current into each Cc.
+The slew of 4.9 to 7.4 V/us agrees with one tail current into each Cc.
 The CM settling grew from about 500 ns with the larger Cc, on which the
 CMFB loop integrates. The start-up figure is the settled common-mode
 error, since every corner comes up at its operating point. Over the 30
@@ -307,7 +307,7 @@ The changes below were made on the schematic and carried back into
 |---|---|
 | first-stage load split into a fixed part of 24 fingers and a CMFB part of 4, with a reference diode MLR and its sink MRL (2 uA more supply) | the whole-load CMFB read 9 degrees of common-mode margin at tt |
 | VCM from VDD/2 to 1.09 V, CMFB diodes and loads to lvt, M9, tails and input pairs widened | the common-mode window at 1.62 V was empty |
-| Cc units from 24 to 30 um (4.67 to 7.27 pF), Rc segments from 5.5 to 4.75 um (6.3 to 5.5 kohm) | with the pre-layout loads the phase margin read 58.0 degrees at sf_cold_low and 44.8 at fs_hot_high |
+| Cc units from 24 to 28.5 um (4.67 to 6.57 pF), Rc segments from 5.5 to 4.6 um | with the pre-layout loads the phase margin read 58.0 degrees at sf_cold_low and 44.8 at fs_hot_high |
 | cascodes MRC and MLC in the fixed load's reference chain | the output common mode sat 15 to 34 mV off VCM |
 
 Cc and Rc were chosen from a grid on the schematic, run at sf_cold_low
@@ -315,8 +315,11 @@ and fs_hot_high and then at the seven corners (not committed). The two
 corners pull Rc opposite ways, and with 24 um units no Rc gave 60
 degrees at both. Splitting Cc between X and the gate of M10 read worse
 at sf_cold_low (47.7 degrees) and was dropped. The hand sizing's
-unity-gain frequency now counts the lift of the Miller zero, which at
-ss_hot_low reads 5.90 MHz by hand against 5.71 MHz on the bench.
+unity-gain frequency now counts the Miller zero and the output pole. With
+30 um units it read 5.37 MHz at ss_hot_low, under the sizing's own
+bound of 5.5 MHz, so 28.5 um units were taken, which read 5.67 MHz by
+hand and 6.07 MHz on the bench. With 4.6 um segments the least phase
+margin on the grid was 61.5 degrees (sf_cold_low).
 
 ## Hand figures against ngspice
 
@@ -329,20 +332,21 @@ figures from `make sizing` on the same commit.
 |---|---|---|---|
 | standby current of each output device (eq. 11) | 10.0 uA | 11.48 uA | `op` |
 | DC gain (eq. 6) | 68.1 dB | 65.6 dB | `openloop` |
-| unity-gain frequency, gm1 / (2 pi Cc) lifted by the Miller zero | 8.81 MHz | 7.66 MHz | `openloop` |
+| unity-gain frequency, the Miller stage's crossing with its zero and the output pole | 8.01 MHz | 8.13 MHz | `openloop` |
 | linear range (eq. 3) | 50 mV | 210 mV | `range` |
-| phase margin, Tian against the open-loop phase | 88.5 degrees | 90.8 degrees | `loop`, `openloop` |
+| phase margin, Tian against the open-loop phase | 83.2 degrees | 85.5 degrees | `loop`, `openloop` |
 | input noise at 1 kHz (eqs. 4 and 5) | 211 nV/rtHz | 220 nV/rtHz | `noise` |
 | input noise at 100 kHz (eq. 4, eq. 5 carried from 1 kHz by the input pair's af) | 35.1 nV/rtHz | 39.8 nV/rtHz | `noise` |
-| CMFB loop's 1 % settling, from gm(MC1) over Cc | 795 ns | 793 ns | `cmfb` |
-| CMFB loop's unity-gain frequency, gm(MC1) over Cc | 0.92 MHz | 0.86 MHz | `loop` |
-| 1 % settling of a first-order loop at the loop bench's CM unity-gain frequency | 853 ns | 793 ns | `loop`, `cmfb` |
-| slew, peak drive current over the output's load | 18.4 V/us | 5.67 V/us | `slew` |
-| slew, one tail into each Cc | 6.6 V/us | 5.67 V/us | `slew` |
-| slew at ff_hot_high, one tail into each Cc | 7.6 V/us | 5.95 V/us | `slew` |
+| CMFB loop's 1 % settling, from gm(MC1) over Cc | 718 ns | 693 ns | `cmfb` |
+| CMFB loop's unity-gain frequency, gm(MC1) over Cc | 1.02 MHz | 0.95 MHz | `loop` |
+| 1 % settling of a first-order loop at the loop bench's CM unity-gain frequency | 772 ns | 693 ns | `loop`, `cmfb` |
+| slew, peak drive current over the output's load | 19.8 V/us | 5.96 V/us | `slew` |
+| slew, one tail into each Cc | 7.3 V/us | 5.96 V/us | `slew` |
+| slew at ff_hot_high, one tail into each Cc | 8.4 V/us | 7.40 V/us | `slew` |
 
-The range bench's range_mv (210 mV) is from a `signoff sim` run at tt,
-because no row reads that bench. The slew from the peak drive current
+The range bench's range_mv (210 mV) is from a `signoff sim` run at tt at
+commit fff13b9, because no row reads that bench. It is a DC sweep, which
+the later change of Cc and Rc doesn't touch. The slew from the peak drive current
 misses the band. The peak is a short spike at the start of each step,
 about 3 times the current that slews the output, and the Miller limit is
 the figure that agrees. The linear range misses the band too. Eq. 3 is

@@ -10,10 +10,10 @@ the design to the budgets of the specification before anything is drawn.
 ## Circuit
 
 Two nfet_01v8 input pairs (M1, M2 on port p and M3, M4 on port n) have
-their drains crossed onto two first-stage nodes, each loaded by a long
-pfet_01v8 in two parts: a fixed part (M5, M6) that mirrors a reference
-diode (MLR) and a small part (M7, M8) whose gate is driven by the
-common-mode feedback. Each
+their drains crossed onto two first-stage nodes, X1 and X2. Each node is
+loaded by a long pfet in two parts, a fixed part (M5, M6, pfet_01v8)
+that mirrors a reference diode (MLR) and a small part (M7, M8,
+pfet_01v8_lvt) whose gate is driven by the common-mode feedback. Each
 first-stage node drives a class AB output stage: M9 (pfet_01v8_lvt,
 L = 1 um) directly and M10 (nfet_01v8) through a floating pair (MFP and
 MFN), which a sink of 4 uA holds at 2 uA a device. The standby current is
@@ -28,17 +28,38 @@ gives each output device the string current times the finger ratio of M9
 to D1, 2 uA x 10 / 2 = 10 uA. MFP and D2 each sit in an n-well of their
 own tied to their source, so the loop has no body effect and the string's
 bottom node stays clear of its sink when cold. The CMFB amplifier (MC1,
-MC2 with a diode MCD on each side) compares the sense node of the
-resistors Rcm with VCM, and the diode on the sense side drives M7 and M8. Miller compensation uses Cc
-(cap_mim_m3_1) with the zero resistor Rc (res_high_po) from each output to
-its first-stage node.
+MC2 with a pfet_01v8_lvt diode MCD on each side) compares the sense node
+of the resistors Rcm with VCM, and the diode on the sense side drives M7
+and M8. Miller compensation uses Cc (cap_mim_m3_1) with the zero
+resistor Rc (res_high_po) from each output to its first-stage node.
 
 Both tails are copies of the IBIAS diode at one ratio, `tail_ratio` in
 `design.tcl`, and the fixed load parts are copies of MLR, which carries
-a copy of IBIAS, at the same ratio. The schematic and the layout take
-that entry, and the fault `tail_ratio_double` doubles it, so both tails
-and the loads that feed them double together. `make sizing` stops when
-the finger counts of MT and M5-M6 disagree with the ratio.
+a copy of IBIAS through MRL, at the same ratio. The schematic and the
+layout take that entry, and the fault `tail_ratio_double` doubles it, so
+both tails and the loads that feed them double together. `make sizing`
+stops when the finger counts of MT and M5-M6 disagree with the ratio.
+
+The fixed load's reference chain holds two cascodes, so that each mirror
+copies at the VDS of its copies. MLC is a copy of D2 in a well of its own
+on its source, with its gate on PB, the bottom node of the PMOS string.
+It holds the drain of MLR at P1, which is VDD less the VSG of D1, so MLR
+sees the VSD that M5 and M6 see at X1 and X2. MRC is one finger of the
+input device with its gate on VCM. It holds the drain of MRL at VCM less
+an input VGS, the level of the tails. Before the cascodes, MRL copied MB
+at VDS = V(PL), which was 0.73 V at tt and 1.07 V at ff_hot_high against
+0.43 to 0.50 V at the tails. The fixed loads then carried a surplus into
+X1 and X2 that the CMFB pair had to cancel, and the output common mode
+sat up to 34 mV off VCM. Those figures come from the operating-point
+runs that `fbdda/README.md` describes, which are not committed. With the
+cascodes the cmfb bench on the schematic reads a cm_error of 0.9 to
+6.3 mV over the seven corners (`signoff run signoff/fbdda.toml` at commit
+1161847, on 2026-12-24).
+
+The device table plans MRC at its role's 1.5 uA, but in series with MRL
+it carries 2 uA. By hand, from the input role's gm/ID of about 22 at tt,
+its VGS then sits about 13 mV above that of an input device, and the
+drain of MRL that much under the tails.
 
 ## Running it
 
@@ -73,12 +94,14 @@ files than the committed ones, as the tests do.
 ## Characterisation
 
 Each device role is one flavour at one length and current density, for
-example the input devices (nfet_01v8, fingers of 5/1 um at 1.5 uA). The
-runner builds each role's reference device from separate finger
-instances, as the library's netlists do, and sweeps VGS from -0.4 to 2 V
-against VDS from 0.025 to 2 V. The seven corners of
-`signoff/fbdda.limits.toml` are used with their process section, supply,
-temperature and passive corner. The figures are defined as follows.
+example the input devices (nfet_01v8, fingers of 10/1 um at 1.5 uA). The
+role `input_body` is the same device with its source 0.7 V above its
+body, for the common-mode window. The runner builds each role's
+reference device from separate finger instances, as the library's
+netlists do, and sweeps VGS from -0.4 to 2 V against VDS from 0.025 to
+2 V. The seven corners of `signoff/fbdda.limits.toml` are used with
+their process section, supply, temperature and passive corner. The
+figures are defined as follows.
 
 | figure | definition |
 |---|---|
@@ -94,41 +117,60 @@ temperature and passive corner. The figures are defined as follows.
 The floating nfet and its partner D4 are characterised with their source
 at the diode VGS of M10's role, where they sit in the circuit.
 
-Note that VDSAT = 2 ID / gm reads about 1.5 times BSIM's own `vdsat` in
-moderate inversion (0.097 V against 0.062 V for the input device at tt,
-from `tests/characterise_point.test`). The windows below use the larger
-figure. At fs_hot_high the floating pfet (96/1 at 2 uA) needs only 50 mV
-of VSG, so the sweep starts below zero to keep every bias inside it.
+Note that VDSAT = 2 ID / gm reads about 1.6 times BSIM's own `vdsat` in
+moderate inversion. For the input device at tt it reads 0.090 V against
+BSIM's 0.055 V in the run of `tests/characterise_point.test` at commit
+1161847, on 2026-12-24, whose case point-vdsat prints both. The ratio of
+1.64 lies past the factor 1.5 that the case allows, so that case fails
+and stands in `signoff/pending`. The windows below use the larger
+figure. At fs_hot_high the floating pfet (96/1 at 2 uA) needs only
+69 mV of VSG as a diode, so the sweep starts below zero to keep every
+bias inside it.
 
-The mismatch run gives a sigma of the VGS difference of 0.79 mV for a
-pair of input devices (40 um2 each, Avt 5.0 mV um) and 0.41 mV for the
+The mismatch run gives a sigma of the VGS difference of 0.54 mV for a
+pair of input devices (80 um2 each, Avt 4.8 mV um) and 0.41 mV for the
 two loads (504 um2 each, Avt 9.2 mV um).
 
 ## Hand model
 
 The figures are taken at each corner from the characterised tables, with
-every device at its working VDS and the outputs at VDD/2.
+every device at its working VDS and the outputs at VCM (`vcm` in
+`design.tcl`, 1.09 V).
 
 - The translinear loops are solved with the floating pair at the VDS that
   the loops leave it. M9 and M10 then carry their density current times
   exp(gm/ID dV), where dV is the gate voltage the loop gives less the one
-  the table gives at VDD/2, and the floating pair's current splits so
-  that M9 and M10 carry one current.
+  the table gives at the output's VDS, and the floating pair's current
+  splits so that M9 and M10 carry one current.
 - The tails see VCM less the input VGS, and are scaled in the same way
   from the IBIAS diode.
 - DC gain is eq. 6 with Rcm (half of the CMFB array at that corner) on
   each output, gm and rds read at each device's working point.
-- UGF is gm1 / (2 pi Cc) with gm1 of one input device. The output pole is
-  gm2 Cc / (C1 CL + Cc (C1 + CL)), with gm2 = gm9 + gm10, C1 the gate
-  capacitance of M9 and M10, and CL the 2 pF load plus Ccm plus 0.2 pF of
-  wiring. The phase margin adds the zero at 1 / (Cc (Rc - 1/gm2)) and the
-  pole of Rc with C1. The floating pair's own pole is not included, nor
-  its attenuation of about 0.5 from X to the gate of M10, so the margin
-  reads 19 to 40 degrees above the loop bench on the schematic
-  (`fbdda/README.md`).
-- Cc is bounded from above by a UGF of 5.5 MHz at ss_hot_low (high MIM)
-  and from below by 60 degrees of phase margin at ff_cold_high (low MIM),
-  each bound given as the drawn value at tt.
+- UGF is the crossing of |gm1 (1 + s tz) / (s Cc (1 + s / wp))| with
+  tz = Cc (Rc - 1/gm2) (`miller_unity` in `equations.tcl`), with gm1 of
+  one input device, gm2 = gm9 + gm10 and wp the output pole below. The
+  Miller zero slows the fall of the gain and the output pole speeds it
+  again. The crossing is the positive root of a quadratic in w^2, which
+  exists for every zero. At ss_hot_low the zero and the pole raise the
+  hand UGF from gm1 / (2 pi Cc) = 4.59 MHz, with the gm1 and Cc of the
+  speed table, to 5.67 MHz, where the open-loop bench reads 6.07 MHz.
+  The pole was added because the model of commit 99d5497 counted the
+  zero alone, and at ss_cold_low, where gm1 (Rc - 1/gm2) was 0.993, its
+  hand UGF read 52 MHz.
+- The output pole is gm2 Cc / (C1 CL + Cc (C1 + CL)). C1 is the gate
+  capacitance of M9 and M10 plus 0.1 pF of wiring (`node_wiring`), and
+  CL is the 2 pF load plus Ccm plus 0.25 pF of wiring (`wiring`). The
+  phase margin adds the zero and the pole of Rc with C1. The floating
+  pair's own pole is not included, nor its attenuation of about 0.5 from
+  X to the gate of M10. Against the loop bench on the schematic the hand
+  margin reads 10 to 49 degrees high at every corner, as the table under
+  Results gives.
+- Cc is bounded from above by the greatest Cc that keeps the hand UGF at
+  ss_hot_low (high MIM) at 5.5 MHz. The output pole moves with Cc, so the
+  UGF no longer scales as 1 / Cc, and `most_cc` in `size.tcl` finds that
+  Cc by bisection. Cc is bounded from below by 60 degrees of phase
+  margin at ff_cold_high (low MIM). Each bound is given as the drawn
+  value at tt.
 - Noise is eqs. 4 and 5 at tt, with kf of the input device and of the
   load for Kn and Kp, and the ratio of the loads' K' to the inputs' K' for
   the mobility ratio. Eq. 5 assumes 1/f, while the nfet's slope af is
@@ -137,8 +179,9 @@ every device at its working VDS and the outputs at VDD/2.
   referred to the input by gm5/gm1.
 - The pole inside the CMFB loop is the sense-side diode's gm over the
   gate capacitance of M7, M8 and the diode.
-- Supply current counts IBIAS, the two pfet reference branches, both tails, the
-  floating sinks, both strings, the CMFB tail and both output stages.
+- Supply current counts IBIAS, the two pfet reference branches (MPR and
+  MLR, 2 uA each), both tails, the floating sinks, both strings, the CMFB
+  tail and both output stages.
 
 ## Common-mode window
 
@@ -175,10 +218,9 @@ low. The CMFB pair has no body data of its own and takes the input
 device's shift. MCT's VDS grows with VCM, so it bounds the floor, not the
 ceiling.
 
-The table below was printed by `make sizing` on 2026-12-24, on the
-working tree with the new Cc and Rc of `design.tcl` (the window reads no
-passive). The tail under the trough pair sets every floor and M9 every
-ceiling.
+The table below was printed by `make sizing` at commit 1161847, on
+2026-12-24. The window reads no passive. The tail under the trough pair
+sets every floor and M9 every ceiling.
 
 | corner       | floor V | floor set by | ceiling V | ceiling set by | VCM - floor mV | ceiling - VCM mV |
 | ------------ | ------- | ------------ | --------- | -------------- | -------------- | ---------------- |
@@ -197,15 +239,26 @@ Least room over VCM of 1.090 V: 73 mV at ss_hot_low, ceiling set by M9 (bound 50
 
 `tests/fbdda_window.test` sweeps VCM in the buffer on the schematic
 netlist at sf_cold_low and ss_cold_low, in 25 mV steps from the design
-VCM each way, reads VDS less BSIM's own `vdsat` for one finger of every
-such device, and finds where the least of them crosses 50 mV. In its
-run of 2026-12-24 the floors read 0.949 and 0.993 V (the trough tail,
-MTN) and the ceilings 1.233 and 1.235 V (M9A), so the simulated window
-lies 24 to 37 mV wider than the hand one at each edge. Nearly all of the
-difference is the definition of VDSAT: in one `.op` run at ss_cold_low
-and VCM 1.03 V, made for this note and not committed, MTN's BSIM
-`vdsat` read 47 mV, 2 ID / gm of the same finger 75 mV (the table's
-76 mV), and the tail node sat 2 mV above the hand figure.
+VCM each way. It reads VDS less VDSAT for one finger of every such
+device, with VDSAT taken both as BSIM's own `vdsat` and as 2 ID / gm from
+ngspice's ID and gm, and finds where the least of them crosses 50 mV.
+Each edge must lie within 40 mV of the hand one. Its run at commit
+1161847, on 2026-12-24, read these edges, each with the device that sets
+it.
+
+| corner      | edge    | hand V     | ngspice, 2 ID / gm, V | ngspice, BSIM vdsat, V |
+| ----------- | ------- | ---------- | --------------------- | ---------------------- |
+| sf_cold_low | floor   | 0.986 (MT) | 0.980 (MTN)           | 0.946 (MTN)            |
+| sf_cold_low | ceiling | 1.209 (M9) | 1.199 (M9A)           | 1.235 (M1)             |
+| ss_cold_low | floor   | 1.030 (MT) | 1.023 (MTN)           | 0.989 (MTN)            |
+| ss_cold_low | ceiling | 1.207 (M9) | 1.201 (M9A)           | 1.238 (M9A)            |
+
+With VDSAT taken as 2 ID / gm, as the sizing takes it, the floors lie
+within 7 mV of the hand ones and the ceilings within 10 mV. BSIM's
+smaller `vdsat` widens the simulated window, and its floors lie 40 and
+41 mV under the hand ones, just past the band. Those two cases,
+floor-bsim-sf_cold_low and floor-bsim-ss_cold_low, fail and stay in the
+test as listed misses in `signoff/pending`.
 
 ## Bounds
 
@@ -217,7 +270,7 @@ and VCM 1.03 V, made for this note and not committed, MTN's BSIM
 | load VSD less VDSAT | at least 0 V (the `load` window) | the same four |
 | supply current | at most 105 uA | every corner |
 | supply current with the tail ratio doubled | above 120 uA | tt |
-| unity-gain frequency | at least 5.5 MHz | every corner |
+| unity-gain frequency, with the Miller zero and the output pole | at least 5.5 MHz | every corner |
 | DC gain | at least 60 dB | every corner |
 | Cc | between its two bounds | |
 | drawn area of the cells | at most 20000 um2 | |
@@ -225,45 +278,67 @@ and VCM 1.03 V, made for this note and not committed, MTN's BSIM
 
 ## Results
 
-The tables below were printed by `make sizing` on 2026-12-24, from
-`process.tcl` as generated by `make characterise` at the same design.
-The figures equal those at commit 6ad1562, which differs in the wording
-of two labels only, except for the flicker noise at 100 kHz and the two
-lines on slew and the CMFB loop, which come from commit 0b8b59f. Cc, Rc and the split of the loads were set on the schematic
+The tables below were printed by `make sizing` at commit 1161847, on
+2026-12-24, from the `process.tcl` committed with it for the same
+design. The split of the loads was set on the schematic
 (`fbdda/README.md`, Changes from the hand sizing).
 
-| device  | model         | W  | L | fingers | count | uA   | about                                                    |
-| ------- | ------------- | -- | - | ------- | ----- | ---- | -------------------------------------------------------- |
-| M1-M4   | nfet_01v8     | 5  | 1 | 8       | 4     | 12.0 | input pairs, port p (M1, M2) and port n (M3, M4)         |
-| M5-M6   | pfet_01v8     | 9  | 2 | 24      | 2     | 24.0 | first-stage loads, fixed part                            |
-| M7-M8   | pfet_01v8     | 9  | 2 | 4       | 2     | 4.0  | first-stage loads, part set by the CMFB                  |
-| M9      | pfet_01v8_lvt | 2  | 1 | 10      | 2     | 10.0 | output pfets                                             |
-| M10     | nfet_01v8     | 2  | 1 | 10      | 2     | 10.0 | output nfets                                             |
-| MFP     | pfet_01v8_lvt | 12 | 1 | 8       | 2     | 2.0  | floating pfets, each in its own well on its source       |
-| MFN     | nfet_01v8     | 6  | 1 | 8       | 2     | 2.0  | floating nfets                                           |
-| D1      | pfet_01v8_lvt | 2  | 1 | 2       | 1     | 2.0  | PMOS string, first diode                                 |
-| D2      | pfet_01v8_lvt | 12 | 1 | 8       | 1     | 2.0  | PMOS string, second diode, in its own well on its source |
-| D3      | nfet_01v8     | 2  | 1 | 2       | 1     | 2.0  | NMOS string, first diode                                 |
-| D4      | nfet_01v8     | 6  | 1 | 8       | 1     | 2.0  | NMOS string, second diode                                |
-| MB      | nfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | IBIAS diode                                              |
-| MT      | nfet_01v8     | 4  | 2 | 24      | 2     | 24.0 | tails, tail_ratio times the IBIAS diode                  |
-| MS      | nfet_01v8     | 4  | 2 | 4       | 2     | 4.0  | floating-pair sinks                                      |
-| MSP     | nfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | PMOS string sink                                         |
-| MR      | nfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | pfet reference sink                                      |
-| MCT     | nfet_01v8     | 4  | 2 | 4       | 1     | 4.0  | CMFB tail                                                |
-| MPR     | pfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | pfet reference diode                                     |
-| MSN     | pfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | NMOS string source                                       |
-| MLR     | pfet_01v8     | 9  | 2 | 2       | 1     | 2.0  | fixed load reference diode                               |
-| MRL     | nfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | fixed load reference sink                                |
-| MC1-MC2 | nfet_01v8     | 4  | 1 | 2       | 2     | 2.0  | CMFB pair                                                |
-| MCD     | pfet_01v8     | 9  | 2 | 2       | 2     | 2.0  | CMFB diodes, the sense side driving M7 and M8            |
+| device  | model         | W  | L | fingers | count | uA   | about                                                                                        |
+| ------- | ------------- | -- | - | ------- | ----- | ---- | -------------------------------------------------------------------------------------------- |
+| M1-M4   | nfet_01v8     | 10 | 1 | 8       | 4     | 12.0 | input pairs, port p (M1, M2) and port n (M3, M4)                                             |
+| M5-M6   | pfet_01v8     | 9  | 2 | 24      | 2     | 24.0 | first-stage loads, fixed part                                                                |
+| M7-M8   | pfet_01v8_lvt | 9  | 2 | 4       | 2     | 4.0  | first-stage loads, part set by the CMFB                                                      |
+| M9      | pfet_01v8_lvt | 6  | 1 | 10      | 2     | 10.0 | output pfets                                                                                 |
+| M10     | nfet_01v8     | 2  | 1 | 10      | 2     | 10.0 | output nfets                                                                                 |
+| MFP     | pfet_01v8_lvt | 12 | 1 | 8       | 2     | 2.0  | floating pfets, each in its own well on its source                                           |
+| MFN     | nfet_01v8     | 6  | 1 | 8       | 2     | 2.0  | floating nfets                                                                               |
+| D1      | pfet_01v8_lvt | 6  | 1 | 2       | 1     | 2.0  | PMOS string, first diode                                                                     |
+| D2      | pfet_01v8_lvt | 12 | 1 | 8       | 1     | 2.0  | PMOS string, second diode, in its own well on its source                                     |
+| D3      | nfet_01v8     | 2  | 1 | 2       | 1     | 2.0  | NMOS string, first diode                                                                     |
+| D4      | nfet_01v8     | 6  | 1 | 8       | 1     | 2.0  | NMOS string, second diode                                                                    |
+| MB      | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | IBIAS diode                                                                                  |
+| MT      | nfet_01v8     | 8  | 2 | 24      | 2     | 24.0 | tails, tail_ratio times the IBIAS diode                                                      |
+| MS      | nfet_01v8     | 8  | 2 | 4       | 2     | 4.0  | floating-pair sinks                                                                          |
+| MSP     | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | PMOS string sink                                                                             |
+| MR      | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | pfet reference sink                                                                          |
+| MCT     | nfet_01v8     | 8  | 2 | 4       | 1     | 4.0  | CMFB tail                                                                                    |
+| MPR     | pfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | pfet reference diode                                                                         |
+| MSN     | pfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | NMOS string source                                                                           |
+| MLR     | pfet_01v8     | 9  | 2 | 2       | 1     | 2.0  | fixed load reference diode                                                                   |
+| MLC     | pfet_01v8_lvt | 12 | 1 | 8       | 1     | 2.0  | fixed load reference cascode, a copy of D2 in its own well, holding the drain of MLR at P1   |
+| MRL     | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | fixed load reference sink                                                                    |
+| MRC     | nfet_01v8     | 10 | 1 | 1       | 1     | 1.5  | fixed load reference sink cascode, gate on VCM, holding the drain of MRL at the tails' level |
+| MC1-MC2 | nfet_01v8     | 4  | 1 | 2       | 2     | 2.0  | CMFB pair                                                                                    |
+| MCD     | pfet_01v8_lvt | 9  | 2 | 2       | 2     | 2.0  | CMFB diodes, the sense side driving M7 and M8                                                |
 
-| part | model            | size              | value      | about                                                  |
-| ---- | ---------------- | ----------------- | ---------- | ------------------------------------------------------ |
-| cc   | cap_mim_m3_1     | 4 x 24 x 24 um    | 4.666 pF   | Miller capacitor, each output                          |
-| ccm  | cap_mim_m3_1     | 1 x 10 x 10 um    | 0.206 pF   | CMFB capacitor, each output                            |
-| rc   | res_high_po_1p41 | 4 x 1.41 x 5.5 um | 6.2 kohm   | Miller zero resistor, each output                      |
-| rcm  | res_high_po_0p35 | 16 x 0.35 x 20 um | 333.8 kohm | CMFB resistors, both outputs, sense node at the middle |
+| part | model            | size               | value      | about                                                  |
+| ---- | ---------------- | ------------------ | ---------- | ------------------------------------------------------ |
+| cc   | cap_mim_m3_1     | 4 x 28.5 x 28.5 um | 6.567 pF   | Miller capacitor, each output                          |
+| ccm  | cap_mim_m3_1     | 1 x 10 x 10 um     | 0.206 pF   | CMFB capacitor, each output                            |
+| rc   | res_high_po_1p41 | 4 x 1.41 x 4.6 um  | 5.3 kohm   | Miller zero resistor, each output                      |
+| rcm  | res_high_po_0p35 | 16 x 0.35 x 20 um  | 333.8 kohm | CMFB resistors, both outputs, sense node at the middle |
+
+Cc (4 units of 28.5 x 28.5 um, 6.57 pF at tt) and Rc (4 segments of
+1.41 x 4.6 um, about 5.3 kohm at tt) were chosen on the schematic's loop
+bench with the pre-layout loads. These add 0.25 pF of wiring to each
+output and 0.1 pF to each first-stage node. A grid of Cc and Rc run at
+sf_cold_low and fs_hot_high, which is not committed, showed that the two
+corners pull Rc opposite ways. fs_hot_high wants a smaller Rc. Above the
+zero its loop gain falls as gm1 Rc gm9 / (2 pi f CL), so the crossover
+jumps to about 16 MHz. With the hand model's gm1, Rc, gm9 and CL at
+fs_hot_high, which `make sizing` computes but does not all print,
+gm1 Rc gm9 / (2 pi CL) is 14.8 MHz, and the loop bench crosses at
+15.9 MHz. sf_cold_low wants a larger Rc.
+
+With the output pole counted, units of 30 um with the Rc of 4.75 um
+then drawn gave a hand UGF of 5.37 MHz at ss_hot_low, under the
+sizing's own bound of 5.5 MHz. Units of 29 um sat at 5.50 MHz, so
+28.5 um was taken, which gives 5.67 MHz by hand. On the loop bench, run
+with `signoff sim` on variant netlists of the schematic that are not
+committed, 29 um units with Rc segments of 4.6 um read a least phase
+margin of 62.7 degrees over the seven corners. Units of 28.5 um with
+4.6 um read 61.5 degrees at sf_cold_low and 63.2 degrees at
+fs_hot_high, and with 4.7 um they read 60.9 degrees at fs_hot_high.
 
 The stack windows are in volts above saturation, so a negative figure
 means a device out of saturation. The floating pair and the tail are
@@ -271,111 +346,142 @@ tightest cold, the load under M9 hot.
 
 | window                            | ss_cold_low | sf_cold_low | ff_hot_high | fs_hot_high |
 | --------------------------------- | ----------- | ----------- | ----------- | ----------- |
-| floating_pair                     | 0.102       | 0.099       | 0.966       | 0.955       |
-| tail                              | 0.068       | 0.114       | 0.351       | 0.304       |
-| input                             | 0.642       | 0.544       | 1.045       | 1.131       |
-| load                              | 0.637       | 0.690       | 0.181       | 0.141       |
-| cmfb_pair                         | 0.183       | 0.109       | 0.476       | 0.550       |
-| cmfb_tail                         | 0.077       | 0.124       | 0.360       | 0.314       |
-| pmos_string                       | 0.183       | 0.074       | 1.425       | 1.525       |
+| floating_pair                     | 0.149       | 0.146       | 1.031       | 1.023       |
+| tail                              | 0.388       | 0.432       | 0.500       | 0.456       |
+| input                             | 0.386       | 0.289       | 0.975       | 1.062       |
+| load                              | 0.590       | 0.642       | 0.115       | 0.072       |
+| cmfb_pair                         | 0.356       | 0.257       | 0.993       | 1.096       |
+| cmfb_tail                         | 0.365       | 0.412       | 0.469       | 0.422       |
+| pmos_string                       | 0.240       | 0.132       | 1.500       | 1.603       |
 | nmos_string                       | 0.088       | 0.193       | 0.727       | 0.621       |
-| floating_sink                     | 0.595       | 0.546       | 0.423       | 0.473       |
-| half M9's VSG less load VDSAT (V) | 0.266       | 0.293       | 0.012       | -0.008      |
-| load gate (V)                     | 0.426       | 0.398       | 1.079       | 1.107       |
-| PMOS string bottom node (V)       | 0.267       | 0.158       | 1.550       | 1.651       |
+| floating_sink                     | 0.604       | 0.554       | 0.432       | 0.482       |
+| half M9's VSG less load VDSAT (V) | 0.243       | 0.269       | -0.021      | -0.043      |
+| load gate (V)                     | 0.426       | 0.398       | 1.078       | 1.106       |
+| PMOS string bottom node (V)       | 0.316       | 0.208       | 1.617       | 1.720       |
 | NMOS string top node (V)          | 1.403       | 1.299       | 1.067       | 1.172       |
-| M9 VSG (V)                        | 0.741       | 0.794       | 0.338       | 0.298       |
-| M10 VGS (V)                       | 0.679       | 0.629       | 0.549       | 0.599       |
-| M9 standby (uA)                   | 9.1         | 9.0         | 13.2        | 14.5        |
-| M10 standby (uA)                  | 9.1         | 9.0         | 13.2        | 14.5        |
+| M9 VSG (V)                        | 0.694       | 0.747       | 0.273       | 0.230       |
+| M10 VGS (V)                       | 0.680       | 0.630       | 0.549       | 0.599       |
+| M9 standby (uA)                   | 9.0         | 9.0         | 14.0        | 15.8        |
+| M10 standby (uA)                  | 9.0         | 9.0         | 14.0        | 15.8        |
 
 The row for half of M9's VSG less the load's VDSAT is the plan's design
-rule for the load (VDSAT at most half of VSG9 at fs_hot_high). It misses
-by 8 mV at fs_hot_high with VDSAT taken as 2 ID / gm, and it is printed
-but not enforced. Meeting it costs either a wider load, which lowers the
-pole inside the CMFB loop, or a denser M9, which narrows
-the PMOS string's window at sf_cold_low. It stands in `signoff/pending`.
+rule for the load (VDSAT at most half of VSG9 at fs_hot_high). With
+VDSAT taken as 2 ID / gm it misses by 43 mV at fs_hot_high and by 21 mV
+at ff_hot_high, and it is printed but not enforced. Meeting it needs a
+wider load or a denser M9. M9 and D1 went from 2 to 6 um fingers at
+commit 82a0057, for the common-mode window, which lowered VSG9 and
+widened the miss. It stands in `signoff/pending`.
 
 Supply current, in uA, with IBIAS and the two pfet reference branches counted:
 
 | corner                 | tails | floating | strings | cmfb | outputs | total |
 | ---------------------- | ----- | -------- | ------- | ---- | ------- | ----- |
-| tt                     | 46.3  | 8.0      | 4.0     | 4.0  | 21.7    | 90.0  |
-| ss_cold_low            | 44.3  | 8.0      | 4.0     | 4.0  | 18.1    | 84.4  |
-| ss_hot_low             | 46.4  | 8.0      | 4.0     | 4.0  | 21.6    | 90.0  |
-| ff_cold_high           | 46.4  | 8.0      | 4.0     | 4.0  | 22.5    | 90.9  |
-| ff_hot_high            | 47.9  | 8.0      | 4.0     | 4.0  | 26.4    | 96.3  |
-| sf_cold_low            | 45.1  | 8.0      | 4.0     | 4.0  | 18.0    | 85.1  |
-| fs_hot_high            | 47.5  | 8.0      | 4.0     | 4.0  | 29.1    | 98.5  |
-| tt, one tail doubled   | -     | -        | -       | -    | -       | 113.1 |
-| tt, tail ratio doubled | -     | -        | -       | -    | -       | 136.3 |
+| tt                     | 48.0  | 8.0      | 4.0     | 4.0  | 22.3    | 92.3  |
+| ss_cold_low            | 46.8  | 8.0      | 4.0     | 4.0  | 18.1    | 86.9  |
+| ss_hot_low             | 48.5  | 8.0      | 4.0     | 4.0  | 22.0    | 92.5  |
+| ff_cold_high           | 47.3  | 8.0      | 4.0     | 4.0  | 23.5    | 92.8  |
+| ff_hot_high            | 48.9  | 8.0      | 4.0     | 4.0  | 28.0    | 98.9  |
+| sf_cold_low            | 47.6  | 8.0      | 4.0     | 4.0  | 17.9    | 87.6  |
+| fs_hot_high            | 48.4  | 8.0      | 4.0     | 4.0  | 31.5    | 101.9 |
+| tt, one tail doubled   | -     | -        | -       | -    | -       | 116.3 |
+| tt, tail ratio doubled | -     | -        | -       | -    | -       | 140.3 |
 
 | corner       | gain dB | first stage dB | gm1 uS | Rcm kohm | Cc pF | UGF MHz | output pole MHz | phase margin deg |
 | ------------ | ------- | -------------- | ------ | -------- | ----- | ------- | --------------- | ---------------- |
-| ff_hot_high  | 65.6    | 34.4           | 199.4  | 156      | 4.12  | 7.70    | 20.1            | 93.9             |
-| fs_hot_high  | 66.2    | 33.7           | 196.9  | 177      | 4.67  | 6.72    | 21.6            | 106.4            |
-| ss_hot_low   | 66.7    | 35.5           | 193.2  | 195      | 5.24  | 5.86    | 16.4            | 103.4            |
-| sf_cold_low  | 66.9    | 36.0           | 270.4  | 162      | 4.67  | 9.22    | 18.9            | 98.5             |
-| ss_cold_low  | 67.7    | 36.2           | 265.2  | 179      | 5.24  | 8.05    | 18.7            | 107.2            |
-| tt           | 67.8    | 36.4           | 238.5  | 167      | 4.67  | 8.13    | 19.5            | 100.9            |
-| ff_cold_high | 68.0    | 36.4           | 276.8  | 143      | 4.12  | 10.69   | 23.2            | 97.6             |
+| fs_hot_high  | 63.5    | 30.7           | 211.2  | 177      | 6.57  | 6.73    | 23.5            | 111.8            |
+| ff_hot_high  | 64.7    | 33.1           | 213.6  | 156      | 5.81  | 6.38    | 21.3            | 97.5             |
+| ss_hot_low   | 66.1    | 35.0           | 212.7  | 195      | 7.37  | 5.67    | 16.8            | 106.4            |
+| sf_cold_low  | 66.2    | 35.5           | 313.7  | 162      | 6.57  | 9.33    | 19.2            | 100.8            |
+| ss_cold_low  | 67.4    | 36.1           | 307.9  | 179      | 7.37  | 10.47   | 19.1            | 109.6            |
+| tt           | 68.1    | 36.6           | 266.1  | 167      | 6.57  | 8.01    | 20.2            | 104.3            |
+| ff_cold_high | 68.8    | 37.0           | 309.3  | 143      | 5.81  | 10.35   | 24.5            | 102.0            |
 
 ```
-Least DC gain: 65.6 dB at ff_hot_high
-Least unity-gain frequency: 5.86 MHz at ss_hot_low
-Greatest supply current: 98.5 uA at fs_hot_high
-Pole at the gates of M7 and M8, inside the CMFB loop: 6.27 MHz at tt
-Cc at tt: 4.67 pF, within 1.59 pF (60 degrees at ff_cold_high, low MIM) and 4.98 pF (5.5 MHz at ss_hot_low, high MIM)
+Least DC gain: 63.5 dB at fs_hot_high
+Least unity-gain frequency: 5.67 MHz at ss_hot_low
+Greatest supply current: 101.9 uA at fs_hot_high
+Pole at the gates of M7 and M8, inside the CMFB loop: 8.45 MHz at tt
+Cc at tt: 6.57 pF, within 1.94 pF (60 degrees at ff_cold_high, low MIM) and 6.80 pF (5.5 MHz at ss_hot_low, high MIM)
 ```
+
+The table below sets the hand UGF and phase margin against the
+schematic's benches. The bench figures come from `signoff run
+signoff/fbdda.toml` on the schematic at commit 1161847, on 2026-12-24,
+one run of each bench at each corner. The openloop bench's ugf_mhz is
+the crossing of the open-loop gain, and the loop bench's pm_deg is the
+margin of the unity buffer by Tian's method.
+
+| corner       | hand UGF MHz | openloop ugf_mhz | hand phase margin deg | loop pm_deg |
+| ------------ | ------------ | ---------------- | --------------------- | ----------- |
+| tt           | 8.01         | 8.125            | 104.3                 | 83.24       |
+| ss_cold_low  | 10.47        | 6.614            | 109.6                 | 74.93       |
+| ss_hot_low   | 5.67         | 6.07             | 106.4                 | 89.99       |
+| ff_cold_high | 10.35        | 10.76            | 102.0                 | 80.57       |
+| ff_hot_high  | 6.38         | 8.622            | 97.5                  | 87.66       |
+| sf_cold_low  | 9.33         | 6.665            | 100.8                 | 61.53       |
+| fs_hot_high  | 6.73         | 16.84            | 111.8                 | 63.19       |
+
+The hand UGF lies 7 % under the bench at ss_hot_low, where the upper Cc
+bound is taken, so that bound leaves room on the schematic. It lies
+within 4 % of the bench at tt and ff_cold_high and 26 % under it at
+ff_hot_high. It reads 58 % over the bench at ss_cold_low and 40 % over
+at sf_cold_low, the two corners with the largest gm1 (Rc - 1/gm2), 0.95
+and 0.76. At fs_hot_high the bench crosses above the zero, at 16.8 MHz
+against 6.73 MHz by hand. The hand margin reads 10 to 49 degrees high at
+every corner, so the lower Cc bound, taken from the hand margin at
+ff_cold_high, is optimistic.
 
 Input noise at tt, in nV/rtHz:
 
 | frequency Hz | thermal, eq. 4 | flicker, eq. 5 | total |
 | ------------ | -------------- | -------------- | ----- |
-| 1000         | 18.7           | 290.8          | 291.4 |
-| 100000       | 18.7           | 42.0           | 46.0  |
+| 1000         | 17.4           | 210.6          | 211.3 |
+| 100000       | 17.4           | 30.4           | 35.1  |
 
 The flicker density of eq. 5 is evaluated at 1 kHz, where the
 characterisation fits kf, and carried to 100 kHz by the slope af of the
 input devices (0.84 at tt), whose term is the larger.
 
 ```
-Miller-limited differential slew at tt, a tail into each Cc: 9.9 V/us
-CMFB loop at tt: unity gain at 1.44 MHz, 1 % settling in 508 ns
+Miller-limited differential slew at tt, a tail into each Cc: 7.3 V/us
+CMFB loop at tt: unity gain at 1.02 MHz, 1 % settling in 718 ns
 ```
 
 ```
-Linear range at tt (eq. 3): 71 mV
-Offset at tt, 3 sigma of both pairs and the loads: 4.00 mV
+Linear range at tt (eq. 3): 50 mV
+Offset at tt, 3 sigma of both pairs and the loads: 3.06 mV
 ```
 
 The drawn area sums the bounding boxes of the library cells at the
 options the layout will use. Cc will be drawn without a ring of dummy
 units and placed over the output stages, so its entry counts the units'
 plates and the p-tap guard ring only, without the routing, which adds a
-few um on each side. The floating devices and the string diodes each
-need a well of their own, which no library cell draws yet, so each is
-counted as a 1:1 mirror of its size. The CMFB pair is counted as an
-interdigitated pair. The sum leaves out the routing between cells.
+few um on each side. The floating pfets, D2 and MLC need wells of their
+own, which no library cell draws yet, so each is counted as a 1:1 mirror
+of its size, and so are the floating nfets and D4. floating_p holds MFP,
+D2 and MLC, and floating_n holds MFN and D4. MRC, one
+10/1 nfet finger, has no library cell and is not in the table. The CMFB
+pair is counted as an interdigitated pair. The sum leaves out the
+routing between cells.
 
-| cell       | options                                                              | width um | height um | count | area  |
-| ---------- | -------------------------------------------------------------------- | -------- | --------- | ----- | ----- |
-| input_pair | pair_centroid -w 5 -l 1 -fingers 8 -ratio 8 -ring 1                  | 19.90    | 21.26     | 2     | 846   |
-| tail       | mirror_nfet -w 4 -l 2 -fingers 2 -ratio 12                           | 67.53    | 8.25      | 2     | 1114  |
-| load       | mirror_pfet -w 9 -l 2 -fingers 2 -ratio 12                           | 67.59    | 13.40     | 2     | 1812  |
-| load_cmfb  | mirror_pfet -w 9 -l 2 -fingers 2 -ratio 2                            | 21.79    | 13.40     | 2     | 584   |
-| output_p   | mirror_pfet -device pfet_01v8_lvt -w 2 -l 1 -fingers 2 -ratio 10     | 34.43    | 6.41      | 1     | 221   |
-| output_n   | mirror_nfet -w 2 -l 1 -fingers 2 -ratio 10                           | 34.38    | 6.25      | 1     | 215   |
-| floating_p | mirror_pfet -device pfet_01v8_lvt -w 12 -l 1 -fingers 4 -ratio 1     | 16.37    | 16.41     | 3     | 806   |
-| floating_n | mirror_nfet -w 6 -l 1 -fingers 4 -ratio 1                            | 16.32    | 10.25     | 3     | 502   |
-| bias_n     | mirror_nfet -w 4 -l 2 -fingers 2 -ratio 10                           | 58.38    | 8.25      | 1     | 482   |
-| bias_p     | mirror_pfet -w 4 -l 2 -fingers 4 -ratio 1                            | 26.37    | 8.40      | 1     | 222   |
-| cmfb_pair  | pair_interdigitated -w 4 -l 1 -fingers 4 -ratio 2                    | 12.39    | 8.85      | 1     | 110   |
-| cc         | mim_array units -w 24 -l 24 -fingers 2 -rows 2, plate and guard ring | 53.79    | 52.47     | 2     | 5645  |
-| ccm        | mim_array units -w 10 -l 10 -fingers 1 -rows 1, plate and guard ring | 13.93    | 12.47     | 2     | 347   |
-| rc         | res_array -w 1.41 -l 5.5 -fingers 4                                  | 12.89    | 11.69     | 2     | 301   |
-| rcm        | res_array -w 0.35 -l 20 -fingers 16 -ratio 8                         | 16.49    | 26.19     | 1     | 432   |
-| total      | -                                                                    | -        | -         | -     | 13638 |
+| cell       | options                                                                  | width um | height um | count | area  |
+| ---------- | ------------------------------------------------------------------------ | -------- | --------- | ----- | ----- |
+| input_pair | pair_centroid -w 10 -l 1 -fingers 8 -ratio 8 -ring 1                     | 19.90    | 31.26     | 2     | 1244  |
+| tail       | mirror_nfet -w 8 -l 2 -fingers 2 -ratio 12                               | 67.53    | 12.25     | 2     | 1655  |
+| load       | mirror_pfet -w 9 -l 2 -fingers 2 -ratio 12                               | 67.59    | 13.40     | 2     | 1812  |
+| load_cmfb  | mirror_pfet -device pfet_01v8_lvt -w 9 -l 2 -fingers 2 -ratio 2          | 21.79    | 13.40     | 2     | 584   |
+| output_p   | mirror_pfet -device pfet_01v8_lvt -w 6 -l 1 -fingers 2 -ratio 10         | 34.43    | 10.40     | 1     | 358   |
+| output_n   | mirror_nfet -w 2 -l 1 -fingers 2 -ratio 10                               | 34.38    | 6.25      | 1     | 215   |
+| floating_p | mirror_pfet -device pfet_01v8_lvt -w 12 -l 1 -fingers 4 -ratio 1         | 16.37    | 16.41     | 4     | 1074  |
+| floating_n | mirror_nfet -w 6 -l 1 -fingers 4 -ratio 1                                | 16.32    | 10.25     | 3     | 502   |
+| bias_n     | mirror_nfet -w 8 -l 2 -fingers 2 -ratio 10                               | 58.38    | 12.25     | 1     | 715   |
+| bias_p     | mirror_pfet -w 4 -l 2 -fingers 4 -ratio 1                                | 26.37    | 8.40      | 1     | 222   |
+| cmfb_pair  | pair_interdigitated -w 4 -l 1 -fingers 4 -ratio 2                        | 12.39    | 8.85      | 1     | 110   |
+| cc         | mim_array units -w 28.5 -l 28.5 -fingers 2 -rows 2, plate and guard ring | 62.79    | 61.47     | 2     | 7719  |
+| ccm        | mim_array units -w 10 -l 10 -fingers 1 -rows 1, plate and guard ring     | 13.93    | 12.47     | 2     | 347   |
+| rc         | res_array -w 1.41 -l 4.6 -fingers 4                                      | 12.89    | 10.79     | 2     | 278   |
+| rcm        | res_array -w 0.35 -l 20 -fingers 16 -ratio 8                             | 16.49    | 26.19     | 1     | 432   |
+| total      | -                                                                        | -        | -         | -     | 17267 |
 
 ## Tests
 
@@ -395,3 +501,8 @@ well. `tests/fbdda_window.test` holds the window against ngspice as
 above.
 `tests/fbdda_cells.magic.test` holds the drawn areas against signoff's
 area and a hand figure for the Miller capacitor.
+
+At commit 1161847, on 2026-12-24, `tests/fbdda_window.test` passed 18 of
+its 20 cases and `tests/characterise_point.test` 8 of its 9. The cases
+that fail are the two floors with BSIM's `vdsat` and point-vdsat, as
+described above. The other test files were not run for this README.
