@@ -27,10 +27,9 @@ if abs(cm_offset_mv) > 50
   quit 1
 end
 
-op
 * at unity gain the differential output is the input offset
 let vos_mv = (v(vop) - v(von)) * 1e3
-let cm_error_mv = ((v(vop) + v(von)) / 2 - v(vcm)) * 1e3
+let cm_error_mv = cm_offset_mv
 print vos_mv cm_error_mv
 .endc
 .end

@@ -21,64 +21,49 @@ namespace eval okaweave::fbdda {
     variable window_corners {ss_cold_low sf_cold_low ff_hot_high fs_hot_high}
 }
 
-# least Cc for the phase margin bound at one corner
-# Bisection on a Cc scaled from the corner's drawn value; the margin
-# rises with Cc over the range searched.
-proc okaweave::fbdda::least_cc {design process corner vdd target} {
+# Miller stage's figures at one Cc, the corner's other figures held
+proc okaweave::fbdda::miller_at {base rc cc} {
+    set gm2 [expr {[dict get $base gm9] + [dict get $base gm10]}]
+    set pole [output_pole $gm2 $cc [dict get $base c1] [dict get $base cl]]
+    set unity [miller_unity [dict get $base gm1] $cc $rc $gm2 $pole]
+    return [dict create unity $unity margin [phase_margin $unity $pole $gm2 $cc $rc [dict get $base c1]]]
+}
+
+# Cc at which one Miller figure crosses its target at one corner
+# Bisection on a log scale within 20 times the corner's drawn Cc either
+# way. rising tells whether the figure grows with Cc, and the end
+# returned is the one that meets the target. name and label word the
+# error when the range holds no crossing.
+proc okaweave::fbdda::cc_crossing {design process corner vdd figure target rising name label} {
     set base [evaluate $design $process $corner $vdd]
     set drawn [dict get $base cc]
-    set gm2 [expr {[dict get $base gm9] + [dict get $base gm10]}]
     set rc [dict get $process $corner passives rc]
     set low [expr {$drawn / 20}]
     set high [expr {$drawn * 20}]
-    foreach bound [list $low $high] expected {0 1} {
-        set pole [output_pole $gm2 $bound [dict get $base c1] [dict get $base cl]]
-        set unity [miller_unity [dict get $base gm1] $bound $rc $gm2 $pole]
-        set margin [phase_margin $unity $pole $gm2 $bound $rc [dict get $base c1]]
-        if {($margin >= $target) != $expected} {
-            error "sizing: the phase margin at $corner doesn't cross $target degrees between [format %.2f [expr {$low * 1e12}]] and [format %.2f [expr {$high * 1e12}]] pF"
+    foreach bound [list $low $high] expected [list [expr {!$rising}] $rising] {
+        if {([dict get [miller_at $base $rc $bound] $figure] >= $target) != $expected} {
+            error "sizing: the $name at $corner doesn't cross $label between [format %.2f [expr {$low * 1e12}]] and [format %.2f [expr {$high * 1e12}]] pF"
         }
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        set pole [output_pole $gm2 $middle [dict get $base c1] [dict get $base cl]]
-        set unity [miller_unity [dict get $base gm1] $middle $rc $gm2 $pole]
-        set margin [phase_margin $unity $pole $gm2 $middle $rc [dict get $base c1]]
-        if {$margin >= $target} {
+        if {([dict get [miller_at $base $rc $middle] $figure] >= $target) == $rising} {
             set high $middle
         } else {
             set low $middle
         }
     }
-    return $high
+    return [expr {$rising ? $high : $low}]
+}
+
+# least Cc for the phase margin bound at one corner
+proc okaweave::fbdda::least_cc {design process corner vdd target} {
+    return [cc_crossing $design $process $corner $vdd margin $target 1 "phase margin" "$target degrees"]
 }
 
 # greatest Cc for the unity-gain frequency bound at one corner
-# Bisection as for least_cc; the unity-gain frequency falls with Cc.
 proc okaweave::fbdda::most_cc {design process corner vdd target} {
-    set base [evaluate $design $process $corner $vdd]
-    set drawn [dict get $base cc]
-    set gm1 [dict get $base gm1]
-    set gm2 [expr {[dict get $base gm9] + [dict get $base gm10]}]
-    set rc [dict get $process $corner passives rc]
-    set low [expr {$drawn / 20}]
-    set high [expr {$drawn * 20}]
-    foreach bound [list $low $high] expected {1 0} {
-        set unity [miller_unity $gm1 $bound $rc $gm2 [output_pole $gm2 $bound [dict get $base c1] [dict get $base cl]]]
-        if {($unity >= $target) != $expected} {
-            error "sizing: the unity-gain frequency at $corner doesn't cross [expr {$target / 1e6}] MHz between [format %.2f [expr {$low * 1e12}]] and [format %.2f [expr {$high * 1e12}]] pF"
-        }
-    }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        set unity [miller_unity $gm1 $middle $rc $gm2 [output_pole $gm2 $middle [dict get $base c1] [dict get $base cl]]]
-        if {$unity >= $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
+    return [cc_crossing $design $process $corner $vdd unity $target 0 "unity-gain frequency" "[expr {$target / 1e6}] MHz"]
 }
 
 # every figure of the sizing
