@@ -23,7 +23,7 @@ CONFIGS := signoff/prims.toml signoff/fbdda.toml
 FBDDA_CORNERS := tt ss_cold_low ss_hot_low sf_cold_low ff_cold_high ff_hot_high fs_hot_high
 SIZING := fbdda/sizing
 
-.PHONY: all prims fbdda schematic check test signoff clean characterise sizing $(PRIMS)
+.PHONY: all prims fbdda schematic check test signoff clean characterise sizing wl-study $(PRIMS)
 .DELETE_ON_ERROR:
 
 all: prims fbdda
@@ -98,6 +98,60 @@ build/sizing/part/mismatch.tcl: $(CHARACTERISE)
 build/sizing/part/%.tcl: $(CHARACTERISE)
 	@mkdir -p $(@D)
 	tclsh $(SIZING)/characterise.tcl corner $* $@
+
+# Input-pair W/L study, run by hand and committed
+# Each point and step is a target of its own, so make -j N shares the
+# cores. Every signoff sim and ngspice run takes one core. The steps
+# follow the points, the design and the benches, but not the study's own
+# scripts, so remove build/wl_study after changing those.
+STUDY := study/wl_sweep
+STUDY_BUILD := build/wl_study
+STUDY_POINTS := $(shell sed -n 's/^    \(r[0-9]*_l[0-9]\) .*/\1/p' $(STUDY)/points.tcl)
+STUDY_CODE := $(STUDY)/points.tcl $(SIZING)/design.tcl $(SIZING)/process.tcl \
+	fbdda/schematic.tcl fbdda/netlist.tcl fbdda/benches/levels.tcl
+STUDY_STEPS := hand noise range_4c range_4a cc offset area
+
+wl-study: $(STUDY)/table.md
+
+$(STUDY)/table.md: $(STUDY)/table.tcl $(STUDY)/plot.gp $(foreach point,$(STUDY_POINTS),$(STUDY_BUILD)/$(point)/result.tcl)
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh $(STUDY)/table.tcl $(STUDY_BUILD) $(STUDY)
+
+$(STUDY_BUILD)/%/result.tcl: $(foreach step,$(STUDY_STEPS),$(STUDY_BUILD)/%/$(step).tcl)
+	tclsh $(STUDY)/sweep.tcl result $*
+
+$(STUDY_BUILD)/%/study.toml: $(STUDY_CODE) signoff/fbdda.toml
+	tclsh $(STUDY)/sweep.tcl prepare $*
+
+$(STUDY_BUILD)/%/hand.tcl: $(foreach corner,$(FBDDA_CORNERS),$(STUDY_BUILD)/%/part/$(corner).tcl) build/sizing/cells.tcl
+	tclsh $(STUDY)/sweep.tcl hand $*
+
+$(STUDY_BUILD)/%/noise.tcl: $(STUDY_BUILD)/%/study.toml fbdda/benches/noise.sp
+	tclsh $(STUDY)/sweep.tcl noise $*
+
+$(STUDY_BUILD)/%/range_4c.tcl: $(STUDY_BUILD)/%/study.toml $(STUDY)/range_4c.sp fbdda/benches/thd.tcl
+	tclsh $(STUDY)/sweep.tcl range $* 4c
+
+$(STUDY_BUILD)/%/range_4a.tcl: $(STUDY_BUILD)/%/study.toml $(STUDY)/range_4a.sp fbdda/benches/thd.tcl
+	tclsh $(STUDY)/sweep.tcl range $* 4a
+
+$(STUDY_BUILD)/%/cc.tcl: $(STUDY_CODE) fbdda/benches/loop.sp fbdda/benches/loop.tcl signoff/fbdda.toml
+	tclsh $(STUDY)/sweep.tcl cc $*
+
+$(STUDY_BUILD)/%/offset.tcl: $(STUDY_BUILD)/%/study.toml fbdda/benches/offset.sp
+	tclsh $(STUDY)/sweep.tcl offset $*
+
+$(STUDY_BUILD)/%/area.tcl: $(STUDY_BUILD)/%/cc.tcl $(SIZING)/cells.tcl $(LIBRARY)
+	tclsh $(STUDY)/sweep.tcl area $*
+
+# one characterisation rule per corner
+define study_part
+$(STUDY_BUILD)/%/part/$(1).tcl: $(STUDY_CODE) $(SIZING)/characterise.tcl $(SIZING)/characterise.sp
+	tclsh $(STUDY)/sweep.tcl characterise $$* $(1)
+endef
+$(foreach corner,$(FBDDA_CORNERS),$(eval $(call study_part,$(corner))))
+
+.PRECIOUS: $(STUDY_BUILD)/%/result.tcl $(STUDY_BUILD)/%/study.toml $(foreach step,$(STUDY_STEPS),$(STUDY_BUILD)/%/$(step).tcl)
 
 clean:
 	rm -rf build

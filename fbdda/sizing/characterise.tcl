@@ -94,6 +94,12 @@ proc okaweave::fbdda::write_dict {path header variable value} {
     file rename -force $path.part $path
 }
 
+# run from the command line
+# The study of study/wl_sweep sources this file for characterise_role
+# alone, so the commands run only when the file is the script.
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
 set design $okaweave::fbdda::design
 set roles [dict get $design roles]
 set command [lindex $argv 0]

@@ -1,0 +1,24 @@
+ratio 2
+l 0.5
+w 2
+fingers 4
+noise_1k_nv 48.20
+noise_100k_nv 9.85
+hand_noise_1k_nv 45.10
+hand_noise_100k_nv 9.40
+range_4c_v 0.4210
+range_4a_v 0.3870
+cc_ff_pf 1.150
+hand_cc_ff_pf 1.080
+cc_pf 1.400
+cc_corner ff_cold_high
+pm_deg 61.3
+ugf_mhz 7.12
+ugf_corner ss_hot_low
+vgs1_v 0.7134
+floor_v 1.0125
+window_room_mv 72.5
+window_corner sf_cold_low
+offset_mv
+area_pair_um2 210.5
+area_cc_um2 640.0
