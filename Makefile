@@ -111,9 +111,10 @@ STUDY_CODE := $(STUDY)/points.tcl $(SIZING)/design.tcl $(SIZING)/process.tcl \
 	fbdda/schematic.tcl fbdda/netlist.tcl fbdda/benches/levels.tcl
 STUDY_STEPS := hand noise range_4c range_4a cc offset area
 
-wl-study: $(STUDY)/table.md
+wl-study: $(STUDY)/wl_study.svg
 
-$(STUDY)/table.md: $(STUDY)/table.tcl $(STUDY)/plot.gp $(foreach point,$(STUDY_POINTS),$(STUDY_BUILD)/$(point)/result.tcl)
+# the plot, and the table in the README
+$(STUDY)/wl_study.svg: $(STUDY)/table.tcl $(STUDY)/plot.gp $(foreach point,$(STUDY_POINTS),$(STUDY_BUILD)/$(point)/result.tcl)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 	tclsh $(STUDY)/table.tcl $(STUDY_BUILD) $(STUDY)
 
@@ -151,7 +152,8 @@ $(STUDY_BUILD)/%/part/$(1).tcl: $(STUDY_CODE) $(SIZING)/characterise.tcl $(SIZIN
 endef
 $(foreach corner,$(FBDDA_CORNERS),$(eval $(call study_part,$(corner))))
 
-.PRECIOUS: $(STUDY_BUILD)/%/result.tcl $(STUDY_BUILD)/%/study.toml $(foreach step,$(STUDY_STEPS),$(STUDY_BUILD)/%/$(step).tcl)
+.PRECIOUS: $(STUDY_BUILD)/%/result.tcl $(STUDY_BUILD)/%/study.toml $(foreach step,$(STUDY_STEPS),$(STUDY_BUILD)/%/$(step).tcl) \
+	$(foreach corner,$(FBDDA_CORNERS),$(STUDY_BUILD)/%/part/$(corner).tcl)
 
 clean:
 	rm -rf build

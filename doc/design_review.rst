@@ -39,7 +39,10 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: UGF at
        ss_hot_low with high MIM and the two bounds on Cc;
        ``signoff run signoff/fbdda.toml`` on the schematic, as recorded in ``fbdda/README.md``: ``openloop`` at ss_hot_low (7.30 MHz) and ``loop`` at
-       ff_cold_high (72.0 degrees)
+       ff_cold_high (72.0 degrees); ``make wl-study`` at 54703b0, as
+       recorded in ``study/wl_sweep/README.md``: the least Cc for 55
+       degrees at every corner and the unity-gain frequency with it for
+       13 input pairs (7.07 MHz at ss_hot_low for today's 80/1)
    * - 3
      - With 8 uA tails in a 48 uA budget, doubling the tail ratio reads
        about 56 uA, so the tail fault can never fail the current row.
@@ -98,7 +101,10 @@ covers it. Where that test doesn't exist yet, the ``okaweave:`` row in
      - ``make sizing``, as recorded in ``fbdda/sizing/README.md``: offset
        3 sigma at tt from the characterised mismatch;
        ``signoff run signoff/fbdda.toml`` on the schematic, as recorded in ``fbdda/README.md``: ``offset`` over 30 samples at tt (3 sigma within -4.6 to
-       4.4 mV); ``okaweave:fbdda:mc``
+       4.4 mV); ``make wl-study`` at 54703b0, as recorded in
+       ``study/wl_sweep/README.md``: offset over 30 samples at tt for 13
+       input pairs (3.38 mV for today's 80/1, over 10 mV only at
+       5.2/1 and below); ``okaweave:fbdda:mc``
    * - 9
      - In the kit's combined library the sf section gives the faster nfet
        and the slower pfet, the reverse of its name.
@@ -210,7 +216,10 @@ the schematic netlist, which found the other five.
        signoff/fbdda.toml`` on the schematic at 1161847, as recorded in
        ``fbdda/README.md``: ``thd`` -96.7 to -109.1 dB, ``fig4`` 4(c)
        63 to 72 dB better than 4(a), and ``slew`` 4.9 to 7.4 V/us with the
-       output at its target, at the seven corners
+       output at its target, at the seven corners; ``make wl-study`` at
+       54703b0, as recorded in ``study/wl_sweep/README.md``: the floor at
+       every corner for 13 input pairs, which leaves 50 mV under VCM only
+       from 80/1 up at L = 1 um
    * - 16
      - At 1.62 V the window's ceiling is set by the CMFB pair, whose drain
        sits at VDD less the VSG of a slow pfet diode, and lies under the

@@ -3,8 +3,10 @@
 # Called by table.tcl with data, out and run set.
 set terminal svg size 900,700 font "sans,11"
 set output out
+set termoption noenhanced
 set multiplot layout 2,2 title "Input pair W/L at L = 1 um, ".run
 set logscale x
+set xrange [2:300]
 set xlabel "W/L"
 set grid
 set key top right
@@ -27,5 +29,5 @@ plot data using 1:6 with linespoints title "ff_cold_high", data using 1:7 with l
 # common-mode floor
 set ylabel "common-mode floor at ss_cold_low (V)"
 set key top right
-plot data using 1:8 with linespoints title "floor", 1.09 with lines dashtype 2 title "VCM"
+plot data using 1:8 with linespoints title "floor", 1.09 with lines dashtype 2 title "VCM", 1.04 with lines dashtype 3 title "VCM less 50 mV"
 unset multiplot

@@ -15,7 +15,11 @@ referred to VSS. Miller compensation uses cap_mim_m3_1 with a
 res_high_po zero resistor, and a resistor-capacitor network on the
 outputs senses the common mode for the CMFB amplifier. The devices and
 their sizes come from the hand sizing in `sizing/`, whose README gives
-the equations, the stack windows and the device table.
+the equations, the stack windows and the device table. The input devices
+(8 fingers of 10/1 um each) are the least-area size of the input-pair
+W/L sweep in `study/wl_sweep/` that meets the phase margin, unity-gain
+frequency, offset and common-mode window margins. A narrower pair raises
+the common-mode floor at ss_cold_low too close to VCM.
 
 ## Ports
 
