@@ -60,6 +60,17 @@ proc write_result {name result} {
 
 set base [read_text [file join $cases wl_search_good.tcl]]
 
+# garbled copies of the good file, one line changed in each
+foreach {name from to} [list wl_search_odd.tcl "offset_mv 6.40" offset_mv wl_search_brace.tcl "w 2\n" "w \{2\n"] {
+    set garbled [string map [list $from $to] $base]
+    if {$garbled eq $base} {
+        error "wl_search: the good case file holds no '$from' to garble"
+    }
+    set channel [open [file join $scratch $name] w]
+    puts -nonewline $channel $garbled
+    close $channel
+}
+
 puts "wl_search: bisect on known functions"
 test bisect-log-falling "x*x <= 2 from 0.5 to 4 in 8 log steps lands on sqrt 2 from below" -body {
     set value [dict get [search {$x * $x <= 2} 0.5 4 8] value]
@@ -195,10 +206,10 @@ test read-missing "a missing file stops" -body {
     okaweave::study::read_result [file join $cases wl_search_no_such_file.tcl]
 } -returnCodes error -match glob -result {*can't read the result file*wl_search_no_such_file.tcl}
 test read-odd "a file with a key and no figure stops" -body {
-    okaweave::study::read_result [file join $cases wl_search_odd.tcl]
+    okaweave::study::read_result [file join $scratch wl_search_odd.tcl]
 } -returnCodes error -match glob -result {*wl_search_odd.tcl is not a dict*}
 test read-brace "a file with an unbalanced brace stops" -body {
-    okaweave::study::read_result [file join $cases wl_search_brace.tcl]
+    okaweave::study::read_result [file join $scratch wl_search_brace.tcl]
 } -returnCodes error -match glob -result {*wl_search_brace.tcl is not a dict*}
 test read-key-missing "a file without pm_deg stops" -body {
     okaweave::study::read_result [write_result no_pm.tcl [dict remove $base pm_deg]]

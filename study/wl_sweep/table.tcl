@@ -10,11 +10,6 @@ namespace eval okaweave::study {}
 source [file join $here search.tcl]
 source [file join $here points.tcl]
 
-# hand figure over the simulated one
-proc okaweave::study::ratio {hand simulated} {
-    return [format %.2f [expr {double($hand) / $simulated}]]
-}
-
 # the run that made the figures, from git
 proc okaweave::study::run_label {root} {
     set commit [exec git -C $root rev-parse --short HEAD]
@@ -65,7 +60,6 @@ proc okaweave::study::replace_block {path lines} {
 
 proc okaweave::study::main {build folder} {
     variable points
-    variable margins
     set results [dict create]
     foreach name [dict keys $points] {
         dict set results $name [read_result [file join $build $name result.tcl]]
