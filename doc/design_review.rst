@@ -186,8 +186,8 @@ models, and found the cases below.
 
 The benches of the schematic stage found the first case below at seven
 corners. The common-mode window, the ``startup`` bench and the run
-budget were then reviewed by reading and by one-thread ngspice runs on
-the schematic netlist, which found the other five.
+budget were then worked through by reading the decks and by one-thread
+ngspice runs on the schematic netlist, which found the other five.
 
 .. list-table::
    :header-rows: 1
