@@ -10,12 +10,14 @@ PRIMS := \
 	pair_centroid_small pair_centroid_medium pair_centroid_large pair_centroid_medium_ring \
 	pair_interdigitated_least pair_interdigitated_widest pair_interdigitated_most \
 	pair_centroid_least pair_centroid_widest pair_centroid_most \
+	pair_interdigitated_pfet pair_centroid_pfet \
 	mirror_nfet_small mirror_nfet_medium mirror_nfet_large \
 	mirror_pfet_small mirror_pfet_medium mirror_pfet_large \
 	mirror_nfet_most mirror_pfet_most \
 	ring_ptap_small ring_ptap_medium ring_ptap_large \
 	ring_nwell_small ring_nwell_medium ring_nwell_large \
 	mim_array_small mim_array_medium mim_array_large \
+	mim_array_cc mim_array_ccm \
 	res_array_small res_array_medium res_array_large \
 	pnp_array_small pnp_array_medium pnp_array_large
 CONFIGS := signoff/prims.toml signoff/fbdda.toml

@@ -1,8 +1,9 @@
 # MIM capacitor array
 
-# draw a grid of MIM units in a ring of dummies into the edit cell
+# draw a grid of MIM units into the edit cell
 # -fingers counts the active units of a row, -rows the active rows, -ratio
-# the units of B (0 for one capacitor).
+# the units of B (0 for one capacitor), and -dummies 1 puts a ring of
+# dummy units round them (0 for none).
 proc okaweave::mim_array {args} {
     set options [okaweave::draw::mim_options mim_array $args]
     dict with options {}
@@ -20,11 +21,11 @@ proc okaweave::mim_array {args} {
     # pitch and channel shared with other drawings of the array
     set grid [okaweave::draw::mim_grid $unit $ratio]
     dict with grid {}
-    set columns [expr {$fingers + 2}]
-    set levels [expr {$rows + 2}]
+    set columns [expr {$fingers + 2 * $dummies}]
+    set levels [expr {$rows + 2 * $dummies}]
     set width [expr {$columns * $pitch_x}]
 
-    # place the units, dummies all round
+    # place the units, with any dummies all round
     set devices {}
     set stubs {}
     lassign [dict get $unit plate] plate_left plate_bottom plate_right plate_top
@@ -33,7 +34,7 @@ proc okaweave::mim_array {args} {
     for {set level 0} {$level < $levels} {incr level} {
         for {set column 0} {$column < $columns} {incr column} {
             lassign [okaweave::draw::mim_place ${cell}_unit $unit $grid $column $level] x y
-            if {$level == 0 || $level == $levels - 1 || $column == 0 || $column == $columns - 1} {
+            if {$dummies && ($level == 0 || $level == $levels - 1 || $column == 0 || $column == $columns - 1)} {
                 # tie the dummy's top plate to its bottom plate strip
                 okaweave::draw::rect metal4 [expr {$x + $plate_right - 0.2}] [expr {$y - 0.5}] \
                     [expr {$x + $strip_left + 0.2}] [expr {$y + 0.5}]
@@ -41,7 +42,7 @@ proc okaweave::mim_array {args} {
                     top BOT bottom BOT role dummy]
                 continue
             }
-            set side [lindex $pattern [expr {$level - 1}] [expr {$column - 1}]]
+            set side [lindex $pattern [expr {$level - $dummies}] [expr {$column - $dummies}]]
             lappend devices [dict create model sky130_fd_pr__cap_mim_m3_1 w $w l $l \
                 top [dict get $nets $side] bottom BOT role active]
             dict lappend stubs $side [list [expr {$x + $plate_x}] $y $level]
@@ -59,7 +60,7 @@ proc okaweave::mim_array {args} {
 
     # run a shield between active rows and drop it to every bridge
     if {$ratio > 0} {
-        for {set level 1} {$level < $rows} {incr level} {
+        for {set level $dummies} {$level < $rows + $dummies - 1} {incr level} {
             set y [expr {$level * $pitch_y + $unit_height + $clearance + $track_width + $shield_gap + $shield_width / 2.0}]
             okaweave::draw::rect metal4 0 [expr {$y - $shield_width / 2.0}] $width [expr {$y + $shield_width / 2.0}]
             for {set column 0} {$column < $columns} {incr column} {

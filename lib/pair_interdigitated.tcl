@@ -1,11 +1,11 @@
-# Interdigitated nfet pair
+# Interdigitated pair
 
 # draw an interdigitated pair into the edit cell
 # -fingers counts the active fingers of one row, -ratio those of one side,
-# -ring the contact rows of a p-tap guard ring (0 for none).
+# -ring the contact rows of a p-tap guard ring (0 for none), -device the
+# kit flavour. A pfet pair's n-well is tied to S and takes no ring.
 proc okaweave::pair_interdigitated {args} {
-    set options [okaweave::draw::options pair_interdigitated sky130_fd_pr__nfet_01v8 \
-        [dict create w 2 l 0.5 fingers 4 ratio 2 ring 0 kit $okaweave::kit] $args]
+    lassign [okaweave::draw::pair_options pair_interdigitated {w 2 l 0.5 fingers 4 ratio 2 ring 0} $args] options wiring
     set row_count [okaweave::draw::pair_check pair_interdigitated $options]
     set units [expr {[dict get $options fingers] / 2}]
 
@@ -18,7 +18,7 @@ proc okaweave::pair_interdigitated {args} {
         }
         lappend rows $pattern
     }
-    return [okaweave::draw::rows [cellname list window] $options $rows $okaweave::draw::pair_wiring]
+    return [okaweave::draw::rows [cellname list window] $options $rows $wiring]
 }
 
 # write the subcircuit of a drawn interdigitated pair

@@ -7,6 +7,10 @@
 # 1:1 can't share the output's centroid. The edge cells draw each pair at
 # its least W and L, at its greatest W, and at the longest row and most
 # rows that the generators accept, and each mirror at the longest row.
+# The pfet pairs are the FBDDA's floating pfet and first-stage load, each
+# in an n-well tied to its source.
+# The MIM cells _cc and _ccm are the FBDDA's Miller and CMFB capacitors,
+# drawn without dummy units, because they need no matching to each other.
 set okaweave::sizes {
     pair_interdigitated_small  {pair_interdigitated -w 2 -l 0.5 -fingers 4 -ratio 2}
     pair_interdigitated_medium {pair_interdigitated -w 5 -l 1 -fingers 8 -ratio 4}
@@ -21,6 +25,8 @@ set okaweave::sizes {
     pair_centroid_least        {pair_centroid -w 0.42 -l 0.26 -fingers 4 -ratio 4}
     pair_centroid_widest       {pair_centroid -w 25 -l 0.26 -fingers 4 -ratio 4}
     pair_centroid_most         {pair_centroid -w 1 -l 0.5 -fingers 40 -ratio 80}
+    pair_interdigitated_pfet   {pair_interdigitated -device pfet_01v8_lvt -w 12 -l 1 -fingers 8 -ratio 4}
+    pair_centroid_pfet         {pair_centroid -device pfet_01v8 -w 9 -l 2 -fingers 24 -ratio 24}
     mirror_nfet_small          {mirror_nfet -w 2 -l 1 -fingers 4 -ratio 1}
     mirror_nfet_medium         {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 2}
     mirror_nfet_large          {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 8}
@@ -38,6 +44,8 @@ set okaweave::sizes {
     mim_array_small            {mim_array -w 5 -l 5 -fingers 2 -rows 2}
     mim_array_medium           {mim_array -w 5 -l 5 -fingers 4 -rows 4 -ratio 4}
     mim_array_large            {mim_array -w 6 -l 6 -fingers 6 -rows 6 -ratio 12}
+    mim_array_cc               {mim_array -w 28.5 -l 28.5 -fingers 2 -rows 2 -dummies 0}
+    mim_array_ccm              {mim_array -w 10 -l 10 -fingers 1 -rows 1 -dummies 0}
     res_array_small            {res_array -w 1.41 -l 5 -fingers 4}
     res_array_medium           {res_array -w 0.69 -l 10 -fingers 8 -ratio 2}
     res_array_large            {res_array -w 0.35 -l 20 -fingers 16 -ratio 8}

@@ -161,6 +161,7 @@ foreach {cell call} [dict filter $okaweave::sizes key pair_*] {
     set options [lrange $call 1 end]
     set ratio [dict get $options -ratio]
     set rows [expr {2 * $ratio / [dict get $options -fingers]}]
+    set ports [expr {[dict exists $options -device] && [string match pfet* [dict get $options -device]] ? "D1 D2 G1 G2 S" : "D1 D2 G1 G2 S B"}]
 
     test netlist-$cell "$cell netlist holds the drawn devices" -body {
         lassign [draw $generator {*}$options] status layout
@@ -176,7 +177,7 @@ foreach {cell call} [dict filter $okaweave::sizes key pair_*] {
         list $status [lsearch -inline $lines .subckt*] [expr {$sizes eq $drawn}] \
             [llength [lsearch -all $roles side1]] [llength [lsearch -all $roles side2]] \
             [llength [lsearch -all $roles dummy]]
-    } -result [list ok ".subckt $cell D1 D2 G1 G2 S B" 1 $ratio $ratio [expr {2 * $rows}]]
+    } -result [list ok ".subckt $cell $ports" 1 $ratio $ratio [expr {2 * $rows}]]
 
     # gate area by hand: both sides, W times L for each finger
     test area-$cell "$cell device area is 2 ratio W L" -body {

@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib okaweave.tcl]
 source [file join $root prims sizes.tcl]
 source [file join $root tests magic_helpers.tcl]
+source [file join $root prims benches device_size.tcl]
 
 # draw in a scratch folder so nothing lands in the project
 set scratch [file join [file normalize /tmp] okaweave_mim_[pid]]
@@ -30,6 +31,47 @@ proc side_centroid {pattern side} {
         }
     }
     return [list $count [expr {$row_sum / $count}] [expr {$column_sum / $count}]]
+}
+
+# Ports and capacitors of a flat netlist's subcircuit, each capacitor as
+# top net, bottom net, W and L, sorted. Dummies read BOT BOT.
+proc netlist_capacitors {netlist cell} {
+    if {![file readable $netlist]} {
+        error "netlist_capacitors: can't read $netlist"
+    }
+    set channel [open $netlist]
+    set lines [split [regsub -all {\n\+} [read $channel] " "] \n]
+    close $channel
+    set header [lsearch -inline -regexp $lines "^\\.subckt $cell "]
+    if {$header eq ""} {
+        error "netlist_capacitors: no subcircuit $cell in $netlist"
+    }
+    set capacitors {}
+    foreach line $lines {
+        if {![string match -nocase x* $line]} {
+            continue
+        }
+        if {![regexp -nocase {^X\S* (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 } $line -> top bottom]} {
+            error "netlist_capacitors: '$line' in $netlist is no MIM capacitor"
+        }
+        lassign [device_size $line $netlist] model w l
+        lappend capacitors [list $top $bottom $w $l]
+    }
+    return [list [lrange $header 2 end] [lsort $capacitors]]
+}
+
+# ports and capacitors that Magic extracts from the loaded cell
+proc extracted_capacitors {} {
+    return [netlist_capacitors [extracted_netlist] [cellname list window]]
+}
+
+# ports and capacitors of the subcircuit that mim_array_spice writes
+proc written_capacitors {layout} {
+    set netlist [file join $::scratch [dict get $layout cell]_written.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [okaweave::mim_array_spice $layout]
+    close $channel
+    return [netlist_capacitors $netlist [dict get $layout cell]]
 }
 
 # a cell that was never drawn in, for comparison
@@ -61,6 +103,17 @@ foreach {case arguments expected} {
     value_skipped   {-rows -w 5}         {*missing value for -rows*}
     option_unknown  {-ring 1}            {*unknown option -ring*}
     kit_unknown     {-kit nokit}         {*kit nokit is not supported*}
+    kit_unknown_bare {-dummies 0 -kit nokit} {*kit nokit is not supported*}
+    dummies_above   {-dummies 2}         {*-dummies must be 1 for a ring of dummy units or 0 for none, got '2'*}
+    dummies_negative {-dummies -1}       {*-dummies must be 1 for a ring of dummy units or 0 for none, got '-1'*}
+    dummies_fraction {-dummies 0.5}      {*-dummies must be 1 for a ring of dummy units or 0 for none, got '0.5'*}
+    dummies_garbled {-dummies abc}       {*-dummies must be 1 for a ring of dummy units or 0 for none, got 'abc'*}
+    dummies_empty   {-dummies {}}        {*-dummies must be 1 for a ring of dummy units or 0 for none, got ''*}
+    dummies_missing {-w 5 -dummies}      {*missing value for -dummies*}
+    w_below_kit_bare {-w 1.99 -dummies 0} {*-w 1.99 um is below the kit minimum 2*}
+    w_above_kit_bare {-w 30.01 -dummies 0} {*-w 30.01 um is above the kit maximum 30*}
+    rows_zero_bare  {-rows 0 -dummies 0} {*-rows must be a whole number of at least 1, got '0'*}
+    ratio_all_bare  {-ratio 4 -dummies 0} {*-ratio 4 must leave A at least one of the 4 active units*}
 } {
     test mim_array-$case "mim_array $arguments stops before drawing" -body {
         set before [glob -nocomplain *]
@@ -91,12 +144,74 @@ foreach {case arguments units} {
     ratio_largest       {-w 2 -l 2 -ratio 3}                     16
     single_row          {-w 2 -l 2 -fingers 4 -rows 1 -ratio 2}  18
     single_column       {-w 2 -l 2 -fingers 1 -rows 4 -ratio 2}  18
+    bare_smallest       {-w 2 -l 2 -dummies 0}                   4
+    bare_smallest_ratio {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -dummies 0}  6
+    bare_single         {-w 2 -l 2 -fingers 1 -rows 1 -dummies 0}  1
+    bare_oblong         {-w 2.01 -l 29.99 -fingers 1 -rows 1 -dummies 0}  1
+    bare_largest        {-w 30 -l 30 -fingers 1 -rows 1 -dummies 0}  1
+    bare_single_row     {-w 2 -l 2 -fingers 4 -rows 1 -ratio 2 -dummies 0}  4
+    bare_single_column  {-w 2 -l 2 -fingers 1 -rows 4 -ratio 2 -dummies 0}  4
+    ringed_explicit     {-w 2 -l 2 -dummies 1}                   16
 } {
     test mim_array-$case "mim_array $arguments draws clean" -body {
         lassign [draw mim_array {*}$arguments] status layout
         list $status [llength [dict get $layout devices]] [drc_errors]
     } -result [list ok $units 0]
 }
+
+# Magic's extraction of a drawn array holds the active units, each on its
+# own top plate net, the dummies with both plates on BOT, and the
+# devices and ports of the subcircuit that mim_array_spice writes.
+puts "mim_array: extraction against the subcircuit"
+foreach {case arguments active dummies} {
+    bare_default {-dummies 0}                                 4 0
+    bare_single  {-w 10 -l 10 -fingers 1 -rows 1 -dummies 0}  1 0
+    bare_ratio   {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -dummies 0}  6 0
+    bare_rows    {-w 2 -l 2 -fingers 2 -rows 3 -ratio 2 -dummies 0}  6 0
+    ringed       {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3}      6 14
+} {
+    test extract-$case "mim_array $arguments extracts $active active units and $dummies dummies" -body {
+        lassign [draw mim_array {*}$arguments] status layout
+        lassign [extracted_capacitors] ports extracted
+        set tied [lsearch -all -inline -regexp $extracted {^BOT BOT }]
+        set tops [lsort -unique [lmap capacitor $extracted {lindex $capacitor 0}]]
+        list $status $ports [expr {[llength $extracted] - [llength $tied]}] [llength $tied] \
+            [expr {[list $ports $extracted] eq [written_capacitors $layout]}] \
+            [expr {$ports eq [dict get $layout ports]}] $tops
+    } -result [list ok [expr {[string match *-ratio* $arguments] ? {TOPA TOPB BOT B} : {TOP BOT B}}] \
+        $active $dummies 1 1 \
+        [lsort [concat [expr {[string match *-ratio* $arguments] ? {TOPA TOPB} : {TOP}}] \
+            [expr {$dummies > 0 ? {BOT} : {}}]]]]
+}
+
+# each built array, extracted by Magic, against its written subcircuit
+foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
+    test extract-$cell "$cell extracts the devices and ports of its subcircuit" -body {
+        puts "mim_array: extract $cell"
+        load_gds [file join $root build gds $cell.gds] $cell
+        set extracted [extracted_capacitors]
+        set written [netlist_capacitors [file join $root build spice $cell.spice] $cell]
+        expr {$extracted eq $written ? "same" : "extracted $extracted, written $written"}
+    } -result same
+}
+
+# the comparison itself
+test extract-missing "a missing netlist stops" -body {
+    netlist_capacitors [file join $scratch none.spice] mim_array_small
+} -returnCodes error -match glob -result {*can't read*none.spice*}
+test extract-other-cell "a netlist without the cell's subcircuit stops" -body {
+    netlist_capacitors [file join $root tests cases mim_garbled.spice] mim_array_medium
+} -returnCodes error -match glob -result {*no subcircuit mim_array_medium in*}
+test extract-garbled "a netlist cut short inside a capacitor line stops" -body {
+    netlist_capacitors [file join $root tests cases mim_garbled.spice] mim_array_small
+} -returnCodes error -match glob -result {*'XC2 TOP'*is no MIM capacitor*}
+test extract-unit-short "one unit fewer in the written subcircuit differs" -body {
+    lassign [draw mim_array -w 2 -l 2 -fingers 1 -rows 2 -dummies 0] status layout
+    set whole [written_capacitors $layout]
+    dict set layout devices [lrange [dict get $layout devices] 1 end]
+    set short [written_capacitors $layout]
+    list [llength [lindex $whole 1]] [llength [lindex $short 1]] [expr {$whole eq $short}]
+} -result {2 1 0}
 
 # B's units share the array centre with A's wherever the counts allow,
 # and otherwise the unpaired unit of B sits next to the centre.
@@ -150,7 +265,9 @@ foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
     set fingers [dict get $options -fingers]
     set ratio [expr {[dict exists $options -ratio] ? [dict get $options -ratio] : 0}]
     set active [expr {$rows * $fingers}]
-    set dummies [expr {($rows + 2) * ($fingers + 2) - $active}]
+    set ring [expr {[dict exists $options -dummies] ? [dict get $options -dummies] : 1}]
+    set dummies [expr {$ring ? ($rows + 2) * ($fingers + 2) - $active : 0}]
+    set tied_nets [expr {$ring ? {{BOT BOT}} : {}}]
     if {$ratio == 0} {
         set ports {TOP BOT B}
         set tops [list TOP $active]
@@ -185,7 +302,7 @@ foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
         list $status [lsearch -inline $lines .subckt*] [expr {$written eq $drawn}] \
             [llength [lsearch -all -regexp $lines {^XD}]] [dict get $counts] $dummy_nets \
             [lsort -unique [lmap device $drawn {lrange $device 1 4}]]
-    } -result [list ok ".subckt $cell [join $ports]" 1 $dummies $tops {{BOT BOT}} \
+    } -result [list ok ".subckt $cell [join $ports]" 1 $dummies $tops $tied_nets \
         [list [list BOT sky130_fd_pr__cap_mim_m3_1 [dict get $options -w] [dict get $options -l]]]]
 
     # plate area by hand: active units times W times L

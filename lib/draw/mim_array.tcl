@@ -4,7 +4,7 @@
 proc okaweave::draw::mim_options {generator arguments} {
     set model sky130_fd_pr__cap_mim_m3_1
     set options [arguments $generator \
-        [dict create w 5 l 5 fingers 2 rows 2 ratio 0 kit $okaweave::kit] $arguments]
+        [dict create w 5 l 5 fingers 2 rows 2 ratio 0 dummies 1 kit $okaweave::kit] $arguments]
     kit_check $generator ::sky130::${model}_defaults $options
     set kit_defaults [::sky130::${model}_defaults]
 
@@ -34,6 +34,12 @@ proc okaweave::draw::mim_options {generator arguments} {
     }
     if {$ratio >= $units} {
         error "$generator: -ratio $ratio must leave A at least one of the $units active units"
+    }
+
+    # dummy ring
+    set dummies [dict get $options dummies]
+    if {$dummies ni {0 1}} {
+        error "$generator: -dummies must be 1 for a ring of dummy units or 0 for none, got '$dummies'"
     }
     return $options
 }

@@ -27,10 +27,34 @@ proc okaweave::draw::pair_check {generator options} {
     return $row_count
 }
 
+# parse a pair's options and choose its wiring
+# A pfet pair sits in an n-well of its own whose taps are tied to S, so
+# its devices carry their bodies on their sources and the cell has no B.
+proc okaweave::draw::pair_options {generator defaults arguments} {
+    set devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+    set defaults [dict merge $defaults [dict create device nfet_01v8 kit $okaweave::kit]]
+    set device [dict get [arguments $generator $defaults $arguments] device]
+    if {$device ni $devices} {
+        error "$generator: unknown -device '$device' (expected [join $devices {, }])"
+    }
+    set options [options $generator sky130_fd_pr__$device $defaults $arguments]
+    set wiring [dict replace $okaweave::draw::pair_wiring model sky130_fd_pr__$device]
+    if {$device ne "nfet_01v8"} {
+        if {[string is integer -strict [dict get $options ring]] && [dict get $options ring] != 0} {
+            error "$generator: -ring [dict get $options ring] can't join a pfet pair, whose n-well is tied to its source (use -ring 0)"
+        }
+        dict set wiring tap ntap
+        dict set wiring body S
+        dict set wiring ports {D1 D2 G1 G2 S}
+    }
+    return [list $options $wiring]
+}
+
 # pair sides A and B on their own drains and gates
 set okaweave::draw::pair_wiring {
     model sky130_fd_pr__nfet_01v8
     tap ptap
+    body B
     drain {A D1 B D2}
     gate {A G1 B G2}
     role {A side1 B side2}

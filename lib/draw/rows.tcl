@@ -4,7 +4,8 @@
 # rows gives each row's two-finger units from the left, as sides named in
 # wiring. wiring holds the kit model, the tap kind (ptap, or ntap in an
 # n-well drawn here), each side's drain, gate and role, the nets that get a
-# spine from left to right, and the port order. Dummies take the source
+# spine from left to right, and the port order. An optional body S ties
+# the taps to the spine of S in place of a B port. Dummies take the source
 # net S on every terminal.
 proc okaweave::draw::rows {cell options rows wiring} {
     set model [dict get $wiring model]
@@ -13,6 +14,7 @@ proc okaweave::draw::rows {cell options rows wiring} {
     set gate [dict get $wiring gate]
     set role [dict get $wiring role]
     set ports [dict get $wiring ports]
+    set body [expr {[dict exists $wiring body] ? [dict get $wiring body] : "B"}]
     set w [dict get $options w]
     set l [dict get $options l]
     set units [llength [lindex $rows 0]]
@@ -90,7 +92,7 @@ proc okaweave::draw::rows {cell options rows wiring} {
                     [expr {$outer + 0.115}] [expr {$origin + $pad_hi}]
                 rect metal1 $outer [expr {$origin + $pad_lo}] $x [expr {$origin + $pad_hi}]
                 lappend devices [dict create model $model w $w l $l \
-                    d S g S s S b B role dummy]
+                    d S g S s S b $body role dummy]
                 continue
             }
             set side [lindex $pattern [expr {($finger - 1) / 2}]]
@@ -100,7 +102,7 @@ proc okaweave::draw::rows {cell options rows wiring} {
             via $x $track metal1 metal2
             dict lappend tracks $net [list $x $track]
             lappend devices [dict create model $model w $w l $l \
-                d [dict get $drain $side] g $net s S b B role [dict get $role $side]]
+                d [dict get $drain $side] g $net s S b $body role [dict get $role $side]]
         }
         set y [expr {[tcl::mathfunc::max {*}[dict values $g_tracks]] + $track_pitch}]
     }
@@ -126,7 +128,15 @@ proc okaweave::draw::rows {cell options rows wiring} {
     tap $tap_kind $left $right $y
     lappend tap_levels $y
     strap metal1 0.32 [expr {$xlo - 0.7}] 0.0 [expr {$xlo - 0.7}] $y
-    pin B metal1 [expr {[lsearch $ports B] + 1}] [expr {$left + 0.06}] -0.145 [expr {$right - 0.06}] 0.145
+    if {$body eq "B"} {
+        pin B metal1 [expr {[lsearch $ports B] + 1}] [expr {$left + 0.06}] -0.145 [expr {$right - 0.06}] 0.145
+    } else {
+        # run the bottom tap under the other spines to the body's spine
+        set spine [dict get $spines $body]
+        set lowest [tcl::mathfunc::min {*}[lmap point [dict get $tracks $body] {lindex $point 1}]]
+        rect metal1 [expr {$right - 0.06}] -0.145 [expr {$spine + 0.16}] 0.145
+        rect metal1 [expr {$spine - 0.16}] -0.145 [expr {$spine + 0.16}] $lowest
+    }
 
     # well around rows and taps
     if {$tap_kind eq "ntap"} {

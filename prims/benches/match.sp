@@ -11,6 +11,8 @@ Xpid_large d1_idl d2_idl g1_idl g2_idl 0 0 pair_interdigitated_large
 Xpcc_small d1_ccs d2_ccs g1_ccs g2_ccs 0 0 pair_centroid_small
 Xpcc_medium d1_ccm d2_ccm g1_ccm g2_ccm 0 0 pair_centroid_medium
 Xpcc_large d1_ccl d2_ccl g1_ccl g2_ccl 0 0 pair_centroid_large
+Xpid_pfet d1_idp d2_idp g1_idp g2_idp vdd pair_interdigitated_pfet
+Xpcc_pfet d1_ccp d2_ccp g1_ccp g2_ccp vdd pair_centroid_pfet
 
 * drain currents and gate loops
 I1ids vdd d1_ids 10u
@@ -37,6 +39,15 @@ I1ccl vdd d1_ccl 10u
 I2ccl vdd d2_ccl 10u
 E1ccl g1_ccl 0 d1_ccl mid 1e4
 E2ccl g2_ccl 0 d2_ccl mid 1e4
+* pfet pairs: each side sinks 10 uA, and a drain above VDD/2 raises its gate
+I1idp d1_idp 0 10u
+I2idp d2_idp 0 10u
+E1idp g1_idp 0 d1_idp mid 1e4
+E2idp g2_idp 0 d2_idp mid 1e4
+I1ccp d1_ccp 0 10u
+I2ccp d2_ccp 0 10u
+E1ccp g1_ccp 0 d1_ccp mid 1e4
+E2ccp g2_ccp 0 d2_ccp mid 1e4
 
 * mirrors: 10 uA into the reference, output held at the reference's
 * voltage, so the output current over N times 10 uA is the ratio
@@ -75,6 +86,9 @@ let pair_centroid_medium_uv = (v(g1_ccm) - v(g2_ccm)) * 1e6
 let pair_centroid_large_uv = (v(g1_ccl) - v(g2_ccl)) * 1e6
 print pair_interdigitated_small_uv pair_interdigitated_medium_uv pair_interdigitated_large_uv
 print pair_centroid_small_uv pair_centroid_medium_uv pair_centroid_large_uv
+let pair_interdigitated_pfet_uv = (v(g1_idp) - v(g2_idp)) * 1e6
+let pair_centroid_pfet_uv = (v(g1_ccp) - v(g2_ccp)) * 1e6
+print pair_interdigitated_pfet_uv pair_centroid_pfet_uv
 let mirror_nfet_small_error_pct = (i(vmns) / (1 * 10u) - 1) * 100
 let mirror_nfet_medium_error_pct = (i(vmnm) / (2 * 10u) - 1) * 100
 let mirror_nfet_large_error_pct = (i(vmnl) / (8 * 10u) - 1) * 100

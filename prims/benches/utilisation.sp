@@ -20,6 +20,8 @@ Xpid_most vdd vdd 0 0 0 0 pair_interdigitated_most
 Xpcc_least vdd vdd 0 0 0 0 pair_centroid_least
 Xpcc_widest vdd vdd 0 0 0 0 pair_centroid_widest
 Xpcc_most vdd vdd 0 0 0 0 pair_centroid_most
+Xpid_pfet 0 0 vdd vdd vdd pair_interdigitated_pfet
+Xpcc_pfet 0 0 vdd vdd vdd pair_centroid_pfet
 Xmn_small vdd vdd 0 0 mirror_nfet_small
 Xmn_medium vdd vdd 0 0 mirror_nfet_medium
 Xmn_large vdd vdd 0 0 mirror_nfet_large
@@ -37,6 +39,8 @@ Xrnw_large vdd ring_nwell_large
 Xmim_small vdd 0 0 mim_array_small
 Xmim_medium vdd vdd 0 0 mim_array_medium
 Xmim_large vdd vdd 0 0 mim_array_large
+Xmim_cc vdd 0 0 mim_array_cc
+Xmim_ccm vdd 0 0 mim_array_ccm
 Xres_small vdd 0 0 res_array_small
 Xres_medium vdd 0 tap_res_medium 0 res_array_medium
 Xres_large vdd 0 tap_res_large 0 res_array_large

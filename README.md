@@ -107,7 +107,7 @@ puts [okaweave::pair_centroid_spice $layout]
 
 ### Pair generators
 
-Both pairs are nfet_01v8. Each row is one kit device whose fingers come in
+Both pairs are nfet_01v8 unless `-device` names a pfet. Each row is one kit device whose fingers come in
 units of two around a shared drain, with the sources shared between units
 and one dummy finger at each end of the row. `pair_interdigitated` runs the
 units A B A B along the rows. `pair_centroid` runs them A B B A over
@@ -123,7 +123,15 @@ and above the last, and the taps are joined on the left.
 | `-fingers` | active fingers in each row, even (a multiple of 4 for the centroid), up to 40 | 4 |
 | `-ratio` | fingers on each side, even, filling 1 to 4 whole rows (an even row count for the centroid) | 2 (interdigitated), 4 (centroid) |
 | `-ring` | contact rows of a p-tap guard ring around the whole pair, 0 for none, up to 4 | 0 |
+| `-device` | nfet_01v8, pfet_01v8 or pfet_01v8_lvt | nfet_01v8 |
 | `-kit` | process kit | sky130A |
+
+A pfet pair sits in an n-well of its own. Its well taps run under the
+rows as the substrate taps do, and the bottom tap runs on to the S spine,
+so every device, dummies included, has its body on its source and the
+cell has no B port (the ports are D1 D2 G1 G2 S). Use it for a device
+whose well must follow its source, such as the FBDDA's floating pfets,
+and for any pfet whose source is VDD. A pfet pair takes no `-ring`.
 
 With `-ring`, the ring of the ring generators below is drawn 0.7 um
 clear of the pair's outline and joined to every tap row on the left, so
@@ -222,7 +230,11 @@ Each top plate rises on metal4 into the channel above its row (A) or
 below it (B), and the tracks run to a metal4 spine at the left (A) or
 right (B) of the array, so no route crosses another top plate. Between
 two active rows a metal4 line on BOT runs between A's track and B's to
-screen one from the other. The dummies have both plates on BOT. The
+screen one from the other. The dummies have both plates on BOT. With
+`-dummies 0` the ring of dummy units is left out and the guard ring closes
+round the active units, their tracks and spines, which keep their places
+and ports. Use it for capacitors that need no matching between units
+beyond a few percent, such as the FBDDA's Miller and CMFB capacitors. The
 bottom plate lies nearest the substrate and carries nearly all of the
 array's substrate capacitance, so connect it to the node that can drive
 it, such as the amplifier output for a Miller capacitor.
@@ -233,6 +245,7 @@ it, such as the amplifier output for a Miller capacitor.
 | `-fingers` | active units in each row | 2 |
 | `-rows` | active rows | 2 |
 | `-ratio` | units of B, from 0 for one capacitor up to one less than the active units | 0 |
+| `-dummies` | 1 for a ring of dummy units all round, 0 for none | 1 |
 | `-kit` | process kit | sky130A |
 
 A bad option stops the generator with an error before anything is drawn.
@@ -380,6 +393,15 @@ least W and L, at its greatest W and at the longest row and the most rows
 that it accepts, and each mirror at the longest row, so that sign-off
 covers the ends of the option range. They have no rows in the limits
 either.
+`pair_interdigitated_pfet` and `pair_centroid_pfet` are the FBDDA's
+floating pfet (4 + 4 fingers of pfet_01v8_lvt 12/1) and first-stage load
+(24 + 24 of pfet_01v8 9/2). Their offset rows, which bind like the
+locked pairs' rows, and their utilisation rows stand in
+`signoff/prims.toml`.
+`mim_array_cc` and `mim_array_ccm` are the FBDDA's Miller and CMFB
+capacitors, drawn with `-dummies 0`. They have no rows in the limits, so
+their utilisation rows stand in `signoff/prims.toml`, printed but not
+bound.
 The MIM arrays span the range of a Miller capacitor, from 215 fF in the
 small array to 2.76 pF in the large one, and the medium and large arrays
 split it 3:1 and 2:1 between A and B.
@@ -399,6 +421,8 @@ split it 3:1 and 2:1 between A and B.
 | pair_centroid_least | 4 + 4 of 0.42/0.26 | 78.60 | 1.11 | |
 | pair_centroid_widest | 4 + 4 of 25/0.26 | 469.66 | 11.07 | |
 | pair_centroid_most | 80 + 80 of 1/0.5, four rows of 40 | 810.43 | 9.87 | |
+| pair_interdigitated_pfet | 4 + 4 of pfet_01v8_lvt 12/1, well on S | 299.46 | 32.06 | -22.98 uV |
+| pair_centroid_pfet | 24 + 24 of pfet_01v8 9/2, two rows, well on S | 1750.20 | 49.37 | 0.00 uV |
 | mirror_nfet_small | 1:1, 4 + 4 of 2/1 | 101.97 | 15.69 | 0.14 % |
 | mirror_nfet_medium | 1:2, 2 + 4 of 4/1 | 113.31 | 21.18 | 0.18 % |
 | mirror_nfet_large | 1:8, 2 + 16 of 4/1 | 241.02 | 29.87 | 0.12 % |
@@ -416,6 +440,8 @@ split it 3:1 and 2:1 between A and B.
 | mim_array_small | 2 x 2 units of 5 x 5, one capacitor | 882.85 | 11.33 | |
 | mim_array_medium | 4 x 4 units of 5 x 5, 12 in A and 4 in B | 2333.23 | 17.14 | |
 | mim_array_large | 6 x 6 units of 6 x 6, 24 in A and 12 in B | 5141.78 | 25.21 | |
+| mim_array_cc | 2 x 2 units of 28.5 x 28.5, one capacitor, no dummies | 4022.63 | 80.77 | |
+| mim_array_ccm | 1 unit of 10 x 10, no dummies | 209.39 | 47.76 | |
 | res_array_small | 4 segments of 1.41/5 in series | 144.24 | 19.55 | |
 | res_array_medium | 8 segments of 0.69/10, TAP after 2 | 214.52 | 25.73 | |
 | res_array_large | 16 segments of 0.35/20, TAP after 8 | 431.87 | 25.93 | |
@@ -436,6 +462,9 @@ and OUT held at the voltage of REF. All figures come from
 `signoff run signoff/prims.toml` on 2026-12-24, which printed them as the
 `area_um2`, `utilisation` and `match` figures. The small cells are mostly
 routing, because the spines and the taps take more area than the gates.
+The rows of mim_array_cc and mim_array_ccm in this table and the next
+come from two runs on 2026-12-24 of copies of that configuration, one
+with drc, lvs and pex on the MIM arrays alone and one with the spec group.
 
 Extraction adds wiring capacitance to every MIM array. The table sums
 the wiring capacitors in the netlists that the same run extracted
@@ -447,6 +476,8 @@ value in the kit's SPICE model.
 | mim_array_small | 18.01 fF (8.5 % of TOP) | 20.45 fF | 1.20 fF | |
 | mim_array_medium | 59.32 fF (9.3 % of A), 29.37 fF (13.8 % of B) | 44.55 fF | 6.80 fF | 3.10 fF |
 | mim_array_large | 154.21 fF (8.5 % of A), 97.75 fF (10.8 % of B) | 90.36 fF | 14.19 fF | 11.30 fF |
+| mim_array_cc | 295.85 fF (4.5 % of TOP) | 62.38 fF | 9.00 fF | |
+| mim_array_ccm | 9.70 fF (4.7 % of TOP) | 4.81 fF | 1.40 fF | |
 
 Of the top plates' share, 2.61 fF a unit is what Magic extracts between
 the plates of a lone kit unit, from the metal4 over the metal3 under the
@@ -514,11 +545,12 @@ from elsewhere in `tests/fixtures/`.
 | file | what it holds |
 |---|---|
 | `generators.magic.test` | option checks just past each kit and layout limit, lengths 5 nm off the 0.01 um grid, rows of 42 and 44 fingers and of five and six rows, four rows of 40 drawn, the three calls from a random draw that the kit drew longer (refused, and their nearest lengths drawn), garbled and missing values, the kit name `nokit`, nothing drawn after an error, the guard ring at one and four rows, and the netlist against the drawn dict for every pair size |
+| `pair_pfet.magic.test` | the pfet pairs: flavours refused, a ring refused, L just under the lvt minimum, the lvt minimum drawn clean, every device's body on S, and Magic's extraction with the bodies on S |
 | `mirrors.magic.test` | the same option checks for both mirrors, a row of 42 fingers refused and one of 40 drawn clean, unknown and empty `-device` values, a ratio without a shared centroid, each device flavour drawn clean, the unit pattern's centroid for 1 to 6 reference units at 1:1 to 1:10, and the netlist against the drawn dict for every mirror size |
 | `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
-| `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size |
+| `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, `-dummies` of 2, -1, 0.5, `abc` and empty, the kit name `nokit`, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio and with and without dummies, Magic's extraction of drawn arrays with and without dummies and of every built array against its subcircuit (active units, dummies and ports), a netlist that is missing, of another cell or cut short, which must fail, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size |
 | `mim_value.test` | each built array's capacitance at every top plate and at BOT from ngspice `.ac` at 1 MHz, within 2 % of the hand value, an array with every unit written twice, one with a unit's bottom plate on B, a ratioed array with TOPA and BOT swapped, both edges of the band, missing or garbled netlists and missing kit figures |
 | `res_array.magic.test` | option checks just past each limit for the resistor array, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the narrowest and widest width, the shortest L, one segment and a tap at each end of its range drawn clean, the drawn body at three values of L, the netlist against the drawn dict for every size, and every built array extracted by Magic and followed from P to N |
 | `res_value.test` | each built array's resistance from ngspice `.op` at tt, from P to N and from P to TAP, within 1% of the hand value, both edges of the band, planted netlists with a segment missing, added or dropped, and missing or garbled netlists |
