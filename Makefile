@@ -25,7 +25,7 @@ CONFIGS := signoff/prims.toml signoff/fbdda.toml
 FBDDA_CORNERS := tt ss_cold_low ss_hot_low sf_cold_low ff_cold_high ff_hot_high fs_hot_high
 SIZING := fbdda/sizing
 
-.PHONY: all prims fbdda schematic check test signoff clean characterise sizing wl-study $(PRIMS)
+.PHONY: all prims fbdda layout schematic check test signoff clean characterise sizing wl-study $(PRIMS)
 .DELETE_ON_ERROR:
 
 all: prims fbdda
@@ -54,6 +54,23 @@ build/fbdda/levels.spice: fbdda/benches/levels.tcl $(SIZING)/design.tcl $(SIZING
 
 build/fbdda/fbdda.spice: fbdda/fbdda.sch fbdda/netlist.tcl fbdda/xschemrc
 	tclsh fbdda/netlist.tcl fbdda/fbdda.sch $@ fbdda "VPP VPN VNP VNN VOP VON VCM IBIAS VDD VSS"
+
+# FBDDA layout from the library and the hand sizing; the drawn area is
+# printed against the plan's budget and the area row
+LAYOUT_BUDGET := 12000
+AREA_ROW := 20000
+layout: build/layout/fbdda.gds
+
+build/layout/fbdda.gds: fbdda/layout.tcl $(SIZING)/design.tcl $(LIBRARY)
+	@mkdir -p build/log
+	@rm -f $@
+	OKAWEAVE_LAYOUT_DIR=build/layout $(MAGIC) fbdda/layout.tcl </dev/null >build/log/layout.log 2>&1 \
+		|| { cat build/log/layout.log; exit 1; }
+	@test -s $@ || { cat build/log/layout.log; echo "layout: no GDS written"; exit 1; }
+	@grep '^layout:' build/log/layout.log
+	@awk '/^layout: fbdda drawn/ { area = $$(NF - 1); \
+		printf "layout: %.0f um2 is %.0f %% of the %d um2 budget and %.0f %% of the %d um2 row\n", \
+			area, 100 * area / $(LAYOUT_BUDGET), $(LAYOUT_BUDGET), 100 * area / $(AREA_ROW), $(AREA_ROW) }' build/log/layout.log
 
 # fbdda.sch is typed out from the hand sizing and committed; run this
 # after a change to design.tcl or schematic.tcl

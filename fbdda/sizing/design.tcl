@@ -60,7 +60,7 @@ set okaweave::fbdda::design {
         MLR     {role load    fingers 2  count 1 about "fixed load reference diode"}
         MLC     {role float_p fingers 8  count 1 about "fixed load reference cascode, a copy of D2 in its own well, holding the drain of MLR at P1"}
         MRL     {role bias_n  fingers 2  count 1 about "fixed load reference sink"}
-        MRC     {role input   fingers 1  count 1 about "fixed load reference sink cascode, gate on VCM, holding the drain of MRL at the tails' level"}
+        MRC     {role input   fingers 2  count 1 about "fixed load reference sink cascode, gate on VCM, holding the drain of MRL at the tails' level"}
         MC1-MC2 {role cmfb_n  fingers 2  count 2 about "CMFB pair"}
         MCD     {role cmfb_p  fingers 2  count 2 about "CMFB diodes, the sense side driving M7 and M8"}
     }

@@ -1,0 +1,520 @@
+# FBDDA layout
+
+# Magic would load extra command-line names as cells, so the output
+# folder comes in OKAWEAVE_LAYOUT_DIR.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib okaweave.tcl]
+source [file join $root fbdda sizing design.tcl]
+
+namespace eval okaweave::fbdda::layout {
+    variable design $okaweave::fbdda::design
+
+    # routing pitches in um
+    variable bus_pitch 0.8
+    variable level_pitch 0.6
+    variable wire 0.32
+    variable cell_gap 2.0
+
+    # schematic ports in order, and the side each enters from
+    variable ports {VPP VPN VNP VNN VOP VON VCM IBIAS VDD VSS}
+    variable outputs {VOP VON}
+}
+
+# size of a role's finger and its model
+proc okaweave::fbdda::layout::role {name} {
+    variable design
+    if {![dict exists $design roles $name]} {
+        error "layout: no role $name in the design"
+    }
+    set role [dict get $design roles $name]
+    return [list sky130_fd_pr__[dict get $role model] [dict get $role w] [dict get $role l]]
+}
+
+# fingers of a design device, which must come in two-finger units
+proc okaweave::fbdda::layout::units {device} {
+    variable design
+    if {![dict exists $design devices $device]} {
+        error "layout: no device $device in the design"
+    }
+    set fingers [dict get $design devices $device fingers]
+    if {$fingers % 2 != 0} {
+        error "layout: $device has $fingers fingers, and a row draws two fingers to each drain"
+    }
+    return [expr {$fingers / 2}]
+}
+
+# spread each side's units over rows so that every side reaches every part
+# The side furthest behind its share goes next, which interleaves the
+# sides evenly along the row.
+proc okaweave::fbdda::layout::interleave {counts rows} {
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    if {$total % $rows != 0} {
+        error "layout: $total units don't fill $rows rows evenly"
+    }
+    set placed [dict map {side count} $counts {expr 0}]
+    set order {}
+    for {set step 1} {$step <= $total} {incr step} {
+        set best ""
+        set lag -1e9
+        dict for {side count} $counts {
+            set behind [expr {double($count) * $step / $total - [dict get $placed $side]}]
+            if {[dict get $placed $side] < $count && $behind > $lag + 1e-9} {
+                set best $side
+                set lag $behind
+            }
+        }
+        dict incr placed $best
+        lappend order $best
+    }
+    set per_row [expr {$total / $rows}]
+    set patterns {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend patterns [lrange $order [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
+    }
+    return $patterns
+}
+
+# draw a group of devices that share a flavour, size and source in rows
+# sides maps each side letter to {device drain gate}; the nets are the
+# block's own, so the cell's pins carry the block's net names.
+proc okaweave::fbdda::layout::group {cell role sides source rows} {
+    lassign [role $role] model w l
+    set pfet [string match *pfet* $model]
+    set counts [dict create]
+    set drain [dict create]
+    set gate [dict create]
+    set names [dict create]
+    set gates {}
+    set drains {}
+    dict for {side entry} $sides {
+        lassign $entry device drain_net gate_net
+        dict set counts $side [units $device]
+        dict set drain $side $drain_net
+        dict set gate $side $gate_net
+        dict set names $side $device
+        if {$gate_net ni $gates} {
+            lappend gates $gate_net
+        }
+        if {$drain_net ni $drains && $drain_net ni $gates} {
+            lappend drains $drain_net
+        }
+    }
+    set spines [concat $gates $drains [list $source]]
+    set wiring [dict create model $model tap [expr {$pfet ? "ntap" : "ptap"}] \
+        body [expr {$pfet ? "S" : "B"}] drain $drain gate $gate role $names \
+        spines $spines ports [expr {$pfet ? $spines : [concat $spines B]}]]
+    set options [dict create w $w l $l ring 0]
+    set patterns [interleave $counts $rows]
+    okaweave::draw::row_check layout $options
+    okaweave::draw::row_length_check layout [expr {2 * [llength [lindex $patterns 0]]}]
+
+    # The row engine names the source S, so the block's source net takes
+    # that place and the wiring maps S onto it.
+    load $cell -silent
+    set layout [okaweave::draw::rows $cell $options $patterns \
+        [rename_source $wiring $source]]
+    set nets [dict create S $source]
+    if {!$pfet} {
+        dict set nets B VSS
+    }
+    relabel $cell $nets
+    save $cell
+    return [dict create cell $cell body "" rename $nets layout $layout]
+}
+
+# the row engine's wiring with S standing for the source net
+proc okaweave::fbdda::layout::rename_source {wiring source} {
+    set spines [lmap net [dict get $wiring spines] {expr {$net eq $source ? "S" : $net}}]
+    set ports [lmap net [dict get $wiring ports] {expr {$net eq $source ? "S" : $net}}]
+    dict set wiring spines $spines
+    dict set wiring ports $ports
+    if {[dict get $wiring body] eq "S"} {
+        dict set wiring body S
+    }
+    return $wiring
+}
+
+# draw a library cell and name its pins by the block's nets
+proc okaweave::fbdda::layout::library {cell call nets} {
+    load $cell -silent
+    set layout [okaweave::[lindex $call 0] {*}[lrange $call 1 end]]
+    relabel $cell $nets
+    save $cell
+    return [dict create cell $cell body "" rename $nets layout $layout]
+}
+
+# give each pin of a drawn cell the block's name for its net
+# A flattened block keeps every label, so a cell's S or B would otherwise
+# name a net of the block's.
+proc okaweave::fbdda::layout::relabel {cell nets} {
+    foreach pin [dict get $okaweave::draw::pins $cell] {
+        lassign $pin name layer x1 y1 x2 y2
+        if {![dict exists $nets $name]} {
+            continue
+        }
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        select area label
+        setlabel text [dict get $nets $name]
+        select clear
+    }
+}
+
+# pins of a placed cell in the block's frame, with the net each carries
+# Each pin gets an exit: a point where a wire can leave it to the right
+# on metal2, or downward on metal2 out of the cell's bottom edge.
+proc okaweave::fbdda::layout::exits {placed} {
+    set cell [dict get $placed cell]
+    set rename [dict get $placed rename]
+    lassign [dict get $placed origin] x0 y0
+    set result {}
+    foreach pin [dict get $okaweave::draw::pins $cell] {
+        lassign $pin name layer x1 y1 x2 y2
+        set net [expr {[dict exists $rename $name] ? [dict get $rename $name] : $name}]
+        set kind [dict get $placed kind]
+        switch -- $kind {
+            rows {
+                if {$name eq "B"} {
+                    # bottom tap, left through a via beside the spines
+                    lappend result [list $net right [expr {$x0 + $x2 - 0.2}] [expr {$y0 + ($y1 + $y2) / 2.0}] via]
+                } else {
+                    # the net's highest track ends on its spine
+                    lappend result [list $net right [expr {$x0 + ($x1 + $x2) / 2.0}] [expr {$y0 + $y2 - 0.16}] track]
+                }
+            }
+            res {
+                if {$name eq "B"} {
+                    lassign [dict get $placed layout ring centre] - ring_bottom
+                    lappend result [list $net down [expr {$x0 + $x2 + 1.0}] [expr {$y0 + $ring_bottom}] metal1]
+                } elseif {$y1 < 0.5} {
+                    lappend result [list $net down [expr {$x0 + ($x1 + $x2) / 2.0}] [expr {$y0 + $y1}] metal2]
+                } else {
+                    error "layout: $cell pin $name leaves upward, which the router does not take"
+                }
+            }
+            mim {
+                switch -- $name {
+                    TOP {
+                        lappend result [list $net down [expr {$x0 + ($x1 + $x2) / 2.0}] [expr {$y0 + $y1 + 0.25}] metal4]
+                    }
+                    BOT {
+                        lappend result [list $net down [expr {$x0 + $x2 - 1.0}] [expr {$y0 + ($y1 + $y2) / 2.0}] metal3]
+                    }
+                    B {
+                        lappend result [list $net down [expr {$x0 + ($x1 + $x2) / 2.0}] [expr {$y0 + ($y1 + $y2) / 2.0}] metal1]
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# bounding box of a cell in um, from its own frame
+proc okaweave::fbdda::layout::bbox {cell} {
+    set parent [cellname list window]
+    load $cell -silent
+    select top cell
+    set box [lmap value [select bbox] {expr {$value * 0.005}}]
+    select clear
+    load $parent -silent
+    return $box
+}
+
+# stack a via from a lower metal up to a higher one
+proc okaweave::fbdda::layout::stack {x y from to} {
+    set order {metal1 metal2 metal3 metal4}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    for {set level $first} {$level < $last} {incr level} {
+        if {[lindex $order $level] eq "metal3"} {
+            okaweave::draw::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        } else {
+            okaweave::draw::via $x $y [lindex $order $level] [lindex $order $level+1]
+        }
+        # pads above metal2 meet the metals' least area
+        foreach layer {metal3 metal4} {
+            if {[lsearch $order $layer] > $level && [lsearch $order $layer] <= $last} {
+                okaweave::draw::rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            }
+        }
+    }
+}
+
+# place the columns of cells and route every net
+# Each column's cells stack upward from a common left edge, and the
+# column's bus runs up its right side, one metal1 line a net. Cells leave
+# to the bus on metal2. A channel under every column joins the buses on
+# metal2, one track a net.
+proc okaweave::fbdda::layout::build {columns} {
+    variable bus_pitch
+    variable level_pitch
+    variable wire
+    variable cell_gap
+    variable ports
+    variable outputs
+
+    # cell sizes
+    set sizes [dict create]
+    foreach column $columns {
+        foreach placed $column {
+            dict set sizes [dict get $placed cell] [bbox [dict get $placed cell]]
+        }
+    }
+
+    # place each column's cells, leaving room under each for its wires
+    set x 0.0
+    set all_exits {}
+    set buses {}
+    set column_index 0
+    foreach column $columns {
+        set y 0.0
+        set right $x
+        set column_exits {}
+        set placed_cells {}
+        foreach placed $column {
+            lassign [dict get $sizes [dict get $placed cell]] left bottom right_edge top
+            set downs 0
+            foreach pin [dict get $okaweave::draw::pins [dict get $placed cell]] {
+                if {[dict get $placed kind] ne "rows"} {
+                    incr downs
+                }
+            }
+            set y [expr {$y + $cell_gap + $downs * $level_pitch}]
+            set origin [list [okaweave::draw::on_grid [expr {$x - $left}]] [okaweave::draw::on_grid [expr {$y - $bottom}]]]
+            dict set placed origin $origin
+            box values 0 0 0 0
+            getcell [dict get $placed cell] child 0 0 parent [lindex $origin 0]um [lindex $origin 1]um
+            set cell_bottom [expr {[lindex $origin 1] + $bottom}]
+            set level [expr {$cell_bottom - 1.0}]
+            foreach exit [exits $placed] {
+                if {[info exists ::env(OKAWEAVE_LAYOUT_DEBUG)]} { puts "exit [dict get $placed cell] $exit" }
+                if {[lindex $exit 1] eq "down"} {
+                    lappend exit $level
+                    set level [expr {$level - $level_pitch}]
+                }
+                lappend column_exits $exit
+            }
+            set y [expr {[lindex $origin 1] + $top}]
+            set right [expr {max($right, $x + $right_edge - $left)}]
+            lappend placed_cells $placed
+        }
+
+        # one bus line for each net of the column
+        set nets [lsort -unique [lmap exit $column_exits {lindex $exit 0}]]
+        set bus_left [expr {$right + 1.0}]
+        set lines [dict create]
+        foreach net $nets index [lsearch -all $nets *] {
+            dict set lines $net [okaweave::draw::on_grid [expr {$bus_left + 0.5 + $index * $bus_pitch}]]
+        }
+        lappend buses [dict create lines $lines exits $column_exits bus_left $bus_left]
+        set x [expr {$bus_left + 0.5 + [llength $nets] * $bus_pitch + 2.0}]
+        incr column_index
+    }
+    set block_right [expr {$x - 2.0}]
+
+    # nets that reach more than one column or leave the block
+    set reach [dict create]
+    foreach bus $buses {
+        foreach net [dict keys [dict get $bus lines]] {
+            dict incr reach $net
+        }
+    }
+    set global {}
+    dict for {net count} $reach {
+        if {$count > 1 || $net in $ports} {
+            lappend global $net
+        }
+    }
+    set global [lsort $global]
+    set tracks [dict create]
+    foreach net $global index [lsearch -all $global *] {
+        dict set tracks $net [okaweave::draw::on_grid [expr {-2.0 - $index * $level_pitch}]]
+    }
+
+    # route each column to its bus
+    set spans [dict create]
+    foreach bus $buses {
+        set lines [dict get $bus lines]
+        set bus_left [dict get $bus bus_left]
+        set ends [dict create]
+        foreach exit [dict get $bus exits] {
+            lassign $exit net direction ex ey kind level
+            set line [dict get $lines $net]
+            if {$direction eq "right"} {
+                if {$kind eq "via"} {
+                    okaweave::draw::via $ex $ey metal1 metal2
+                }
+                okaweave::draw::strap metal2 $wire $ex $ey $line $ey
+                okaweave::draw::via $line $ey metal1 metal2
+                dict lappend ends $net $ey
+            } else {
+                # Drop on the pin's own metal (metal2 from a ring's metal1)
+                # out of the cell, come down to metal1 below it, cross under
+                # the column on metal1, then over the bus on metal2. A MIM
+                # plate's metal3 and metal4 leave the cell before any via,
+                # away from the bottom plates.
+                set drop $kind
+                if {$kind eq "metal1"} {
+                    okaweave::draw::via $ex $ey metal1 metal2
+                    set drop metal2
+                }
+                set width [expr {$drop in {metal3 metal4} ? 0.5 : $wire}]
+                okaweave::draw::strap $drop $width $ex $ey $ex $level
+                stack $ex $level metal1 $drop
+                set turn [expr {$bus_left - 0.3}]
+                okaweave::draw::strap metal1 $wire $ex $level $turn $level
+                okaweave::draw::via $turn $level metal1 metal2
+                okaweave::draw::strap metal2 $wire $turn $level $line $level
+                okaweave::draw::via $line $level metal1 metal2
+                dict lappend ends $net $level
+            }
+        }
+
+        # run each line over its ends, down to the channel for a global net
+        dict for {net line} $lines {
+            set levels [dict get $ends $net]
+            if {[dict exists $tracks $net]} {
+                set track [dict get $tracks $net]
+                lappend levels $track
+                okaweave::draw::via $line $track metal1 metal2
+                dict lappend spans $net $line
+            }
+            okaweave::draw::strap metal1 $wire $line [tcl::mathfunc::min {*}$levels] $line [tcl::mathfunc::max {*}$levels]
+            okaweave::draw::rect metal1 [expr {$line - $wire / 2.0}] [tcl::mathfunc::min {*}$levels] \
+                [expr {$line + $wire / 2.0}] [expr {[tcl::mathfunc::min {*}$levels] + $wire}]
+        }
+    }
+
+    # channel tracks, ports run out to the block's edge
+    set port_index 0
+    foreach net $global {
+        set track [dict get $tracks $net]
+        set xs [dict get $spans $net]
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        if {$net in $ports} {
+            if {$net in $outputs} {
+                set right $block_right
+            } else {
+                set left -2.0
+            }
+        }
+        okaweave::draw::strap metal2 $wire $left $track $right $track
+        if {$net in $ports} {
+            set end [expr {$net in $outputs ? $right - 0.5 : $left + 0.5}]
+            okaweave::draw::rect metal2 [expr {$end - 0.5}] [expr {$track - $wire / 2.0}] [expr {$end + 0.5}] [expr {$track + $wire / 2.0}]
+            label $net c metal2
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+
+    # name every inner net on its first bus line
+    set named {}
+    foreach bus $buses {
+        dict for {net line} [dict get $bus lines] {
+            if {$net in $ports || $net in $named} {
+                continue
+            }
+            set levels [lsort -real [lmap exit [dict get $bus exits] {
+                expr {[lindex $exit 0] eq $net ? ([lindex $exit 1] eq "right" ? [lindex $exit 3] : [lindex $exit 5]) : 1e9}
+            }]]
+            set y [lindex $levels 0]
+            okaweave::draw::rect metal1 [expr {$line - $wire / 2.0}] [expr {$y - $wire / 2.0}] [expr {$line + $wire / 2.0}] [expr {$y + $wire / 2.0}]
+            label $net c metal1
+            lappend named $net
+        }
+    }
+}
+
+# the block's groups, columns and nets
+proc okaweave::fbdda::layout::draw {} {
+    variable design
+    set cells [dict get $design cells]
+    set pair [lrange [dict get $cells input_pair call] 0 end]
+
+    # input pairs, each in its own p-tap ring
+    set input_p [library fbdda_input_p $pair {D1 X1 D2 X2 G1 VPP G2 VPN S TP B VSS}]
+    set input_n [library fbdda_input_n $pair {D1 X2 D2 X1 G1 VNP G2 VNN S TN B VSS}]
+    foreach name {input_p input_n} {
+        dict set $name kind rows
+    }
+
+    # nfet groups on VSS
+    lassign [role bias_n] - tail_w tail_l
+    set tails [library fbdda_tails [list pair_centroid -w $tail_w -l $tail_l \
+        -fingers [expr {2 * [units MT]}] -ratio [expr {2 * [units MT]}]] {D1 TP D2 TN G1 IBIAS G2 IBIAS S VSS B VSS}]
+    dict set tails kind rows
+    set bias [group fbdda_bias bias_n {
+        A {MB IBIAS IBIAS} B {MR PREF IBIAS} C {MSP PB IBIAS} D {MRL RL IBIAS}
+        E {MS Y1 IBIAS} F {MS Y2 IBIAS} G {MCT CT IBIAS}
+    } VSS 1]
+    set cmfb [group fbdda_cmfb cmfb_n {A {MC1-MC2 CG VS} B {MC1-MC2 CR VCM}} CT 1]
+    set cascode [group fbdda_cascode input {A {MRC PL VCM}} RL 1]
+    set float_na [group fbdda_float_na float_n {A {MFN X1 NB}} Y1 1]
+    set float_nb [group fbdda_float_nb float_n {A {MFN X2 NB}} Y2 1]
+    set string_n [group fbdda_string_n float_n {A {D4 NB NB}} N1 1]
+    set output_n [group fbdda_output_n out_n {A {M10 VOP Y1} B {M10 VON Y2} C {D3 N1 N1}} VSS 1]
+
+    # pfet groups, each in an n-well on its source
+    lassign [role load] - load_w load_l
+    set loads [library fbdda_loads [list pair_centroid -device pfet_01v8 -w $load_w -l $load_l \
+        -fingers [units M5-M6] -ratio [expr {2 * [units M5-M6]}]] {D1 X1 D2 X2 G1 PL G2 PL S VDD}]
+    dict set loads kind rows
+    set load_reference [group fbdda_load_reference load {A {MLR PD PL}} VDD 1]
+    set load_cmfb [group fbdda_load_cmfb cmfb_p {A {M7-M8 X1 CG} B {M7-M8 X2 CG} C {MCD CG CG} D {MCD CR CR}} VDD 1]
+    set output_p [group fbdda_output_p out_p {A {M9 VOP X1} B {M9 VON X2} C {D1 P1 P1}} VDD 1]
+    set float_pa [group fbdda_float_pa float_p {A {MFP Y1 PB}} X1 1]
+    set float_pb [group fbdda_float_pb float_p {A {MFP Y2 PB}} X2 1]
+    set string_p [group fbdda_string_p float_p {A {D2 PB PB}} P1 1]
+    set cascode_p [group fbdda_cascode_p float_p {A {MLC PL PB}} PD 1]
+    set reference [group fbdda_reference bias_p {A {MPR PREF PREF} B {MSN NB PREF}} VDD 1]
+    foreach name {bias cmfb cascode float_na float_nb string_n output_n load_reference load_cmfb output_p float_pa float_pb string_p cascode_p reference} {
+        dict set $name kind rows
+    }
+
+    # resistors and capacitors
+    set rc_call [dict get $cells rc call]
+    set rc_a [library fbdda_rc_a $rc_call {P X1 N ZA B VSS}]
+    set rc_b [library fbdda_rc_b $rc_call {P X2 N ZB B VSS}]
+    set rcm [library fbdda_rcm [dict get $cells rcm call] {P VOP N VON TAP VS B VSS}]
+    foreach name {rc_a rc_b rcm} {
+        dict set $name kind res
+    }
+    set cc_call [concat mim_array [dict get $cells cc mim] -dummies 0]
+    set ccm_call [concat mim_array [dict get $cells ccm mim] -dummies 0]
+    set cc_a [library fbdda_cc_a $cc_call {TOP ZA BOT VOP B VSS}]
+    set cc_b [library fbdda_cc_b $cc_call {TOP ZB BOT VON B VSS}]
+    set ccm_a [library fbdda_ccm_a $ccm_call {TOP VS BOT VOP B VSS}]
+    set ccm_b [library fbdda_ccm_b $ccm_call {TOP VS BOT VON B VSS}]
+    foreach name {cc_a cc_b ccm_a ccm_b} {
+        dict set $name kind mim
+    }
+
+    # floor plan
+    load fbdda -silent
+    build [list \
+        [list $input_p $input_n $tails $bias $cmfb $cascode $float_na $float_nb $string_n $output_n] \
+        [list $loads $load_reference $load_cmfb $output_p $float_pa $float_pb $string_p $cascode_p $reference] \
+        [list $rc_a $rc_b $rcm] \
+        [list $cc_a $cc_b $ccm_a $ccm_b]]
+    save fbdda
+}
+
+# build into the output folder and write the GDS
+set output [file normalize $env(OKAWEAVE_LAYOUT_DIR)]
+file mkdir $output
+cd $output
+foreach stale [glob -nocomplain *.mag] {
+    file delete $stale
+}
+if {[catch {okaweave::fbdda::layout::draw} message]} {
+    puts stderr "layout: $message\n$::errorInfo"
+    quit 1 -noprompt
+}
+load fbdda -silent
+select top cell
+set area [lmap value [select bbox] {expr {$value * 0.005}}]
+gds write [file join $output fbdda.gds]
+lassign $area left bottom right top
+puts [format "layout: fbdda drawn %.2f x %.2f um, %.0f um2" [expr {$right - $left}] [expr {$top - $bottom}] [expr {($right - $left) * ($top - $bottom)}]]
+quit -noprompt
