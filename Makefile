@@ -18,6 +18,7 @@ PRIMS := \
 	ring_nwell_small ring_nwell_medium ring_nwell_large \
 	mim_array_small mim_array_medium mim_array_large \
 	mim_array_cc mim_array_ccm \
+	mim_array_cc_bare mim_array_ccm_bare \
 	res_array_small res_array_medium res_array_large \
 	pnp_array_small pnp_array_medium pnp_array_large
 CONFIGS := signoff/prims.toml signoff/fbdda.toml

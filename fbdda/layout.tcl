@@ -10,10 +10,12 @@ namespace eval okaweave::fbdda::layout {
     variable design $okaweave::fbdda::design
 
     # routing pitches in um
-    variable bus_pitch 0.8
+    variable bus_pitch 0.5
     variable level_pitch 0.6
+    variable track_pitch 0.5
     variable wire 0.32
-    variable cell_gap 2.0
+    variable cell_gap 1.5
+    variable column_gap 1.5
 
     # schematic ports in order, and the side each enters from
     variable ports {VPP VPN VNP VNN VOP VON VCM IBIAS VDD VSS}
@@ -192,15 +194,19 @@ proc okaweave::fbdda::layout::exits {placed} {
                 }
             }
             mim {
+                # Both plates drop in a strip left of the units: TOP from
+                # its spine, BOT from a metal3 tab run under the spine.
+                set spine [lsearch -inline -index 0 [dict get $okaweave::draw::pins $cell] TOP]
+                set spine_x [expr {([lindex $spine 2] + [lindex $spine 4]) / 2.0}]
                 switch -- $name {
                     TOP {
-                        lappend result [list $net down [expr {$x0 + ($x1 + $x2) / 2.0}] [expr {$y0 + $y1 + 0.25}] metal4]
+                        lappend result [list $net down [expr {$x0 + $spine_x}] [expr {$y0 + $y1 + 0.25}] metal4]
                     }
                     BOT {
-                        lappend result [list $net down [expr {$x0 + $x2 - 1.0}] [expr {$y0 + ($y1 + $y2) / 2.0}] metal3]
+                        lappend result [list $net down [expr {$x0 + $spine_x - 1.0}] [expr {$y0 + ($y1 + $y2) / 2.0}] metal3 [expr {$x0 + $x1 + 0.5}]]
                     }
-                    B {
-                        lappend result [list $net down [expr {$x0 + ($x1 + $x2) / 2.0}] [expr {$y0 + ($y1 + $y2) / 2.0}] metal1]
+                    default {
+                        error "layout: $cell pin $name has no way out under the array"
                     }
                 }
             }
@@ -240,104 +246,184 @@ proc okaweave::fbdda::layout::stack {x y from to} {
     }
 }
 
-# place the columns of cells and route every net
-# Each column's cells stack upward from a common left edge, and the
-# column's bus runs up its right side, one metal1 line a net. Cells leave
-# to the bus on metal2. A channel under every column joins the buses on
-# metal2, one track a net.
-proc okaweave::fbdda::layout::build {columns} {
-    variable bus_pitch
-    variable level_pitch
-    variable wire
+# stack one column's cells upward from a corner, each with room under it
+# for its downward wires; returns the column with its cells' exits
+# A cell that would reach into the keep-out band starts above it.
+proc okaweave::fbdda::layout::stack_column {cells sizes x y {keep_out {}}} {
     variable cell_gap
+    variable level_pitch
+    set right $x
+    set exits {}
+    foreach placed $cells {
+        lassign [dict get $sizes [dict get $placed cell]] left bottom right_edge top
+        set downs [expr {[dict get $placed kind] eq "rows" ? 0 : [llength [dict get $okaweave::draw::pins [dict get $placed cell]]]}]
+        set y [expr {$y + $downs * $level_pitch}]
+        if {[dict exists $placed floor]} {
+            set y [expr {max($y, [dict get $placed floor])}]
+        }
+        if {$keep_out ne ""} {
+            lassign $keep_out low high
+            if {$y < $high && $y + $top - $bottom > $low} {
+                set y $high
+            }
+        }
+        set origin [list [okaweave::draw::on_grid [expr {$x - $left}]] [okaweave::draw::on_grid [expr {$y - $bottom}]]]
+        dict set placed origin $origin
+        box values 0 0 0 0
+        getcell [dict get $placed cell] child 0 0 parent [lindex $origin 0]um [lindex $origin 1]um
+        set level [expr {[lindex $origin 1] + $bottom - 1.0}]
+        foreach exit [exits $placed] {
+            if {[lindex $exit 1] eq "down"} {
+                lappend exit $level
+                set level [expr {$level - $level_pitch}]
+            }
+            lappend exits $exit
+        }
+        set y [expr {[lindex $origin 1] + $top + $cell_gap}]
+        set right [expr {max($right, $x + $right_edge - $left)}]
+    }
+    return [dict create exits $exits right $right top [expr {$y - $cell_gap}]]
+}
+
+# one bus line for each net of a column, from its right edge
+proc okaweave::fbdda::layout::bus {column} {
+    variable bus_pitch
+    set nets [lsort -unique [lmap exit [dict get $column exits] {lindex $exit 0}]]
+    set bus_left [expr {[dict get $column right] + 0.4}]
+    set lines [dict create]
+    foreach net $nets index [lsearch -all $nets *] {
+        dict set lines $net [okaweave::draw::on_grid [expr {$bus_left + 0.5 + $index * $bus_pitch}]]
+    }
+    dict set column lines $lines
+    dict set column bus_left $bus_left
+    dict set column bus_right [expr {$bus_left + 0.5 + ([llength $nets] - 1) * $bus_pitch + 0.5}]
+    return $column
+}
+
+# place the columns of the floor plan and the arrays laid over them
+# Each column's cells stack upward and its bus runs up its right side,
+# one metal1 line a net. Cells leave to their bus on metal2. A channel
+# under every column joins the buses on metal2, and tracks are shared by
+# nets whose spans don't meet. An array laid over the columns drops its
+# plates on metal3 and metal4 past the cells beneath to the channel.
+# overlays lists {array anchor offset height}: the array's left edge sits
+# offset um right of the anchor and its bottom height um above the cells'
+# base. The anchor is a column's left edge by its index, or the left or
+# right edge of the array placed before.
+proc okaweave::fbdda::layout::build {columns overlays} {
+    variable level_pitch
+    variable track_pitch
+    variable column_gap
+    variable wire
     variable ports
     variable outputs
 
     # cell sizes
     set sizes [dict create]
-    foreach column $columns {
-        foreach placed $column {
+    foreach cells $columns {
+        foreach placed $cells {
             dict set sizes [dict get $placed cell] [bbox [dict get $placed cell]]
         }
     }
-
-    # place each column's cells, leaving room under each for its wires
-    set x 0.0
-    set all_exits {}
-    set buses {}
-    set column_index 0
-    foreach column $columns {
-        set y 0.0
-        set right $x
-        set column_exits {}
-        set placed_cells {}
-        foreach placed $column {
-            lassign [dict get $sizes [dict get $placed cell]] left bottom right_edge top
-            set downs 0
-            foreach pin [dict get $okaweave::draw::pins [dict get $placed cell]] {
-                if {[dict get $placed kind] ne "rows"} {
-                    incr downs
-                }
-            }
-            set y [expr {$y + $cell_gap + $downs * $level_pitch}]
-            set origin [list [okaweave::draw::on_grid [expr {$x - $left}]] [okaweave::draw::on_grid [expr {$y - $bottom}]]]
-            dict set placed origin $origin
-            box values 0 0 0 0
-            getcell [dict get $placed cell] child 0 0 parent [lindex $origin 0]um [lindex $origin 1]um
-            set cell_bottom [expr {[lindex $origin 1] + $bottom}]
-            set level [expr {$cell_bottom - 1.0}]
-            foreach exit [exits $placed] {
-                if {[info exists ::env(OKAWEAVE_LAYOUT_DEBUG)]} { puts "exit [dict get $placed cell] $exit" }
-                if {[lindex $exit 1] eq "down"} {
-                    lappend exit $level
-                    set level [expr {$level - $level_pitch}]
-                }
-                lappend column_exits $exit
-            }
-            set y [expr {[lindex $origin 1] + $top}]
-            set right [expr {max($right, $x + $right_edge - $left)}]
-            lappend placed_cells $placed
-        }
-
-        # one bus line for each net of the column
-        set nets [lsort -unique [lmap exit $column_exits {lindex $exit 0}]]
-        set bus_left [expr {$right + 1.0}]
-        set lines [dict create]
-        foreach net $nets index [lsearch -all $nets *] {
-            dict set lines $net [okaweave::draw::on_grid [expr {$bus_left + 0.5 + $index * $bus_pitch}]]
-        }
-        lappend buses [dict create lines $lines exits $column_exits bus_left $bus_left]
-        set x [expr {$bus_left + 0.5 + [llength $nets] * $bus_pitch + 2.0}]
-        incr column_index
+    foreach overlay $overlays {
+        set mim [lindex $overlay 0]
+        dict set sizes [dict get $mim cell] [bbox [dict get $mim cell]]
     }
-    set block_right [expr {$x - 2.0}]
 
-    # nets that reach more than one column or leave the block
-    set reach [dict create]
-    foreach bus $buses {
-        foreach net [dict keys [dict get $bus lines]] {
-            dict incr reach $net
+    if {[info exists ::env(OKAWEAVE_LAYOUT_DEBUG)]} {
+        dict for {cell box} $sizes {
+            puts [format "size %-24s %7.2f x %7.2f" $cell [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
         }
+    }
+
+    # place the columns from left to right above the channel
+    set x 0.0
+    set buses {}
+    set lefts {}
+    foreach cells $columns {
+        set column [bus [stack_column $cells $sizes $x 1.0]]
+        lappend buses $column
+        lappend lefts $x
+        set x [expr {[dict get $column bus_right] + $column_gap}]
+    }
+    set block_right [expr {$x - $column_gap}]
+
+    # lay the arrays over the columns
+    set drops {}
+    foreach overlay $overlays {
+        lassign $overlay mim anchor offset height
+        lassign [dict get $sizes [dict get $mim cell]] left bottom right top
+        switch -- $anchor {
+            left {set base $previous_left}
+            right {set base $previous_right}
+            default {set base [lindex $lefts $anchor]}
+        }
+        set origin [list [okaweave::draw::on_grid [expr {$base + $offset - $left}]] \
+            [okaweave::draw::on_grid [expr {1.0 + $height - $bottom}]]]
+        dict set mim origin $origin
+        box values 0 0 0 0
+        getcell [dict get $mim cell] child 0 0 parent [lindex $origin 0]um [lindex $origin 1]um
+        foreach exit [exits $mim] {
+            lappend drops $exit
+        }
+        set previous_left [expr {[lindex $origin 0] + $left}]
+        set previous_right [expr {[lindex $origin 0] + $right}]
+        set block_right [expr {max($block_right, [lindex $origin 0] + $right)}]
+    }
+
+    # nets that reach more than one column, a plate or the block's edge
+    set reach [dict create]
+    set spans [dict create]
+    foreach column $buses {
+        dict for {net line} [dict get $column lines] {
+            dict incr reach $net
+            dict lappend spans $net $line
+        }
+    }
+    foreach drop $drops {
+        dict incr reach [lindex $drop 0] 2
+        dict lappend spans [lindex $drop 0] [lindex $drop 2]
     }
     set global {}
     dict for {net count} $reach {
         if {$count > 1 || $net in $ports} {
             lappend global $net
+            if {$net in $outputs} {
+                dict lappend spans $net $block_right
+            } elseif {$net in $ports} {
+                dict lappend spans $net -2.0
+            }
         }
     }
-    set global [lsort $global]
+
+    # share tracks between nets whose spans leave 1 um between them
+    set order [lsort -command [list apply {{spans a b} {
+        expr {[tcl::mathfunc::min {*}[dict get $spans $a]] < [tcl::mathfunc::min {*}[dict get $spans $b]] ? -1 : 1}
+    }} $spans] $global]
+    set ends {}
     set tracks [dict create]
-    foreach net $global index [lsearch -all $global *] {
-        dict set tracks $net [okaweave::draw::on_grid [expr {-2.0 - $index * $level_pitch}]]
+    foreach net $order {
+        set from [tcl::mathfunc::min {*}[dict get $spans $net]]
+        set to [tcl::mathfunc::max {*}[dict get $spans $net]]
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $from - 1.0} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $to
+        } else {
+            lset ends $index $to
+        }
+        dict set tracks $net [okaweave::draw::on_grid [expr {-3.0 - $index * $track_pitch}]]
+        if {[info exists ::env(OKAWEAVE_LAYOUT_DEBUG)]} { puts "track $net $index [format %.2f $from] [format %.2f $to]" }
     }
 
     # route each column to its bus
-    set spans [dict create]
-    foreach bus $buses {
-        set lines [dict get $bus lines]
-        set bus_left [dict get $bus bus_left]
+    foreach column $buses {
+        set lines [dict get $column lines]
+        set bus_left [dict get $column bus_left]
         set ends [dict create]
-        foreach exit [dict get $bus exits] {
+        foreach exit [dict get $column exits] {
             lassign $exit net direction ex ey kind level
             set line [dict get $lines $net]
             if {$direction eq "right"} {
@@ -373,32 +459,54 @@ proc okaweave::fbdda::layout::build {columns} {
         # run each line over its ends, down to the channel for a global net
         dict for {net line} $lines {
             set levels [dict get $ends $net]
+            set low [tcl::mathfunc::min {*}$levels]
+            set high [tcl::mathfunc::max {*}$levels]
             if {[dict exists $tracks $net]} {
                 set track [dict get $tracks $net]
-                lappend levels $track
                 okaweave::draw::via $line $track metal1 metal2
-                dict lappend spans $net $line
+                set low [expr {min($low, $track)}]
             }
-            okaweave::draw::strap metal1 $wire $line [tcl::mathfunc::min {*}$levels] $line [tcl::mathfunc::max {*}$levels]
-            okaweave::draw::rect metal1 [expr {$line - $wire / 2.0}] [tcl::mathfunc::min {*}$levels] \
-                [expr {$line + $wire / 2.0}] [expr {[tcl::mathfunc::min {*}$levels] + $wire}]
+
+            # cross each ring side that the line spans on metal2
+            set pieces [list $low]
+            if {[dict exists $column bands]} {
+                foreach band [dict get $column bands] {
+                    lassign $band below above
+                    if {$low < $below && $high > $above} {
+                        okaweave::draw::via $line $below metal1 metal2
+                        okaweave::draw::strap metal2 $wire $line $below $line $above
+                        okaweave::draw::via $line $above metal1 metal2
+                        lappend pieces $below $above
+                    }
+                }
+            }
+            lappend pieces $high
+            foreach {from to} [lsort -real $pieces] {
+                okaweave::draw::strap metal1 $wire $line $from $line $to
+            }
         }
     }
 
-    # channel tracks, ports run out to the block's edge
-    set port_index 0
+    # drop each plate past the cells beneath to its track
+    foreach drop $drops {
+        lassign $drop net direction ex ey kind tab
+        set level -1.2
+        if {$tab ne ""} {
+            okaweave::draw::strap metal3 0.5 $ex $ey $tab $ey
+        }
+        set width [expr {$kind in {metal3 metal4} ? 0.5 : $wire}]
+        okaweave::draw::strap $kind $width $ex $ey $ex $level
+        stack $ex $level metal1 $kind
+        set track [dict get $tracks $net]
+        okaweave::draw::strap metal1 $wire $ex $level $ex $track
+        okaweave::draw::via $ex $track metal1 metal2
+    }
+
+    # channel tracks, ports labelled at the block's edge
     foreach net $global {
         set track [dict get $tracks $net]
-        set xs [dict get $spans $net]
-        set left [tcl::mathfunc::min {*}$xs]
-        set right [tcl::mathfunc::max {*}$xs]
-        if {$net in $ports} {
-            if {$net in $outputs} {
-                set right $block_right
-            } else {
-                set left -2.0
-            }
-        }
+        set left [tcl::mathfunc::min {*}[dict get $spans $net]]
+        set right [tcl::mathfunc::max {*}[dict get $spans $net]]
         okaweave::draw::strap metal2 $wire $left $track $right $track
         if {$net in $ports} {
             set end [expr {$net in $outputs ? $right - 0.5 : $left + 0.5}]
@@ -410,12 +518,12 @@ proc okaweave::fbdda::layout::build {columns} {
 
     # name every inner net on its first bus line
     set named {}
-    foreach bus $buses {
-        dict for {net line} [dict get $bus lines] {
+    foreach column $buses {
+        dict for {net line} [dict get $column lines] {
             if {$net in $ports || $net in $named} {
                 continue
             }
-            set levels [lsort -real [lmap exit [dict get $bus exits] {
+            set levels [lsort -real [lmap exit [dict get $column exits] {
                 expr {[lindex $exit 0] eq $net ? ([lindex $exit 1] eq "right" ? [lindex $exit 3] : [lindex $exit 5]) : 1e9}
             }]]
             set y [lindex $levels 0]
@@ -442,12 +550,12 @@ proc okaweave::fbdda::layout::draw {} {
     # nfet groups on VSS
     lassign [role bias_n] - tail_w tail_l
     set tails [library fbdda_tails [list pair_centroid -w $tail_w -l $tail_l \
-        -fingers [expr {2 * [units MT]}] -ratio [expr {2 * [units MT]}]] {D1 TP D2 TN G1 IBIAS G2 IBIAS S VSS B VSS}]
+        -fingers [units MT] -ratio [expr {2 * [units MT]}]] {D1 TP D2 TN G1 IBIAS G2 IBIAS S VSS B VSS}]
     dict set tails kind rows
     set bias [group fbdda_bias bias_n {
         A {MB IBIAS IBIAS} B {MR PREF IBIAS} C {MSP PB IBIAS} D {MRL RL IBIAS}
         E {MS Y1 IBIAS} F {MS Y2 IBIAS} G {MCT CT IBIAS}
-    } VSS 1]
+    } VSS 2]
     set cmfb [group fbdda_cmfb cmfb_n {A {MC1-MC2 CG VS} B {MC1-MC2 CR VCM}} CT 1]
     set cascode [group fbdda_cascode input {A {MRC PL VCM}} RL 1]
     set float_na [group fbdda_float_na float_n {A {MFN X1 NB}} Y1 1]
@@ -480,23 +588,38 @@ proc okaweave::fbdda::layout::draw {} {
     foreach name {rc_a rc_b rcm} {
         dict set $name kind res
     }
-    set cc_call [concat mim_array [dict get $cells cc mim] -dummies 0]
-    set ccm_call [concat mim_array [dict get $cells ccm mim] -dummies 0]
-    set cc_a [library fbdda_cc_a $cc_call {TOP ZA BOT VOP B VSS}]
-    set cc_b [library fbdda_cc_b $cc_call {TOP ZB BOT VON B VSS}]
-    set ccm_a [library fbdda_ccm_a $ccm_call {TOP VS BOT VOP B VSS}]
-    set ccm_b [library fbdda_ccm_b $ccm_call {TOP VS BOT VON B VSS}]
+    set cc_call [concat mim_array [dict get $cells cc mim] -dummies 0 -ring 0]
+    set ccm_call [concat mim_array [dict get $cells ccm mim] -dummies 0 -ring 0]
+    set cc_a [library fbdda_cc_a $cc_call {TOP ZA BOT VOP}]
+    set cc_b [library fbdda_cc_b $cc_call {TOP ZB BOT VON}]
+    set ccm_a [library fbdda_ccm_a $ccm_call {TOP VS BOT VOP}]
+    set ccm_b [library fbdda_ccm_b $ccm_call {TOP VS BOT VON}]
     foreach name {cc_a cc_b ccm_a ccm_b} {
         dict set $name kind mim
     }
 
-    # floor plan
+    # Rc keeps out from under the Miller capacitors.
+    foreach name {rc_a rc_b} {
+        dict set $name floor 64.0
+    }
+
+    # floor plan, inputs on the left and outputs on the right
     load fbdda -silent
-    build [list \
-        [list $input_p $input_n $tails $bias $cmfb $cascode $float_na $float_nb $string_n $output_n] \
-        [list $loads $load_reference $load_cmfb $output_p $float_pa $float_pb $string_p $cascode_p $reference] \
-        [list $rc_a $rc_b $rcm] \
-        [list $cc_a $cc_b $ccm_a $ccm_b]]
+    set columns [list \
+        [list $input_p $input_n $reference $cascode] \
+        [list $tails $bias $output_n] \
+        [list $loads $load_cmfb $output_p] \
+        [list $float_pa $float_pb $string_p $cascode_p $cmfb $rc_a] \
+        [list $float_na $float_nb $string_n $load_reference $rcm $rc_b]]
+    set overlays [list [list $cc_a 1 2.5 0] [list $ccm_b right 1.5 76] \
+        [list $ccm_a left 2.0 62.5] [list $cc_b left 2.0 0]]
+    if {[info exists ::env(OKAWEAVE_PLAN)]} {
+        set columns [subst $::env(OKAWEAVE_PLAN)]
+    }
+    if {[info exists ::env(OKAWEAVE_OVERLAYS)]} {
+        set overlays [subst $::env(OKAWEAVE_OVERLAYS)]
+    }
+    build $columns $overlays
     save fbdda
 }
 

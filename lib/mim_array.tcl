@@ -2,8 +2,9 @@
 
 # draw a grid of MIM units into the edit cell
 # -fingers counts the active units of a row, -rows the active rows, -ratio
-# the units of B (0 for one capacitor), and -dummies 1 puts a ring of
-# dummy units round them (0 for none).
+# the units of B (0 for one capacitor), -dummies 1 puts a ring of
+# dummy units round them (0 for none), and -ring 1 a substrate guard ring
+# round the whole array (0 for none).
 proc okaweave::mim_array {args} {
     set options [okaweave::draw::mim_options mim_array $args]
     dict with options {}
@@ -12,10 +13,13 @@ proc okaweave::mim_array {args} {
     set unit [okaweave::draw::mim_unit ${cell}_unit $w $l]
     if {$ratio == 0} {
         set nets {A TOP}
-        set ports {TOP BOT B}
+        set ports {TOP BOT}
     } else {
         set nets {A TOPA B TOPB}
-        set ports {TOPA TOPB BOT B}
+        set ports {TOPA TOPB BOT}
+    }
+    if {$ring} {
+        lappend ports B
     }
 
     # pitch and channel shared with other drawings of the array
@@ -118,15 +122,20 @@ proc okaweave::mim_array {args} {
     # label the bottom plates along the lowest row
     okaweave::draw::pin BOT metal3 [expr {[lsearch $ports BOT] + 1}] 0 0 $width 0.5
 
-    # draw the substrate ring
-    set ring [okaweave::draw::mim_ring $clearance]
-    lassign [dict get $ring centre] - ring_bottom
-    set half [expr {[dict get $ring metal_width] / 2.0}]
-    okaweave::draw::pin B metal1 [llength $ports] 0 [expr {$ring_bottom - $half}] $width [expr {$ring_bottom + $half}]
-
+    # list what was drawn
     set active [expr {$rows * $fingers}]
-    return [dict create cell $cell ports $ports devices $devices \
-        device_area_um2 [expr {$active * $w * $l}] pattern $pattern ring $ring]
+    set layout [dict create cell $cell ports $ports devices $devices \
+        device_area_um2 [expr {$active * $w * $l}] pattern $pattern]
+
+    # draw any substrate ring
+    if {$ring} {
+        set outline [okaweave::draw::mim_ring $clearance]
+        lassign [dict get $outline centre] - ring_bottom
+        set half [expr {[dict get $outline metal_width] / 2.0}]
+        okaweave::draw::pin B metal1 [llength $ports] 0 [expr {$ring_bottom - $half}] $width [expr {$ring_bottom + $half}]
+        dict set layout ring $outline
+    }
+    return $layout
 }
 
 # write the subcircuit of a drawn MIM array

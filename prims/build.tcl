@@ -20,7 +20,9 @@ foreach folder {mag gds spice prims} {
     file mkdir [file join $root build $folder]
 }
 cd [file join $root build mag]
-foreach stale [glob -nocomplain ${cell}.mag ${cell}_*.mag] {
+# Only the generators' own subcells go, so that building mim_array_cc
+# leaves mim_array_cc_bare alone.
+foreach stale [glob -nocomplain ${cell}.mag ${cell}_row.mag ${cell}_unit.mag ${cell}_segment.mag] {
     file delete $stale
 }
 load $cell -silent

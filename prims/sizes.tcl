@@ -11,6 +11,8 @@
 # in an n-well tied to its source.
 # The MIM cells _cc and _ccm are the FBDDA's Miller and CMFB capacitors,
 # drawn without dummy units, because they need no matching to each other.
+# The _bare cells are the same capacitors without the substrate ring, for
+# the FBDDA block, which lays them over its own circuits and their taps.
 set okaweave::sizes {
     pair_interdigitated_small  {pair_interdigitated -w 2 -l 0.5 -fingers 4 -ratio 2}
     pair_interdigitated_medium {pair_interdigitated -w 5 -l 1 -fingers 8 -ratio 4}
@@ -46,6 +48,8 @@ set okaweave::sizes {
     mim_array_large            {mim_array -w 6 -l 6 -fingers 6 -rows 6 -ratio 12}
     mim_array_cc               {mim_array -w 28.5 -l 28.5 -fingers 2 -rows 2 -dummies 0}
     mim_array_ccm              {mim_array -w 10 -l 10 -fingers 1 -rows 1 -dummies 0}
+    mim_array_cc_bare          {mim_array -w 28.5 -l 28.5 -fingers 2 -rows 2 -dummies 0 -ring 0}
+    mim_array_ccm_bare         {mim_array -w 10 -l 10 -fingers 1 -rows 1 -dummies 0 -ring 0}
     res_array_small            {res_array -w 1.41 -l 5 -fingers 4}
     res_array_medium           {res_array -w 0.69 -l 10 -fingers 8 -ratio 2}
     res_array_large            {res_array -w 0.35 -l 20 -fingers 16 -ratio 8}

@@ -101,7 +101,7 @@ foreach {case arguments expected} {
     ratio_all_rows  {-rows 3 -ratio 6}   {*-ratio 6 must leave A at least one of the 6 active units*}
     value_missing   {-w 5 -l}            {*missing value for -l*}
     value_skipped   {-rows -w 5}         {*missing value for -rows*}
-    option_unknown  {-ring 1}            {*unknown option -ring*}
+    option_unknown  {-width 5}           {*unknown option -width*}
     kit_unknown     {-kit nokit}         {*kit nokit is not supported*}
     kit_unknown_bare {-dummies 0 -kit nokit} {*kit nokit is not supported*}
     dummies_above   {-dummies 2}         {*-dummies must be 1 for a ring of dummy units or 0 for none, got '2'*}
@@ -114,6 +114,15 @@ foreach {case arguments expected} {
     w_above_kit_bare {-w 30.01 -dummies 0} {*-w 30.01 um is above the kit maximum 30*}
     rows_zero_bare  {-rows 0 -dummies 0} {*-rows must be a whole number of at least 1, got '0'*}
     ratio_all_bare  {-ratio 4 -dummies 0} {*-ratio 4 must leave A at least one of the 4 active units*}
+    ring_above      {-ring 2}            {*-ring must be 1 for a substrate guard ring or 0 for none, got '2'*}
+    ring_negative   {-ring -1}           {*-ring must be 1 for a substrate guard ring or 0 for none, got '-1'*}
+    ring_garbled    {-ring abc}          {*-ring must be 1 for a substrate guard ring or 0 for none, got 'abc'*}
+    ring_empty      {-ring {}}           {*-ring must be 1 for a substrate guard ring or 0 for none, got ''*}
+    ring_missing    {-w 5 -ring}         {*missing value for -ring*}
+    ring_bare_above {-dummies 0 -ring 2} {*-ring must be 1 for a substrate guard ring or 0 for none, got '2'*}
+    kit_unknown_ringless {-ring 0 -kit nokit} {*kit nokit is not supported*}
+    w_below_kit_ringless {-w 1.99 -ring 0} {*-w 1.99 um is below the kit minimum 2*}
+    ratio_all_ringless {-ratio 4 -dummies 0 -ring 0} {*-ratio 4 must leave A at least one of the 4 active units*}
 } {
     test mim_array-$case "mim_array $arguments stops before drawing" -body {
         set before [glob -nocomplain *]
@@ -152,11 +161,57 @@ foreach {case arguments units} {
     bare_single_row     {-w 2 -l 2 -fingers 4 -rows 1 -ratio 2 -dummies 0}  4
     bare_single_column  {-w 2 -l 2 -fingers 1 -rows 4 -ratio 2 -dummies 0}  4
     ringed_explicit     {-w 2 -l 2 -dummies 1}                   16
+    guarded_explicit    {-w 2 -l 2 -ring 1}                      16
+    ringless_smallest   {-w 2 -l 2 -ring 0}                      16
+    ringless_smallest_ratio {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -ring 0}  20
+    ringless_largest    {-w 30 -l 30 -fingers 1 -rows 1 -ring 0}  9
+    ringless_bare_smallest {-w 2 -l 2 -dummies 0 -ring 0}         4
+    ringless_bare_ratio {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -dummies 0 -ring 0}  6
+    ringless_bare_largest {-w 30 -l 30 -fingers 1 -rows 1 -dummies 0 -ring 0}  1
 } {
     test mim_array-$case "mim_array $arguments draws clean" -body {
         lassign [draw mim_array {*}$arguments] status layout
         list $status [llength [dict get $layout devices]] [drc_errors]
     } -result [list ok $units 0]
+}
+
+# layers of the loaded cell, from the given ones, that hold any paint
+# An empty selection still has a bounding box (0 0 1 1), so the check
+# asks what paint the selection holds.
+proc painted_layers {layers} {
+    select top cell
+    set bounds [box values]
+    set painted {}
+    foreach layer $layers {
+        box values {*}$bounds
+        select clear
+        select area $layer
+        if {[llength [lindex [what -list] 0]] > 0} {
+            lappend painted $layer
+        }
+    }
+    select clear
+    return $painted
+}
+
+# Without its guard ring an array has no substrate tap, no local
+# interconnect, no metal1 and no B. The ringed array is the control that
+# shows the check sees a tap where there is one.
+puts "mim_array: substrate ring left out"
+foreach {case arguments painted ports} {
+    ringed           {-w 2 -l 2}                              {ptap psd locali metal1} {TOP BOT B}
+    ringed_bare      {-w 2 -l 2 -dummies 0}                   {ptap psd locali metal1} {TOP BOT B}
+    ringless         {-w 2 -l 2 -ring 0}                      {} {TOP BOT}
+    ringless_bare    {-w 2 -l 2 -dummies 0 -ring 0}           {} {TOP BOT}
+    ringless_ratio   {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -ring 0}  {} {TOPA TOPB BOT}
+    ringless_largest {-w 30 -l 30 -fingers 1 -rows 1 -dummies 0 -ring 0}  {} {TOP BOT}
+} {
+    test substrate-$case "mim_array $arguments has the taps and ports of its ring" -body {
+        lassign [draw mim_array {*}$arguments] status layout
+        list $status [painted_layers {ptap psd locali metal1}] [dict get $layout ports] \
+            [expr {[dict exists $layout ring] ? "ring" : "none"}] \
+            [lindex [extracted_capacitors] 0]
+    } -result [list ok $painted $ports [expr {"B" in $ports ? "ring" : "none"}] $ports]
 }
 
 # Magic's extraction of a drawn array holds the active units, each on its
@@ -169,7 +224,15 @@ foreach {case arguments active dummies} {
     bare_ratio   {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -dummies 0}  6 0
     bare_rows    {-w 2 -l 2 -fingers 2 -rows 3 -ratio 2 -dummies 0}  6 0
     ringed       {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3}      6 14
+    ringless     {-w 2 -l 2 -ring 0}                          4 12
+    ringless_ratio {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -ring 0}  6 14
+    ringless_bare  {-w 10 -l 10 -fingers 1 -rows 1 -dummies 0 -ring 0}  1 0
+    ringless_bare_ratio {-w 2 -l 2 -fingers 3 -rows 2 -ratio 3 -dummies 0 -ring 0}  6 0
 } {
+    set ports [expr {[string match *-ratio* $arguments] ? {TOPA TOPB BOT} : {TOP BOT}}]
+    if {![string match {*-ring 0*} $arguments]} {
+        lappend ports B
+    }
     test extract-$case "mim_array $arguments extracts $active active units and $dummies dummies" -body {
         lassign [draw mim_array {*}$arguments] status layout
         lassign [extracted_capacitors] ports extracted
@@ -178,7 +241,7 @@ foreach {case arguments active dummies} {
         list $status $ports [expr {[llength $extracted] - [llength $tied]}] [llength $tied] \
             [expr {[list $ports $extracted] eq [written_capacitors $layout]}] \
             [expr {$ports eq [dict get $layout ports]}] $tops
-    } -result [list ok [expr {[string match *-ratio* $arguments] ? {TOPA TOPB BOT B} : {TOP BOT B}}] \
+    } -result [list ok $ports \
         $active $dummies 1 1 \
         [lsort [concat [expr {[string match *-ratio* $arguments] ? {TOPA TOPB} : {TOP}}] \
             [expr {$dummies > 0 ? {BOT} : {}}]]]]
@@ -268,12 +331,16 @@ foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
     set ring [expr {[dict exists $options -dummies] ? [dict get $options -dummies] : 1}]
     set dummies [expr {$ring ? ($rows + 2) * ($fingers + 2) - $active : 0}]
     set tied_nets [expr {$ring ? {{BOT BOT}} : {}}]
+    set guard [expr {[dict exists $options -ring] ? [dict get $options -ring] : 1}]
     if {$ratio == 0} {
-        set ports {TOP BOT B}
+        set ports {TOP BOT}
         set tops [list TOP $active]
     } else {
-        set ports {TOPA TOPB BOT B}
+        set ports {TOPA TOPB BOT}
         set tops [list TOPA [expr {$active - $ratio}] TOPB $ratio]
+    }
+    if {$guard} {
+        lappend ports B
     }
     puts "mim_array: $cell"
 

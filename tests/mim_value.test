@@ -90,13 +90,16 @@ proc swapped {text} {
 
 # ports of an array, then the active units behind each plate port
 # BOT sees every active unit and no dummy, whose plates are both on it.
+# An array drawn with -ring 0 has no B.
 proc plates {options} {
     set active [expr {[dict get $options -rows] * [dict get $options -fingers]}]
     set ratio [expr {[dict exists $options -ratio] ? [dict get $options -ratio] : 0}]
+    set ring [expr {[dict exists $options -ring] ? [dict get $options -ring] : 1}]
+    set guard [expr {$ring ? {B} : {}}]
     if {$ratio == 0} {
-        return [list {TOP BOT B} [list TOP $active BOT $active]]
+        return [list [list TOP BOT {*}$guard] [list TOP $active BOT $active]]
     }
-    return [list {TOPA TOPB BOT B} [list TOPA [expr {$active - $ratio}] TOPB $ratio BOT $active]]
+    return [list [list TOPA TOPB BOT {*}$guard] [list TOPA [expr {$active - $ratio}] TOPB $ratio BOT $active]]
 }
 
 # Measure every plate port of every built array and the planted arrays in

@@ -4,7 +4,7 @@
 proc okaweave::draw::mim_options {generator arguments} {
     set model sky130_fd_pr__cap_mim_m3_1
     set options [arguments $generator \
-        [dict create w 5 l 5 fingers 2 rows 2 ratio 0 dummies 1 kit $okaweave::kit] $arguments]
+        [dict create w 5 l 5 fingers 2 rows 2 ratio 0 dummies 1 ring 1 kit $okaweave::kit] $arguments]
     kit_check $generator ::sky130::${model}_defaults $options
     set kit_defaults [::sky130::${model}_defaults]
 
@@ -40,6 +40,12 @@ proc okaweave::draw::mim_options {generator arguments} {
     set dummies [dict get $options dummies]
     if {$dummies ni {0 1}} {
         error "$generator: -dummies must be 1 for a ring of dummy units or 0 for none, got '$dummies'"
+    }
+
+    # substrate ring
+    set ring [dict get $options ring]
+    if {$ring ni {0 1}} {
+        error "$generator: -ring must be 1 for a substrate guard ring or 0 for none, got '$ring'"
     }
     return $options
 }

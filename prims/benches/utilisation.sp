@@ -41,6 +41,8 @@ Xmim_medium vdd vdd 0 0 mim_array_medium
 Xmim_large vdd vdd 0 0 mim_array_large
 Xmim_cc vdd 0 0 mim_array_cc
 Xmim_ccm vdd 0 0 mim_array_ccm
+Xmim_cc_bare vdd 0 mim_array_cc_bare
+Xmim_ccm_bare vdd 0 mim_array_ccm_bare
 Xres_small vdd 0 0 res_array_small
 Xres_medium vdd 0 tap_res_medium 0 res_array_medium
 Xres_large vdd 0 tap_res_large 0 res_array_large

@@ -218,10 +218,11 @@ its metal1, for a generator that places a ring around its own drawing.
 
 `mim_array` draws a grid of sky130_fd_pr__cap_mim_m3_1 units inside a ring
 of dummy units of the same size, all drawn by the kit's generator, and
-puts a p-tap guard ring around the whole array. The bottom plate is metal3
-and the top plate is the capm layer, reached from metal4. The units of a
-row abut, so their bottom plates form one metal3 band, and the bands are
-joined across the channels between the rows. With `-ratio 0` every active
+puts a p-tap guard ring around the whole array unless you give
+`-ring 0`. The bottom plate is metal3 and the top plate is the capm
+layer, reached from metal4. The units of a row abut, so their bottom
+plates form one metal3 band, and the bands are joined across the
+channels between the rows. With `-ratio 0` every active
 unit belongs to one capacitor. With `-ratio N`, N units form capacitor B
 and the rest capacitor A, and both share the bottom plate, as a Miller
 capacitor and a CMFB capacitor on one output node do.
@@ -239,6 +240,11 @@ bottom plate lies nearest the substrate and carries nearly all of the
 array's substrate capacitance, so connect it to the node that can drive
 it, such as the amplifier output for a Miller capacitor.
 
+With `-ring 0` the p-tap guard ring and its port B are left out, and
+nothing of the array is drawn below metal3. Use it for an array that you
+lay over circuits with their own substrate taps, where a ring under the
+array would cut every wire leaving those circuits on li, metal1 or metal2.
+
 | option | meaning | default |
 |---|---|---|
 | `-w`, `-l` | unit width and length in um, on the 0.01 um grid, from 2 to 30 um | 5 |
@@ -246,6 +252,7 @@ it, such as the amplifier output for a Miller capacitor.
 | `-rows` | active rows | 2 |
 | `-ratio` | units of B, from 0 for one capacitor up to one less than the active units | 0 |
 | `-dummies` | 1 for a ring of dummy units all round, 0 for none | 1 |
+| `-ring` | 1 for a p-tap guard ring round the whole array, 0 for none | 1 |
 | `-kit` | process kit | sky130A |
 
 A bad option stops the generator with an error before anything is drawn.
@@ -264,7 +271,7 @@ rows read A A B A, A A B A, A B A A, A B A A from the bottom.
 | TOP | top plates, with `-ratio 0` |
 | TOPA, TOPB | top plates of A and B, with `-ratio N` |
 | BOT | shared bottom plate, also both plates of every dummy |
-| B | substrate guard ring |
+| B | substrate guard ring, with `-ring 1` only |
 
 The hand value of n units is n (carea w l + 2 cperi (w + l)), with the
 kit's carea of 2 fF/um2 and cperi of 0.19 fF/um. The combined SPICE
@@ -402,6 +409,10 @@ locked pairs' rows, and their utilisation rows stand in
 capacitors, drawn with `-dummies 0`. They have no rows in the limits, so
 their utilisation rows stand in `signoff/prims.toml`, printed but not
 bound.
+`mim_array_cc_bare` and `mim_array_ccm_bare` are the same two capacitors
+drawn with `-ring 0`, for the FBDDA block, which lays them over its own
+circuits. Their utilisation rows stand in `signoff/prims.toml` in the same
+way.
 The MIM arrays span the range of a Miller capacitor, from 215 fF in the
 small array to 2.76 pF in the large one, and the medium and large arrays
 split it 3:1 and 2:1 between A and B.
@@ -442,6 +453,8 @@ split it 3:1 and 2:1 between A and B.
 | mim_array_large | 6 x 6 units of 6 x 6, 24 in A and 12 in B | 5141.78 | 25.21 | |
 | mim_array_cc | 2 x 2 units of 28.5 x 28.5, one capacitor, no dummies | 4022.63 | 80.77 | |
 | mim_array_ccm | 1 unit of 10 x 10, no dummies | 209.39 | 47.76 | |
+| mim_array_cc_bare | 2 x 2 units of 28.5 x 28.5, one capacitor, no dummies, no guard ring | 3764.31 | 86.31 | |
+| mim_array_ccm_bare | 1 unit of 10 x 10, no dummies, no guard ring | 153.64 | 65.09 | |
 | res_array_small | 4 segments of 1.41/5 in series | 144.24 | 19.55 | |
 | res_array_medium | 8 segments of 0.69/10, TAP after 2 | 214.52 | 25.73 | |
 | res_array_large | 16 segments of 0.35/20, TAP after 8 | 431.87 | 25.93 | |
@@ -465,6 +478,8 @@ routing, because the spines and the taps take more area than the gates.
 The rows of mim_array_cc and mim_array_ccm in this table and the next
 come from two runs on 2026-12-24 of copies of that configuration, one
 with drc, lvs and pex on the MIM arrays alone and one with the spec group.
+The rows of mim_array_cc_bare and mim_array_ccm_bare come from a whole
+run of `signoff run signoff/prims.toml` on 2026-12-24.
 
 Extraction adds wiring capacitance to every MIM array. The table sums
 the wiring capacitors in the netlists that the same run extracted
@@ -550,7 +565,7 @@ from elsewhere in `tests/fixtures/`.
 | `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
-| `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, `-dummies` of 2, -1, 0.5, `abc` and empty, the kit name `nokit`, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio and with and without dummies, Magic's extraction of drawn arrays with and without dummies and of every built array against its subcircuit (active units, dummies and ports), a netlist that is missing, of another cell or cut short, which must fail, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size |
+| `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, `-dummies` of 2, -1, 0.5, `abc` and empty, `-ring` of 2, -1, `abc`, empty and missing, the kit name `nokit` with and without the ring, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio, with and without dummies and with and without the guard ring, no p-tap, li, metal1 or port B without the ring (and all of them with it), Magic's extraction of drawn arrays with and without dummies and the guard ring and of every built array against its subcircuit (active units, dummies and ports), a netlist that is missing, of another cell or cut short, which must fail, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size |
 | `mim_value.test` | each built array's capacitance at every top plate and at BOT from ngspice `.ac` at 1 MHz, within 2 % of the hand value, an array with every unit written twice, one with a unit's bottom plate on B, a ratioed array with TOPA and BOT swapped, both edges of the band, missing or garbled netlists and missing kit figures |
 | `res_array.magic.test` | option checks just past each limit for the resistor array, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the narrowest and widest width, the shortest L, one segment and a tap at each end of its range drawn clean, the drawn body at three values of L, the netlist against the drawn dict for every size, and every built array extracted by Magic and followed from P to N |
 | `res_value.test` | each built array's resistance from ngspice `.op` at tt, from P to N and from P to TAP, within 1% of the hand value, both edges of the band, planted netlists with a segment missing, added or dropped, and missing or garbled netlists |
