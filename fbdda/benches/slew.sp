@@ -20,6 +20,30 @@ Cwx2 xdut.x2 0 {node_wiring}
 * first stage 0.5 V below VDD, the middle of its corner range
 .nodeset v(xdut.x1)={vdd - 0.5} v(xdut.x2)={vdd - 0.5}
 
+* shadow output devices
+* Each shadow is one finger of an output device, a kit device of its
+* flavour, W and L whose terminals sit on voltage-controlled copies of
+* the device's nets. The copies draw nothing from the amplifier, and
+* the shadows keep their names in an extracted netlist, which renumbers
+* the amplifier's devices, so the drive currents are read from them.
+* Under mismatch a shadow draws its own offset, so it reads a typical
+* finger at the amplifier's voltages.
+Ecopy_vdd copy_vdd 0 vdd 0 1
+Ecopy_vop copy_vop 0 vop 0 1
+Ecopy_von copy_von 0 von 0 1
+Ecopy_x1 copy_x1 0 xdut.x1 0 1
+Ecopy_x2 copy_x2 0 xdut.x2 0 1
+Ecopy_y1 copy_y1 0 xdut.y1 0 1
+Ecopy_y2 copy_y2 0 xdut.y2 0 1
+Xshadow_m9a copy_vop copy_x1 copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6
++ nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+Xshadow_m9b copy_von copy_x2 copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6
++ nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+Xshadow_m10a copy_vop copy_y1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
++ nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+Xshadow_m10b copy_von copy_y2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
++ nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+
 .tran 1n 10u 0 2n
 .control
 * hold the DC point at VCM
@@ -32,17 +56,17 @@ if abs(cm_offset_mv) > 50
   quit 1
 end
 
-* one finger of each output device, for their drive against standby
+* one shadow finger of each output device, for their drive against standby
 save v(vop) v(von) v(diff)
-+ @m.xdut.xm9a_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm9b_1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xm10a_1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm10b_1.msky130_fd_pr__nfet_01v8[id]
++ @m.xshadow_m9a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xshadow_m9b.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xshadow_m10a.msky130_fd_pr__nfet_01v8[id] @m.xshadow_m10b.msky130_fd_pr__nfet_01v8[id]
 run
 let output = v(vop) - v(von)
 let input = v(diff)
-let m9a = @m.xdut.xm9a_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let m9b = @m.xdut.xm9b_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let m10a = @m.xdut.xm10a_1.msky130_fd_pr__nfet_01v8[id]
-let m10b = @m.xdut.xm10b_1.msky130_fd_pr__nfet_01v8[id]
+let m9a = @m.xshadow_m9a.msky130_fd_pr__pfet_01v8_lvt[id]
+let m9b = @m.xshadow_m9b.msky130_fd_pr__pfet_01v8_lvt[id]
+let m10a = @m.xshadow_m10a.msky130_fd_pr__nfet_01v8[id]
+let m10b = @m.xshadow_m10b.msky130_fd_pr__nfet_01v8[id]
 set numdgt=12
 set wr_vecnames
 set wr_singlescale

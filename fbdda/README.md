@@ -123,9 +123,23 @@ sits more than 50 mV away the bench prints the reason and exits with
 status 1, so every row that reads it fails. `range` applies the check
 over its whole sweep. `op` counts the values that it reads and withholds
 `sat_margin_mv` when a device or net is missing. It takes every VDS from
-net voltages, but VDSAT and the output currents still come from devices
-by name, so on an extracted netlist its run will fail until the bench
-is split (`okaweave:fbdda:op_extracted`).
+net voltages.
+
+An extracted netlist renumbers the devices and keeps only the net names,
+so `op` and `slew` read no device of the amplifier. Each holds shadow
+devices of its own, one finger of each group that it measures: a kit
+device of the group's flavour, W and L whose drain, gate, source and
+body sit on voltage-controlled copies of the group's nets. The copies
+draw no current from the amplifier. VDSAT and the drain currents come
+from the shadows, and an output device's current is its shadow's times
+its 10 fingers. The copies need X1, X2, TP, TN, Y1, Y2, NB, PB, CT, CG,
+CR, VS and PL labelled in the layout's top cell. Without one of them the
+DC point fails, and so does the run. The shadows' sizes are typed into
+the decks, and `tests/fbdda_op.test` holds their readings against the
+devices by name on the built netlist. Under mismatch each shadow draws
+its own offset, so `op` then reads a typical finger at the amplifier's
+voltages, and `i9a_ua` no longer equals `i10a_ua`. No row samples `op`
+or `slew`.
 
 The Fig. 4(a) copies in `thd` and `fig4` take both inputs of pair n from
 the outputs, so that wiring has a second DC solution with both outputs
@@ -140,7 +154,7 @@ pair keeps one input at the signal.
 
 | bench | configuration | prints |
 |---|---|---|
-| `op` | Fig. 4(c) unity buffer at VCM | `idd_ua` (VDD current, IBIAS included), the current of each output device summed over its fingers, and `sat_margin_mv`, the least VDS less BSIM's VDSAT of the input pairs, the tails, both load parts, the output devices, the floating pairs and their sinks, the CMFB pair and its tail MCT |
+| `op` | Fig. 4(c) unity buffer at VCM | `idd_ua` (VDD current, IBIAS included), the current of each output device (its shadow's times its fingers), and `sat_margin_mv`, the least VDS less BSIM's VDSAT of the input pairs, the tails, both load parts, the output devices, the floating pairs and their sinks, the CMFB pair and its tail MCT |
 | `openloop` | open loop, the DC point held by 1 Gohm and 1 F from each output to its feedback input | `gain_db` at 1 Hz, `ugf_mhz`, and `open_pm_deg`, the open-loop phase margin |
 | `loop` | Fig. 4(c) unity buffer with probes in both feedback wires | `pm_deg`, `cm_pm_deg` and the two crossover frequencies, computed by `loop.tcl` |
 | `offset` | Fig. 4(c) unity buffer, inputs at VCM | `vos_mv`, the differential output, and `cm_error_mv` |
@@ -182,10 +196,8 @@ read below -190 dB. One-off runs of the tt deck with a time-step
 ceiling 4 times finer, and with `reltol=1e-7`, gave the same 3rd
 harmonic (-67.9 dB) within 0.1 dB; those runs are not committed.
 
-Both outputs of `slew` and the device currents come from one finger of
-each output device, probed by name, so the bench needs the schematic.
-The devices of an extracted netlist are renumbered, and the bench will
-need another way to reach them once the layout exists.
+The device currents of `slew` come from the shadow finger of each output
+device, so the bench runs on an extracted netlist as well.
 
 ## Common-mode window
 
