@@ -26,7 +26,7 @@ CONFIGS := signoff/prims.toml signoff/fbdda.toml
 FBDDA_CORNERS := tt ss_cold_low ss_hot_low sf_cold_low ff_cold_high ff_hot_high fs_hot_high
 SIZING := fbdda/sizing
 
-.PHONY: all prims fbdda layout schematic check test signoff clean characterise sizing wl-study $(PRIMS)
+.PHONY: all prims fbdda layout picture schematic check test signoff clean characterise sizing wl-study $(PRIMS)
 .DELETE_ON_ERROR:
 
 all: prims fbdda
@@ -72,6 +72,11 @@ build/layout/fbdda.gds: fbdda/layout.tcl $(SIZING)/design.tcl $(LIBRARY)
 	@awk '/^layout: fbdda drawn/ { area = $$(NF - 1); \
 		printf "layout: %.0f um2 is %.0f %% of the %d um2 budget and %.0f %% of the %d um2 row\n", \
 			area, 100 * area / $(LAYOUT_BUDGET), $(LAYOUT_BUDGET), 100 * area / $(AREA_ROW), $(AREA_ROW) }' build/log/layout.log
+
+# picture of the built layout for the README, committed
+picture: build/layout/fbdda.gds fbdda/picture.py
+	$(PYTHON_EXE) fbdda/picture.py build/layout/fbdda.gds fbdda/layout.png \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # fbdda.sch is typed out from the hand sizing and committed; run this
 # after a change to design.tcl or schematic.tcl

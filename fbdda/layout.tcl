@@ -248,12 +248,13 @@ proc okaweave::fbdda::layout::stack {x y from to} {
 
 # stack one column's cells upward from a corner, each with room under it
 # for its downward wires; returns the column with its cells' exits
-# A cell that would reach into the keep-out band starts above it.
-proc okaweave::fbdda::layout::stack_column {cells sizes x y {keep_out {}}} {
+# A cell with a floor starts no lower than it.
+proc okaweave::fbdda::layout::stack_column {cells sizes x y} {
     variable cell_gap
     variable level_pitch
     set right $x
     set exits {}
+    set boxes {}
     foreach placed $cells {
         lassign [dict get $sizes [dict get $placed cell]] left bottom right_edge top
         set downs [expr {[dict get $placed kind] eq "rows" ? 0 : [llength [dict get $okaweave::draw::pins [dict get $placed cell]]]}]
@@ -261,14 +262,10 @@ proc okaweave::fbdda::layout::stack_column {cells sizes x y {keep_out {}}} {
         if {[dict exists $placed floor]} {
             set y [expr {max($y, [dict get $placed floor])}]
         }
-        if {$keep_out ne ""} {
-            lassign $keep_out low high
-            if {$y < $high && $y + $top - $bottom > $low} {
-                set y $high
-            }
-        }
         set origin [list [okaweave::draw::on_grid [expr {$x - $left}]] [okaweave::draw::on_grid [expr {$y - $bottom}]]]
         dict set placed origin $origin
+        lappend boxes [list [dict get $placed cell] [expr {$x}] [expr {$y}] \
+            [expr {$x + $right_edge - $left}] [expr {$y + $top - $bottom}]]
         box values 0 0 0 0
         getcell [dict get $placed cell] child 0 0 parent [lindex $origin 0]um [lindex $origin 1]um
         set level [expr {[lindex $origin 1] + $bottom - 1.0}]
@@ -282,7 +279,7 @@ proc okaweave::fbdda::layout::stack_column {cells sizes x y {keep_out {}}} {
         set y [expr {[lindex $origin 1] + $top + $cell_gap}]
         set right [expr {max($right, $x + $right_edge - $left)}]
     }
-    return [dict create exits $exits right $right top [expr {$y - $cell_gap}]]
+    return [dict create exits $exits right $right top [expr {$y - $cell_gap}] boxes $boxes]
 }
 
 # one bus line for each net of a column, from its right edge
@@ -350,6 +347,7 @@ proc okaweave::fbdda::layout::build {columns overlays} {
 
     # lay the arrays over the columns
     set drops {}
+    set arrays {}
     foreach overlay $overlays {
         lassign $overlay mim anchor offset height
         lassign [dict get $sizes [dict get $mim cell]] left bottom right top
@@ -368,6 +366,8 @@ proc okaweave::fbdda::layout::build {columns overlays} {
         }
         set previous_left [expr {[lindex $origin 0] + $left}]
         set previous_right [expr {[lindex $origin 0] + $right}]
+        lappend arrays [list [dict get $mim cell] $previous_left [expr {[lindex $origin 1] + $bottom}] \
+            $previous_right [expr {[lindex $origin 1] + $top}]]
         set block_right [expr {max($block_right, [lindex $origin 0] + $right)}]
     }
 
@@ -467,23 +467,7 @@ proc okaweave::fbdda::layout::build {columns overlays} {
                 set low [expr {min($low, $track)}]
             }
 
-            # cross each ring side that the line spans on metal2
-            set pieces [list $low]
-            if {[dict exists $column bands]} {
-                foreach band [dict get $column bands] {
-                    lassign $band below above
-                    if {$low < $below && $high > $above} {
-                        okaweave::draw::via $line $below metal1 metal2
-                        okaweave::draw::strap metal2 $wire $line $below $line $above
-                        okaweave::draw::via $line $above metal1 metal2
-                        lappend pieces $below $above
-                    }
-                }
-            }
-            lappend pieces $high
-            foreach {from to} [lsort -real $pieces] {
-                okaweave::draw::strap metal1 $wire $line $from $line $to
-            }
+            okaweave::draw::strap metal1 $wire $line $low $line $high
         }
     }
 
@@ -515,6 +499,29 @@ proc okaweave::fbdda::layout::build {columns overlays} {
             port make [expr {[lsearch $ports $net] + 1}]
         }
     }
+
+    # area table: each cell's box and the arrays over it
+    set table [list "| cell | box um | area um2 | under |" "|---|---|---|---|"]
+    foreach column $buses {
+        foreach box [dict get $column boxes] {
+            lassign $box cell x1 y1 x2 y2
+            set over {}
+            foreach array $arrays {
+                lassign $array name ax1 ay1 ax2 ay2
+                if {$ax1 < $x2 && $ax2 > $x1 && $ay1 < $y2 && $ay2 > $y1} {
+                    lappend over [string map {fbdda_ ""} $name]
+                }
+            }
+            lappend table [format "| %s | %.2f x %.2f | %.0f | %s |" [string map {fbdda_ ""} $cell] \
+                [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}] [join $over {, }]]
+        }
+    }
+    foreach array $arrays {
+        lassign $array name x1 y1 x2 y2
+        lappend table [format "| %s | %.2f x %.2f | %.0f | (laid over the cells) |" [string map {fbdda_ ""} $name] \
+            [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    }
+    variable area_table $table
 
     # name every inner net on its first bus line
     set named {}
@@ -639,5 +646,11 @@ select top cell
 set area [lmap value [select bbox] {expr {$value * 0.005}}]
 gds write [file join $output fbdda.gds]
 lassign $area left bottom right top
+set channel [open [file join $output area.md] w]
+puts $channel "Written by fbdda/layout.tcl (make layout)."
+puts $channel ""
+puts $channel [join $okaweave::fbdda::layout::area_table \n]
+puts $channel [format "| fbdda | %.2f x %.2f | %.0f | |" [expr {$right - $left}] [expr {$top - $bottom}] [expr {($right - $left) * ($top - $bottom)}]]
+close $channel
 puts [format "layout: fbdda drawn %.2f x %.2f um, %.0f um2" [expr {$right - $left}] [expr {$top - $bottom}] [expr {($right - $left) * ($top - $bottom)}]]
 quit -noprompt
