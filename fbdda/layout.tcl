@@ -1,10 +1,19 @@
 # FBDDA layout
 
 # Magic would load extra command-line names as cells, so the output
-# folder comes in OKAWEAVE_LAYOUT_DIR.
+# folder comes in OKAWEAVE_LAYOUT_DIR, and a design other than the
+# sizing's in OKAWEAVE_LAYOUT_DESIGN. Magic ends with status 0 after a
+# script error, so every error quits with status 1.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib okaweave.tcl]
-source [file join $root fbdda sizing design.tcl]
+set design_file [file join $root fbdda sizing design.tcl]
+if {[info exists env(OKAWEAVE_LAYOUT_DESIGN)]} {
+    set design_file [file normalize $env(OKAWEAVE_LAYOUT_DESIGN)]
+}
+if {[catch {source $design_file} message]} {
+    puts stderr "layout: can't read the design $design_file: $message"
+    quit 1 -noprompt
+}
 
 namespace eval okaweave::fbdda::layout {
     variable design $okaweave::fbdda::design
@@ -327,12 +336,6 @@ proc okaweave::fbdda::layout::build {columns overlays} {
         dict set sizes [dict get $mim cell] [bbox [dict get $mim cell]]
     }
 
-    if {[info exists ::env(OKAWEAVE_LAYOUT_DEBUG)]} {
-        dict for {cell box} $sizes {
-            puts [format "size %-24s %7.2f x %7.2f" $cell [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
-        }
-    }
-
     # place the columns from left to right above the channel
     set x 0.0
     set buses {}
@@ -415,7 +418,6 @@ proc okaweave::fbdda::layout::build {columns overlays} {
             lset ends $index $to
         }
         dict set tracks $net [okaweave::draw::on_grid [expr {-3.0 - $index * $track_pitch}]]
-        if {[info exists ::env(OKAWEAVE_LAYOUT_DEBUG)]} { puts "track $net $index [format %.2f $from] [format %.2f $to]" }
     }
 
     # route each column to its bus
@@ -620,17 +622,20 @@ proc okaweave::fbdda::layout::draw {} {
         [list $float_na $float_nb $string_n $load_reference $rcm $rc_b]]
     set overlays [list [list $cc_a 1 2.5 0] [list $ccm_b right 1.5 76] \
         [list $ccm_a left 2.0 62.5] [list $cc_b left 2.0 0]]
-    if {[info exists ::env(OKAWEAVE_PLAN)]} {
-        set columns [subst $::env(OKAWEAVE_PLAN)]
-    }
-    if {[info exists ::env(OKAWEAVE_OVERLAYS)]} {
-        set overlays [subst $::env(OKAWEAVE_OVERLAYS)]
-    }
     build $columns $overlays
     save fbdda
 }
 
+# A test sources the procs alone.
+if {[info exists okaweave_layout_procs]} {
+    return
+}
+
 # build into the output folder and write the GDS
+if {![info exists env(OKAWEAVE_LAYOUT_DIR)]} {
+    puts stderr "layout: no output folder in OKAWEAVE_LAYOUT_DIR"
+    quit 1 -noprompt
+}
 set output [file normalize $env(OKAWEAVE_LAYOUT_DIR)]
 file mkdir $output
 cd $output
