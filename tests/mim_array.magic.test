@@ -379,6 +379,23 @@ foreach {cell call} [dict filter $okaweave::sizes key mim_array_*] {
     } -result 1
 }
 
+# the measuring proc on a layer that is there and one that isn't
+puts "mim_array: layer_box"
+test layer_box-found "layer_box gives the box of the metal1 drawn inside the window" -body {
+    load layer_box_case -silent
+    box values 0 0 0 0
+    okaweave::draw::rect metal1 1.0 2.0 3.0 5.0
+    okaweave::draw::layer_box metal1 -10 -10 10 10
+} -result {1.0 2.0 3.0 5.0}
+test layer_box-missing "layer_box on metal4 where only metal1 is drawn fails" -body {
+    load layer_box_case -silent
+    okaweave::draw::layer_box metal4 -10 -10 10 10
+} -returnCodes error -result {layer_box: no metal4 in (-10, -10) to (10, 10)}
+test layer_box-outside "layer_box on metal1 in a window that misses it fails" -body {
+    load layer_box_case -silent
+    okaweave::draw::layer_box metal1 20 20 30 30
+} -returnCodes error -result {layer_box: no metal1 in (20, 20) to (30, 30)}
+
 cd $root
 file delete -force $scratch
 cleanupTests

@@ -106,9 +106,13 @@ proc okaweave::draw::mim_pattern {rows fingers ratio} {
 proc okaweave::draw::layer_box {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     select area $layer
+    set found [lindex [what -list] 0]
     set bounds [select bbox]
     select clear
-    if {[llength $bounds] != 4} {
+
+    # With nothing selected, select bbox gives a box of one unit at the
+    # origin, so an empty selection is caught before the box is read.
+    if {$found eq "" || [llength $bounds] != 4} {
         error "layer_box: no $layer in ($x1, $y1) to ($x2, $y2)"
     }
     return [lmap value $bounds {expr {round($value) * 0.005}}]

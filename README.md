@@ -565,7 +565,7 @@ from elsewhere in `tests/fixtures/`.
 | `mirror_ratio.test` | each built mirror's output current over its reference current from ngspice `.op` at tt, within 2 % of N, a mirror with REF and OUT swapped reading 1/N, both edges of the band, and missing or garbled netlists |
 | `rings.magic.test` | the same option checks for both rings, `-ratio` other than 1, the smallest hole and the row bound, the ring helper alone, and for every ring size a clean drawing in Magic's full rules, tap and metal1 probed at each corner and side with the hole empty, and the empty subcircuit |
 | `ring_extract.magic.test` | each built ring extracted by Magic, which stands in for signoff's LVS, against a ringed pair, a ring cut in two and a ring without its label, which must fail |
-| `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, `-dummies` of 2, -1, 0.5, `abc` and empty, `-ring` of 2, -1, `abc`, empty and missing, the kit name `nokit` with and without the ring, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio, with and without dummies and with and without the guard ring, no p-tap, li, metal1 or port B without the ring (and all of them with it), Magic's extraction of drawn arrays with and without dummies and the guard ring and of every built array against its subcircuit (active units, dummies and ports), a netlist that is missing, of another cell or cut short, which must fail, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size |
+| `mim_array.magic.test` | option checks just past each kit limit and off the 0.01 um grid, `-fingers` and `-rows` of 0, `-ratio` of -1 and of the active count, garbled and missing values, `-dummies` of 2, -1, 0.5, `abc` and empty, `-ring` of 2, -1, `abc`, empty and missing, the kit name `nokit` with and without the ring, nothing drawn after an error, the smallest and largest units drawn clean with and without a ratio, with and without dummies and with and without the guard ring, no p-tap, li, metal1 or port B without the ring (and all of them with it), Magic's extraction of drawn arrays with and without dummies and the guard ring and of every built array against its subcircuit (active units, dummies and ports), a netlist that is missing, of another cell or cut short, which must fail, B's count and centroid on every grid up to 7 by 7, and the netlist against the drawn dict for every array size, and `layer_box` on a layer that is there, one that isn't and one outside its window, the last two of which must fail |
 | `mim_value.test` | each built array's capacitance at every top plate and at BOT from ngspice `.ac` at 1 MHz, within 2 % of the hand value, an array with every unit written twice, one with a unit's bottom plate on B, a ratioed array with TOPA and BOT swapped, both edges of the band, missing or garbled netlists and missing kit figures |
 | `res_array.magic.test` | option checks just past each limit for the resistor array, garbled and missing values, the kit name `nokit`, nothing drawn after an error, the narrowest and widest width, the shortest L, one segment and a tap at each end of its range drawn clean, the drawn body at three values of L, the netlist against the drawn dict for every size, and every built array extracted by Magic and followed from P to N |
 | `res_value.test` | each built array's resistance from ngspice `.op` at tt, from P to N and from P to TAP, within 1% of the hand value, both edges of the band, planted netlists with a segment missing, added or dropped, and missing or garbled netlists |
