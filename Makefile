@@ -21,7 +21,10 @@ PRIMS := \
 	mim_array_cc_bare mim_array_ccm_bare \
 	res_array_small res_array_medium res_array_large \
 	pnp_array_small pnp_array_medium pnp_array_large
-CONFIGS := signoff/prims.toml signoff/fbdda.toml
+# every signoff run of make check: the FBDDA on its layout, and again on
+# its schematic with the pre-layout loads, whose ROW/schematic items gate
+SIGNOFF_RUNS := signoff/prims.toml signoff/fbdda.toml \
+	"signoff/fbdda.toml -D view=schematic -D layout= -D extracted= -D levels=build/fbdda/levels.spice"
 
 FBDDA_CORNERS := tt ss_cold_low ss_hot_low sf_cold_low ff_cold_high ff_hot_high fs_hot_high
 SIZING := fbdda/sizing
@@ -29,7 +32,7 @@ SIZING := fbdda/sizing
 .PHONY: all prims fbdda layout picture schematic check test signoff clean characterise sizing wl-study $(PRIMS)
 .DELETE_ON_ERROR:
 
-all: prims fbdda
+all: prims fbdda layout
 
 prims: $(PRIMS)
 
@@ -48,10 +51,14 @@ build/gds/%.gds: prims/build.tcl prims/sizes.tcl $(LIBRARY)
 
 # FBDDA netlist for sign-off on the schematic, and the levels that
 # every bench reads
-fbdda: build/fbdda/fbdda.spice build/fbdda/levels.spice
+fbdda: build/fbdda/fbdda.spice build/fbdda/levels.spice build/fbdda/levels_layout.spice
 
 build/fbdda/levels.spice: fbdda/benches/levels.tcl $(SIZING)/design.tcl $(SIZING)/extract.tcl
 	tclsh fbdda/benches/levels.tcl $@
+
+# the extracted netlist carries its own wiring
+build/fbdda/levels_layout.spice: fbdda/benches/levels.tcl $(SIZING)/design.tcl $(SIZING)/extract.tcl
+	tclsh fbdda/benches/levels.tcl --layout $@
 
 build/fbdda/fbdda.spice: fbdda/fbdda.sch fbdda/netlist.tcl fbdda/xschemrc
 	tclsh fbdda/netlist.tcl fbdda/fbdda.sch $@ fbdda "VPP VPN VNP VNN VOP VON VCM IBIAS VDD VSS"
@@ -60,7 +67,7 @@ build/fbdda/fbdda.spice: fbdda/fbdda.sch fbdda/netlist.tcl fbdda/xschemrc
 # printed against the plan's budget and the area row
 LAYOUT_BUDGET := 12000
 AREA_ROW := 20000
-layout: build/layout/fbdda.gds
+layout: build/layout/fbdda.gds build/layout/fbdda_rc.spice
 
 build/layout/fbdda.gds: fbdda/layout.tcl $(SIZING)/design.tcl $(LIBRARY)
 	@mkdir -p build/log
@@ -72,6 +79,12 @@ build/layout/fbdda.gds: fbdda/layout.tcl $(SIZING)/design.tcl $(LIBRARY)
 	@awk '/^layout: fbdda drawn/ { area = $$(NF - 1); \
 		printf "layout: %.0f um2 is %.0f %% of the %d um2 budget and %.0f %% of the %d um2 row\n", \
 			area, 100 * area / $(LAYOUT_BUDGET), $(LAYOUT_BUDGET), 100 * area / $(AREA_ROW), $(AREA_ROW) }' build/log/layout.log
+
+# signoff's extraction with resistance, with the supply meshes lumped,
+# for every bench on the layout
+build/layout/fbdda_rc.spice: build/layout/fbdda.gds build/fbdda/fbdda.spice fbdda/supplies.tcl signoff/fbdda.toml
+	signoff extract signoff/fbdda.toml fbdda -D extracted= --out build/signoff/extract-fbdda --to build/extracted
+	tclsh fbdda/supplies.tcl build/extracted/fbdda.spice $@
 
 # picture of the built layout for the README, committed
 picture: build/layout/fbdda.gds fbdda/picture.py
@@ -91,10 +104,10 @@ test: all
 		echo "test: $$(( $$(date +%s) - started )) s"; exit $$status
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; for run in $(SIGNOFF_RUNS); do \
 		started=$$(date +%s); \
-		signoff run $$config || status=1; \
-		echo "signoff: $$config $$(( $$(date +%s) - started )) s"; \
+		signoff run $$run || status=1; \
+		echo "signoff: $$run $$(( $$(date +%s) - started )) s"; \
 	done; exit $$status
 
 # drawn area of every FBDDA cell for the hand sizing

@@ -287,7 +287,9 @@ ngspice runs on the schematic netlist, which found the other five.
      - ``op`` counts the values it reads and withholds the margin and
        exits 1 when one is missing. Every VDS comes from net voltages, and
        MC1, MC2, MCT and the floating-pair sinks join its groups. VDSAT
-       and the output currents are still read by device name.
+       and the output currents come from shadow devices in the bench, one
+       finger of each group on copies of its labelled nets, and so do
+       the drive currents of ``slew``.
      - ``tests/fbdda_op.test``: a renamed group, a renamed finger and a
        wrong flavour each withhold the margin; ``signoff run
        signoff/fbdda.toml`` at 1161847: ``op`` least margin 74.2 mV (M7

@@ -60,7 +60,7 @@ Shold_n von_a vcm hold 0 hold_switch
 
 * The record ends one step short of a whole number of periods, so the
 * linearized samples hold exactly that many.
-.tran {step} {start + (points - 1) * step} {start} {step / 8}
+.tran {step} {start + (points - 1) * step} {start} {step / 2}
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .control
 * hold the DC point at VCM

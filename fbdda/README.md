@@ -106,6 +106,91 @@ Dummy devices are left to the layout. The floating pfets, D2 and MLC
 have their bodies on their sources. Every other pfet has its body on VDD and
 every nfet on VSS.
 
+## Layout
+
+`layout.tcl` draws the whole block in Magic from the library's cells, at
+the options of `sizing/design.tcl`, and routes it. `make layout` writes
+`build/layout/fbdda.gds` and the area table `build/layout/area.md`, and
+prints the drawn area against the budget of 12000 um2 and the area row
+of 20000 um2. The GDS is never committed.
+
+![FBDDA layout](layout.png)
+
+The picture is drawn by KLayout from the built GDS with the kit's layer
+colours (`make picture`, which runs `picture.py` under `$PYTHON_EXE`).
+
+The block is five columns of cells, each with a metal1 bus line for
+every net that its cells share, above a metal2 channel that carries the
+nets between columns. The inputs enter on the left and the outputs leave
+on the right, both on the channel.
+
+| column | cells, bottom to top |
+|---|---|
+| 1 | input pairs p and n, PMOS reference, MRC cascode |
+| 2 | tails, nfet bias, output nfets M10 |
+| 3 | fixed loads, CMFB loads, output pfets M9 |
+| 4 | floating pfets A and B, PMOS string, MLC cascode, CMFB pair, Rc A |
+| 5 | floating nfets A and B, NMOS string, load reference, Rcm, Rc B |
+
+The input pairs are each a `pair_centroid` cell (8 + 8 fingers of 10/1
+um with dummies) inside its own p-tap ring, with no MIM over them. The
+tails and fixed loads are `pair_centroid` cells, and each other group
+of one flavour, size and source is drawn by the library's row engine
+with the two halves interleaved along the row, so every row holds A and
+B devices side by side. Rc and Rcm are `res_array` cells.
+
+Cc A, Cc B and the two CMFB capacitors are `mim_array -dummies 0 -ring 0`
+laid over the columns. A guard ring round an array laid over routed
+circuits would cut every wire that crosses it, so the arrays have none,
+and their bottom plates (VOP and VON) shield the circuits beneath.
+Beneath MIM the cells route in li, metal1 and metal2, and metal3 runs
+only within the arrays and on the plates' drops to the channel.
+
+The area table below is the one that `make layout` wrote at d767edc. Each
+box is the cell's Magic bounding box, and "under" names the arrays that
+overlap it.
+
+| cell | box um | area um2 | under |
+|---|---|---|---|
+| input_p | 19.65 x 31.01 | 609 |  |
+| input_n | 19.65 x 31.01 | 609 |  |
+| reference | 17.21 x 8.41 | 145 |  |
+| cascode | 8.45 x 13.40 | 113 |  |
+| tails | 36.59 x 49.17 | 1799 | Cc A |
+| bias | 33.87 x 27.19 | 921 | Cc A |
+| output_n | 36.11 x 7.80 | 282 |  |
+| loads | 36.77 x 53.71 | 1975 | Cc A, Cc B |
+| load_cmfb | 36.77 x 15.21 | 559 | Cc A, Ccm A, Cc B |
+| output_p | 36.29 x 12.20 | 443 | Ccm B, Ccm A |
+| float_pa | 16.37 x 15.81 | 259 | Cc B |
+| float_pb | 16.37 x 15.80 | 259 | Cc B |
+| string_p | 15.75 x 15.80 | 249 | Cc B |
+| cascode_p | 16.37 x 15.80 | 259 | Cc B |
+| cmfb | 12.27 x 8.60 | 106 |  |
+| rc_a | 12.64 x 10.54 | 133 |  |
+| float_na | 16.19 x 9.40 | 152 | Cc B |
+| float_nb | 16.19 x 9.40 | 152 | Cc B |
+| string_n | 15.57 x 9.40 | 146 | Cc B |
+| load_reference | 12.63 x 12.80 | 162 | Cc B |
+| rcm | 16.24 x 25.94 | 421 | Cc B |
+| rc_b | 12.64 x 10.54 | 133 |  |
+| Cc A, Cc B | 62.22 x 60.50 each | 3764 each | laid over the cells |
+| Ccm A, Ccm B | 13.36 x 11.50 each | 154 each | laid over the cells |
+| fbdda | 171.44 x 105.32 | 18056 | |
+
+The block meets the area row with 10 % to spare but takes 150 % of the
+plan's budget of 12000 um2. The cells beneath the arrays and beside
+them sum to 9886 um2, so the buses, the metal2 channel and the gaps
+between columns take the rest. The layout departs from the plan in these points, each of which is
+an open item in `signoff/pending` for the next layout issue:
+
+- The two input pairs are two common-centroid cells, each in its own
+  ring, not one block.
+- The halves are interleaved within each row rather than mirrored about
+  a centre line.
+- Rcm lies under Cc B. Rc lies clear of the arrays.
+- MRC takes two fingers in place of one, so that a row can draw it.
+
 ## Benches
 
 The benches in `benches/` are plain ngspice decks that signoff runs with
@@ -195,6 +280,11 @@ isn't the signal's. At tt the even harmonics of the differential output
 read below -190 dB. One-off runs of the tt deck with a time-step
 ceiling 4 times finer, and with `reltol=1e-7`, gave the same 3rd
 harmonic (-67.9 dB) within 0.1 dB; those runs are not committed.
+The ceiling is half a sample step. With an eighth, as before, one run
+of `thd` at tt on the extracted netlist took 238 s against 66 s, and
+`signoff sim` of `thd` and `fig4` on the schematic at the seven corners
+read the same THD within 0.01 dB and the same Fig. 4 figures within
+0.1 dB with either ceiling (runs not committed).
 
 The device currents of `slew` come from the shadow finger of each output
 device, so the bench runs on an extracted netlist as well.
@@ -221,12 +311,33 @@ the buffer at 1 Vpp at every corner. `slew` now reaches its target of
 plus and minus 0.5 V at every corner, and `slew.tcl` refuses an edge
 whose output settles more than 2 % of the input step from the input.
 
-## Sign-off on the schematic
+## Sign-off
 
-`signoff/fbdda.toml` names the xschem netlist as the schematic with no
-layout, so signoff runs every bench on the schematic and judges each row
-as ROW/schematic, which gates CI. The rows themselves stand in
-`signoff/pending` until the layout exists. The project adds two rows of
+`signoff/fbdda.toml` names the built layout and the xschem netlist, with
+`parasitics = "rc"`. signoff checks the layout in DRC and LVS, extracts
+it with resistance and capacitance, and runs every bench on the
+extracted netlist. `make check` runs the configuration a second time on
+the schematic alone:
+
+```
+signoff run signoff/fbdda.toml                      # fbdda-layout
+signoff run signoff/fbdda.toml -D view=schematic -D layout= \
+    -D extracted= -D levels=build/fbdda/levels.spice  # fbdda-schematic
+```
+
+The schematic's run judges each row as ROW/schematic, which gates CI,
+and takes the pre-layout loads of `build/fbdda/levels.spice`. The
+layout's run takes `build/fbdda/levels_layout.spice`, in which both
+loads are 0, because the extracted netlist carries its own wiring. Every
+run is solved with Sparse 1.3 (`options = "sparse"`). With KLU, which
+ngspice 45 takes by default, Newton failed at nearly every time step on
+the extracted netlist, whose conductances span more than 11 decades. In
+one-off runs (not committed) of the `thd` deck's Fig. 4(c) copy alone,
+with its inputs held at VCM and the supply nets' resistors merged, a
+200 ns transient took 22876 iterations for 243 time points with KLU and
+818 iterations for 410 points with Sparse 1.3.
+
+The project adds two rows of
 its own, the least saturation margin (at least 50 mV) and
 `startup_error_mv` (at most 50 mV) at every corner. The locked pending
 list can't carry an own row before the layout exists, so each is printed
