@@ -26,6 +26,12 @@ namespace eval okaweave::fbdda::layout {
     variable cell_gap 1.5
     variable column_gap 1.5
 
+    # supplies run on wide bus lines and on rails under the channel, so
+    # that no column sees more than about a millivolt of drop
+    variable supplies {VDD VSS}
+    variable supply_wire 1.2
+    variable rail_width 2.0
+
     # schematic ports in order, and the side each enters from
     variable ports {VPP VPN VNP VNN VOP VON VCM IBIAS VDD VSS}
     variable outputs {VOP VON}
@@ -291,18 +297,31 @@ proc okaweave::fbdda::layout::stack_column {cells sizes x y} {
     return [dict create exits $exits right $right top [expr {$y - $cell_gap}] boxes $boxes]
 }
 
+# width of a net's wires on the buses
+proc okaweave::fbdda::layout::width {net} {
+    variable supplies
+    variable supply_wire
+    variable wire
+    expr {$net in $supplies ? $supply_wire : $wire}
+}
+
 # one bus line for each net of a column, from its right edge
 proc okaweave::fbdda::layout::bus {column} {
     variable bus_pitch
+    variable wire
     set nets [lsort -unique [lmap exit [dict get $column exits] {lindex $exit 0}]]
     set bus_left [expr {[dict get $column right] + 0.4}]
     set lines [dict create]
-    foreach net $nets index [lsearch -all $nets *] {
-        dict set lines $net [okaweave::draw::on_grid [expr {$bus_left + 0.5 + $index * $bus_pitch}]]
+    set edge [expr {$bus_left + 0.5 - $wire / 2.0}]
+    foreach net $nets {
+        set half [expr {[width $net] / 2.0}]
+        set line [okaweave::draw::on_grid [expr {$edge + $half}]]
+        dict set lines $net $line
+        set edge [expr {$line + $half + $bus_pitch - $wire}]
     }
     dict set column lines $lines
     dict set column bus_left $bus_left
-    dict set column bus_right [expr {$bus_left + 0.5 + ([llength $nets] - 1) * $bus_pitch + 0.5}]
+    dict set column bus_right [expr {$edge - $bus_pitch + $wire + 0.5 - $wire / 2.0}]
     return $column
 }
 
@@ -323,6 +342,8 @@ proc okaweave::fbdda::layout::build {columns overlays} {
     variable wire
     variable ports
     variable outputs
+    variable supplies
+    variable rail_width
 
     # cell sizes
     set sizes [dict create]
@@ -406,6 +427,9 @@ proc okaweave::fbdda::layout::build {columns overlays} {
     set ends {}
     set tracks [dict create]
     foreach net $order {
+        if {$net in $supplies} {
+            continue
+        }
         set from [tcl::mathfunc::min {*}[dict get $spans $net]]
         set to [tcl::mathfunc::max {*}[dict get $spans $net]]
         set index 0
@@ -418,6 +442,13 @@ proc okaweave::fbdda::layout::build {columns overlays} {
             lset ends $index $to
         }
         dict set tracks $net [okaweave::draw::on_grid [expr {-3.0 - $index * $track_pitch}]]
+    }
+
+    # a rail for each supply under the lowest track
+    set rail [expr {-3.0 - ([llength $ends] - 1) * $track_pitch - $wire / 2.0 - 0.4 - $rail_width / 2.0}]
+    foreach net $supplies {
+        dict set tracks $net [okaweave::draw::on_grid $rail]
+        set rail [expr {$rail - $rail_width - 0.4}]
     }
 
     # route each column to its bus
@@ -463,13 +494,21 @@ proc okaweave::fbdda::layout::build {columns overlays} {
             set levels [dict get $ends $net]
             set low [tcl::mathfunc::min {*}$levels]
             set high [tcl::mathfunc::max {*}$levels]
-            if {[dict exists $tracks $net]} {
+            if {[dict exists $tracks $net] && $net in $supplies} {
+                set track [dict get $tracks $net]
+                foreach dx {-0.3 0.3} {
+                    foreach dy {-0.5 0.0 0.5} {
+                        okaweave::draw::via [expr {$line + $dx}] [expr {$track + $dy}] metal1 metal2
+                    }
+                }
+                set low [expr {min($low, $track - 0.5)}]
+            } elseif {[dict exists $tracks $net]} {
                 set track [dict get $tracks $net]
                 okaweave::draw::via $line $track metal1 metal2
                 set low [expr {min($low, $track)}]
             }
 
-            okaweave::draw::strap metal1 $wire $line $low $line $high
+            okaweave::draw::strap metal1 [width $net] $line $low $line $high
         }
     }
 
@@ -493,10 +532,11 @@ proc okaweave::fbdda::layout::build {columns overlays} {
         set track [dict get $tracks $net]
         set left [tcl::mathfunc::min {*}[dict get $spans $net]]
         set right [tcl::mathfunc::max {*}[dict get $spans $net]]
-        okaweave::draw::strap metal2 $wire $left $track $right $track
+        set thick [expr {$net in $supplies ? $rail_width : $wire}]
+        okaweave::draw::strap metal2 $thick $left $track $right $track
         if {$net in $ports} {
             set end [expr {$net in $outputs ? $right - 0.5 : $left + 0.5}]
-            okaweave::draw::rect metal2 [expr {$end - 0.5}] [expr {$track - $wire / 2.0}] [expr {$end + 0.5}] [expr {$track + $wire / 2.0}]
+            okaweave::draw::rect metal2 [expr {$end - 0.5}] [expr {$track - $thick / 2.0}] [expr {$end + 0.5}] [expr {$track + $thick / 2.0}]
             label $net c metal2
             port make [expr {[lsearch $ports $net] + 1}]
         }

@@ -90,5 +90,46 @@ test supplies-script-usage "one argument ends with status 2" -body {
     lindex [run_supplies $case] 0
 } -result 2
 
+# the figures that signoff sim prints for one bench at one corner
+proc sim_figures {output bench corner} {
+    if {![regexp -line "^$bench $corner: (.*)\$" $output - line]} {
+        error "sim_figures: no line for $bench at $corner"
+    }
+    set values {}
+    foreach pair [split $line ,] {
+        lassign [split [string trim $pair] =] name value
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Both netlists run openloop and op at tt. Lumping the supplies drops the
+# source spines' resistance inside the cells too, which moved M9's
+# standby current by 2.7 % and the unity-gain frequency by 1.5 % when
+# this case was written, so the band is 3 %.
+puts "supplies: the built layout's netlist against signoff's whole extraction"
+set full [file join $root build extracted fbdda.spice]
+set lumped_built [file join $root build layout fbdda_rc.spice]
+test supplies-built-figures "openloop and op at tt agree within 3 % on the lumped and the whole netlist" -body {
+    foreach file [list $full $lumped_built] {
+        if {![file readable $file]} {
+            error "no $file; run make layout"
+        }
+    }
+    set figures {}
+    foreach {name file} [list full $full lumped $lumped_built] {
+        puts "supplies: signoff sim on the $name netlist"
+        set output [exec signoff sim [file join $root signoff fbdda.toml] openloop op --corner tt \
+            -D extracted=$file --out [file join $scratch sim_$name] 2>@1]
+        dict set figures $name [dict merge [sim_figures $output openloop tt] [sim_figures $output op tt]]
+    }
+    lmap name {gain_db ugf_mhz open_pm_deg idd_ua i9a_ua sat_margin_mv} {
+        set whole [dict get $figures full $name]
+        set part [dict get $figures lumped $name]
+        puts [format "supplies: %s %.4g whole, %.4g lumped" $name $whole $part]
+        expr {abs($part - $whole) <= 0.03 * abs($whole) ? "ok" : "$name $part against $whole"}
+    }
+} -result {ok ok ok ok ok ok}
+
 file delete -force $scratch
 cleanupTests
