@@ -24,7 +24,7 @@ PRIMS := \
 # every signoff run of make check: the FBDDA on its layout, and again on
 # its schematic with the pre-layout loads, whose ROW/schematic items gate
 SIGNOFF_RUNS := signoff/prims.toml signoff/fbdda.toml \
-	"signoff/fbdda.toml -D view=schematic -D layout= -D extracted= -D levels=build/fbdda/levels.spice"
+	"signoff/fbdda.toml -D view=schematic -D layout= -D extracted= -D levels=build/fbdda/levels.spice -D judged=.schematic"
 
 FBDDA_CORNERS := tt ss_cold_low ss_hot_low sf_cold_low ff_cold_high ff_hot_high fs_hot_high
 SIZING := fbdda/sizing

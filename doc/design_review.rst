@@ -277,8 +277,10 @@ ngspice runs on the schematic netlist, which found the other five.
        the schematic at every corner.
      - ``signoff run signoff/fbdda.toml`` at 1161847: ``loop`` 61.5
        degrees at sf_cold_low and 63.2 at fs_hot_high, the least two; the
-       fault ``cc_quarter`` reads 16.0 to 26.4 degrees; after extraction,
-       ``okaweave:fbdda:layout``
+       fault ``cc_quarter`` reads 16.0 to 26.4 degrees; ``signoff run
+       signoff/fbdda.toml`` on the layout at 3306cf6: ``loop`` 60.6
+       degrees at sf_cold_low and 51.4 at fs_hot_high, under the row, so
+       ``fbdda-layout:spec:phase_margin`` stays pending
    * - 20
      - With device instances renamed as extraction renames them, ``op``
        prints ``sat_margin_mv = 1e9``, which passes its goal, and the
@@ -290,11 +292,12 @@ ngspice runs on the schematic netlist, which found the other five.
        and the output currents come from shadow devices in the bench, one
        finger of each group on copies of its labelled nets, and so do
        the drive currents of ``slew``.
-     - ``tests/fbdda_op.test``: a renamed group, a renamed finger and a
-       wrong flavour each withhold the margin; ``signoff run
-       signoff/fbdda.toml`` at 1161847: ``op`` least margin 74.2 mV (M7
-       and M8 at fs_hot_high); on the extracted netlist,
-       ``okaweave:fbdda:op_extracted``
+     - ``tests/fbdda_op.test``: the shadows' readings against the
+       devices read by name within 0.1 %, ``op`` on a netlist with every
+       instance renumbered, and shadows missing or of a wrong flavour,
+       which withhold the margin; ``signoff run signoff/fbdda.toml`` on
+       the layout at 3306cf6: ``op`` reads every value on the extracted
+       netlist at the seven corners
 
 A review of the column plan found the cases below by reading it. The
 first was confirmed by a one-corner simulation; the second holds by

@@ -146,7 +146,7 @@ and their bottom plates (VOP and VON) shield the circuits beneath.
 Beneath MIM the cells route in li, metal1 and metal2, and metal3 runs
 only within the arrays and on the plates' drops to the channel.
 
-The area table below is the one that `make layout` wrote at d767edc. Each
+The area table below is the one that `make layout` wrote at 3306cf6. Each
 box is the cell's Magic bounding box, and "under" names the arrays that
 overlap it.
 
@@ -176,12 +176,22 @@ overlap it.
 | rc_b | 12.64 x 10.54 | 133 |  |
 | Cc A, Cc B | 62.22 x 60.50 each | 3764 each | laid over the cells |
 | Ccm A, Ccm B | 13.36 x 11.50 each | 154 each | laid over the cells |
-| fbdda | 171.44 x 105.32 | 18056 | |
+| fbdda | 178.44 x 109.22 | 19489 | |
 
-The block meets the area row with 10 % to spare but takes 150 % of the
-plan's budget of 12000 um2. The cells beneath the arrays and beside
-them sum to 9886 um2, so the buses, the metal2 channel and the gaps
-between columns take the rest. The layout departs from the plan in these points, each of which is
+The block meets the area row with 2.5 % to spare (signoff reads 19512
+um2 from the GDS) and takes 162 % of the plan's budget of 12000 um2.
+The cells beneath the arrays and beside them sum to 9886 um2, so the
+buses, the metal2 channel, the supply rails and the gaps between columns
+take the rest.
+
+VDD and VSS run on bus lines 1.2 um wide and on two metal2 rails 2 um
+wide under the channel, with six vias where each bus line meets its
+rail. With every wire 0.32 um wide, an operating point on signoff's
+extraction put the loads' sources 6.9 mV under VDD and the tails'
+sources 5.1 mV over VSS at tt, and M9's standby current read 10 % apart
+from a netlist with ideal supplies. With the wide supplies the worst
+drops are 2.2 and 2.0 mV, most of them inside the tail and load cells'
+source spines (one-off runs, not committed). The layout departs from the plan in these points, each of which is
 an open item in `signoff/pending` for the next layout issue:
 
 - The two input pairs are two common-centroid cells, each in its own
@@ -322,8 +332,24 @@ the schematic alone:
 ```
 signoff run signoff/fbdda.toml                      # fbdda-layout
 signoff run signoff/fbdda.toml -D view=schematic -D layout= \
-    -D extracted= -D levels=build/fbdda/levels.spice  # fbdda-schematic
+    -D extracted= -D levels=build/fbdda/levels.spice \
+    -D judged=.schematic                            # fbdda-schematic
 ```
+
+The benches of the layout's run simulate `build/layout/fbdda_rc.spice`,
+which `make layout` writes from `signoff extract` with
+`fbdda/supplies.tcl`. The script joins every piece of VDD and of VSS
+into one node, dropping about 8200 of the 10900 resistors, and keeps
+every other resistor and every capacitor. signoff checks that this
+netlist matches the schematic and holds at least half of Magic's
+capacitance. On the whole extraction the transient benches took over
+20 minutes a corner
+(`thd` at tt ran for more than 23 minutes without ending), while on the
+lumped one `loop` takes about 10 s a corner. Lumping also drops the
+resistance of the source spines inside the cells, so
+`tests/fbdda_supplies.test` runs `openloop` and `op` at tt on both
+netlists and holds six figures within 3 %. The whole extraction's
+figures at the seven corners are given under Results.
 
 The schematic's run judges each row as ROW/schematic, which gates CI,
 and takes the pre-layout loads of `build/fbdda/levels.spice`. The
@@ -370,6 +396,54 @@ signoff sim signoff/fbdda.toml loop --schematic --corner sf_cold_low
 
 ## Results
 
+### After extraction
+
+The figures below come from `signoff run signoff/fbdda.toml` on the
+layout at commit 3306cf6, on 2026-12-25, which took 22 minutes on two
+cores. The area is 19512 um2 against 20000 um2, and the offset is
+3.47 mV, the 3 sigma spread about the mean of 30 mismatch samples at
+tt, against 15 mV. The whole-extraction columns come from
+`signoff sim signoff/fbdda.toml openloop loop op -D
+extracted=build/extracted/fbdda.spice` on the same layout.
+
+| corner | gain dB | UGF MHz | PM deg | CM PM deg | supply uA | M9 standby uA | saturation margin mV | whole: UGF MHz | whole: PM deg | whole: M9 uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 65.6 | 8.77 | 75.9 | 73.4 | 92.2 | 11.7 | 360 | 8.64 | 76.7 | 12.0 |
+| ss_cold_low | 63.0 | 6.76 | 72.6 | 73.6 | 83.8 | 8.4 | 213 | 6.64 | 73.3 | 8.6 |
+| ss_hot_low | 64.4 | 6.65 | 83.4 | 76.8 | 92.6 | 11.5 | 294 | 6.56 | 84.0 | 11.8 |
+| ff_cold_high | 66.3 | 11.62 | 71.8 | 71.3 | 93.2 | 12.6 | 349 | 11.35 | 73.0 | 13.0 |
+| ff_hot_high | 64.1 | 10.05 | 72.9 | 72.0 | 101.7 | 15.7 | 133 | 9.89 | 73.9 | 16.1 |
+| sf_cold_low | 61.7 | 6.57 | 60.5 | 68.5 | 84.4 | 8.3 | 209 | 6.46 | 61.4 | 8.6 |
+| fs_hot_high | 63.3 | 14.98 | 51.4 | 77.9 | 104.2 | 17.2 | 77 | 14.85 | 52.5 | 17.6 |
+| limit | 60 | 5 | 55 | | 120 | | 50 | 5 | 55 | |
+
+Every binding row but the phase margin is met after extraction. At
+fs_hot_high the phase margin reads 51.4 degrees against 55, and 52.5 on
+the whole extraction, where the schematic with its pre-layout loads
+reads 62.8. The crossover there lies at 14 MHz, above the Miller zero,
+and the cause of the 11 degrees lost is not traced yet. The row stays
+in `signoff/pending` for the extraction issue. The whole extraction
+reads the unity-gain frequency 1 to 2 % lower and the phase margin 0.6
+to 1.2 degrees higher than the lumped one at every corner.
+
+| corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | start-up mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 220 | 39.9 | -95.5 | -20.0 | -84.5 | 6.21 | 8.5 | 487 | 1.3 | 2.5 |
+| ss_cold_low | 211 | 36.2 | -95.1 | -19.6 | -82.8 | 4.92 | 13.7 | 607 | 3.9 | 4.9 |
+| ss_hot_low | 242 | 47.0 | -98.2 | -20.4 | -85.3 | 5.26 | 8.9 | 735 | -0.6 | 1.1 |
+| ff_cold_high | 212 | 36.2 | -95.4 | -21.2 | -84.3 | 7.17 | 8.7 | 519 | 2.7 | 3.6 |
+| ff_hot_high | 243 | 47.0 | -95.4 | -21.7 | -85.9 | 6.32 | 6.4 | 717 | -1.7 | 0.9 |
+| sf_cold_low | 212 | 36.2 | -97.9 | -20.3 | -90.8 | 6.36 | 11.2 | 465 | 5.6 | 6.7 |
+| fs_hot_high | 244 | 47.3 | -93.9 | -21.1 | -83.4 | 5.82 | 6.2 | 639 | -0.6 | 3.2 |
+
+At tt over 30 mismatch samples the CMRR at 10 kHz reads 36.6 dB at
+worst and the PSRR 76.2 dB at worst. The layout's run spent 2628 s in
+ngspice over its two cores, of which `thd` took 801 s, `fig4` 745 s,
+`slew` 397 s and `cmfb` 242 s for their seven corners, and every AC and
+DC bench under 130 s.
+
+### On the schematic
+
 The figures below come from `signoff run signoff/fbdda.toml` on the
 schematic at commit 1161847, on 2026-12-24. The offset is 3.28 mV, the
 3 sigma spread about the mean of 30 mismatch samples at tt, against
@@ -393,7 +467,7 @@ near gm1 / Cc, and the phase margin there moves steeply with Rc (a grid
 of Cc and Rc at sf_cold_low and fs_hot_high, not committed, read 52 to
 104 degrees at fs_hot_high for Rc from 4.5 to 5.5 um segments).
 
-### Stretch figures
+#### Stretch figures on the schematic
 
 These come from the same run. The THD row's limit is -60 dB, and the
 start-up row's own limit is 50 mV. The other stretch rows have no limit.
