@@ -119,16 +119,20 @@ proc okaweave::study::build_design {folder label design} {
     exec tclsh [file join $root fbdda netlist.tcl] $schematic $netlist fbdda $ports 2>@1
     exec tclsh [file join $root fbdda benches levels.tcl] $levels [file join $folder design.tcl] 2>@1
 
-    # point the configuration at this design
+    # point the configuration's schematic run at this design
     set config [read_file [file join $root signoff fbdda.toml]]
-    foreach {from to} [list {"build/fbdda/levels.spice"} "\"[relative $levels]\"" \
+    foreach {from to} [list {name = "fbdda-$view"} "name = \"wl-$label\"" \
+            {levels = "build/fbdda/levels_layout.spice"} "levels = \"[relative $levels]\"" \
+            {layout = "build/layout/fbdda.gds"} {layout = ""} \
+            {extracted = "build/layout/fbdda_rc.spice"} {extracted = ""} \
+            {judged = ""} {judged = ".schematic"} \
             {schematic = "build/fbdda/fbdda.spice"} "schematic = \"[relative $netlist]\""] {
         if {[string first $from $config] < 0} {
             error "study: signoff/fbdda.toml no longer holds $from"
         }
         set config [string map [list $from $to] $config]
     }
-    set lines [list "name = \"wl-$label\"" $config]
+    set lines [list $config]
     foreach configuration {4c 4a} {
         lappend lines "\[\[bench\]\]" "name = \"range_$configuration\"" "deck = \"study/wl_sweep/range_$configuration.sp\"" \
             "post = \"tclsh fbdda/benches/thd.tcl --signal 10e3 range.dat\"" ""

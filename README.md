@@ -521,24 +521,27 @@ offset and drawn area, and fails when a figure breaks its bound.
 `fbdda/sizing/process.tcl`, which is committed. The design, the bounds
 and the recorded tables are described in `fbdda/sizing/README.md`.
 
-The drawn area counts each library cell at the options the layout will
-use. Each Miller capacitor will be drawn without a ring of dummy units
-and placed over the output stages, so its area counts the plates and the
-guard ring only.
+The drawn area counts each library cell at the options that the layout
+uses. Each MIM array counts its plates and its guard ring, while the
+layout lays the arrays over the circuits without a ring, so the sizing's
+figure for them is about 3 % high for Cc and 13 % for the CMFB
+capacitors.
 
-## FBDDA schematic
+## FBDDA schematic and layout
 
 `fbdda/fbdda.sch` is typed out from the sizing by `fbdda/schematic.tcl`
 (`make schematic`), and `make fbdda` netlists it with xschem.
-`signoff/fbdda.toml` runs the benches in `fbdda/benches/` on that netlist
-at the seven corners, with no layout yet, so every binding row is judged
-on the schematic and the rows themselves stand in `signoff/pending`.
-`fbdda/README.md` describes the circuit, the benches, the two faults
-judged on the schematic and the figures at every corner, the stretch
-figures among them. In the Fig. 4(c) wiring the input pairs' common
-mode follows the outputs, and at 1.62 V it runs out for the readout's
-full swing, so the THD row is missed at the three 1.62 V corners. That
-is described there and listed in `signoff/pending`.
+`fbdda/layout.tcl` draws the layout from the library's cells at the
+sizing's options (`make layout`), and prints its area against the
+plan's budget and the area row. `signoff/fbdda.toml` signs off the
+layout, running the benches in `fbdda/benches/` at the seven corners on
+signoff's extraction with resistance, and `make check` runs it a second
+time on the schematic alone, whose ROW/schematic items gate as well.
+`fbdda/README.md` describes the circuit, the floor plan, the benches,
+the two faults judged on the schematic and the figures at every corner
+after extraction and on the schematic. The phase margin after
+extraction misses its row at fs_hot_high, which `signoff/pending`
+lists.
 
 ## Tests
 
@@ -577,7 +580,7 @@ from elsewhere in `tests/fixtures/`.
 | `characterise_point.test` | the input device biased from `fbdda/sizing/process.tcl` at tt against BSIM's own current, gm, gds, VDSAT and VTH, n in weak and K' in strong inversion, the gate noise at 1 kHz, and 100 pairs at another seed against the characterised mismatch; the VDSAT case is a listed miss |
 | `sizing.test` | each equation of the hand sizing against a hand figure (the unity-gain frequency with the Miller zero's lift of either sign and just past a lift of 1), a case just past each bound that `make sizing` enforces, the least and greatest corner in both orders, the operating point's sums at tt, the least Cc against its phase margin, and a missing, garbled or stale characterisation, which must fail |
 | `sizing_window.test` | the common-mode window of `make sizing` with VCM 49 and 51 mV from the highest floor and the lowest ceiling, the worst corner picked with unequal windows in both orders, the body effect's square-root law, `make sizing` at VCM 1.00 and 1.13 V, and a missing and a garbled `process.tcl`, which must fail |
-| `fbdda_window.test` | the window's floor and ceiling at sf_cold_low and ss_cold_low against a DC sweep of VCM in the unity buffer with the trough and the crest applied, within 40 mV, once with BSIM's vdsat and once with 2 ID / gm, the input device's body effect against ngspice, and synthetic sweeps (a crossing, the device that sets it, a sweep that never crosses or starts under the margin, nan, garbled and missing files); the two BSIM floor cases are listed misses |
+| `fbdda_window.test` | the window's floor and ceiling at sf_cold_low and ss_cold_low against a DC sweep of VCM in the unity buffer with the trough and the crest applied, within 40 mV, once with BSIM's vdsat and once with 2 ID / gm, the input device's body effect against ngspice, and synthetic sweeps (a crossing, the device that sets it, a sweep that never crosses or starts under the margin, nan, garbled and missing files); the two BSIM floor cases land 39 and 40 mV under the hand floor |
 | `fbdda_op.test` | `op` on the built netlist, its shadows' output currents and margins and `slew`'s shadow currents and figures against the devices read by name within 0.1 %, `op` on a copy with every instance renumbered, a deck with shadows missing and of a wrong flavour, a stand-in without the net PL, and a garbled and a missing netlist, which must withhold the margin, every bench's DC guard on a stand-in at 49 and 51 mV either side of VCM, each amplifier of `thd` and `fig4` alone, the end of the `range` sweep, and the planted `guard_cmfb_sense_tied.patch` on `op` and `cmfb` |
 | `fbdda_startup.test` | `startup` on the built netlist and on a copy with the planted `startup_stuck.patch`, which must read over 50 mV, stand-ins with the common mode and the difference unequal in both orders and signs, 49 and 51 mV, a late offset, and missing, cut, doubled and nan figures, a non-zero exit and an ngspice error, which must fail |
 | `fbdda_levels.test` | the bench levels of the schematic and of the layout (both pre-layout loads at 0, VCM kept), a design without a load and one with a garbled VCM in either mode, and the script with `--layout`, without an output file and with a missing design, which must fail |

@@ -243,22 +243,22 @@ VCM each way. It reads VDS less VDSAT for one finger of every such
 device, with VDSAT taken both as BSIM's own `vdsat` and as 2 ID / gm from
 ngspice's ID and gm, and finds where the least of them crosses 50 mV.
 Each edge must lie within 40 mV of the hand one. Its run at commit
-1161847, on 2026-12-24, read these edges, each with the device that sets
+ec19c2e, on 2026-12-25, read these edges, each with the device that sets
 it.
 
 | corner      | edge    | hand V     | ngspice, 2 ID / gm, V | ngspice, BSIM vdsat, V |
 | ----------- | ------- | ---------- | --------------------- | ---------------------- |
-| sf_cold_low | floor   | 0.986 (MT) | 0.980 (MTN)           | 0.946 (MTN)            |
-| sf_cold_low | ceiling | 1.209 (M9) | 1.199 (M9A)           | 1.235 (M1)             |
-| ss_cold_low | floor   | 1.030 (MT) | 1.023 (MTN)           | 0.989 (MTN)            |
-| ss_cold_low | ceiling | 1.207 (M9) | 1.201 (M9A)           | 1.238 (M9A)            |
+| sf_cold_low | floor   | 0.986 (MT) | 0.981 (MTN)           | 0.947 (MTN)            |
+| sf_cold_low | ceiling | 1.209 (M9) | 1.200 (M9A)           | 1.235 (M1)             |
+| ss_cold_low | floor   | 1.030 (MT) | 1.024 (MTN)           | 0.990 (MTN)            |
+| ss_cold_low | ceiling | 1.207 (M9) | 1.202 (M9A)           | 1.238 (M9A)            |
 
 With VDSAT taken as 2 ID / gm, as the sizing takes it, the floors lie
-within 7 mV of the hand ones and the ceilings within 10 mV. BSIM's
-smaller `vdsat` widens the simulated window, and its floors lie 40 and
-41 mV under the hand ones, just past the band. Those two cases,
-floor-bsim-sf_cold_low and floor-bsim-ss_cold_low, fail and stay in the
-test as listed misses in `signoff/pending`.
+within 6 mV of the hand ones and the ceilings within 9 mV. BSIM's
+smaller `vdsat` widens the simulated window, and its floors lie 39 and
+40 mV under the hand ones, on the edge of the band. At 1161847, before
+MRC took two fingers, they read 40 and 41 mV and those two cases were
+listed misses.
 
 ## Bounds
 
