@@ -232,10 +232,9 @@ ngspice runs on the schematic netlist, which found the other five.
        input device at the crest and M9 at the crest.
      - ``make sizing`` as above; ``tests/fbdda_window.test``, a DC sweep
        of VCM in the unity buffer at sf_cold_low and ss_cold_low with the
-       trough and the crest applied (edges within 7 and 10 mV with VDSAT
-       as 2 ID / gm; the floors with BSIM's vdsat 40 and 41 mV off,
-       ``okaweave:test:floor-bsim-sf_cold_low``,
-       ``okaweave:test:floor-bsim-ss_cold_low``)
+       trough and the crest applied (at ec19c2e, edges within 6 and 9 mV
+       with VDSAT as 2 ID / gm, and the floors with BSIM's vdsat 39 and
+       40 mV off, inside the band of 40 mV)
    * - 17
      - The ``loop`` failure at tt was ngspice's fallback, not a latch.
        Gmin and source stepping fail, and the transient operating point
@@ -297,7 +296,7 @@ ngspice runs on the schematic netlist, which found the other five.
        instance renumbered, and shadows missing or of a wrong flavour,
        which withhold the margin; ``signoff run signoff/fbdda.toml`` on
        the layout at 3306cf6: ``op`` reads every value on the extracted
-       netlist at the seven corners
+       netlist at the seven corners, least margin 76.8 mV at fs_hot_high
 
 A review of the column plan found the cases below by reading it. The
 first was confirmed by a one-corner simulation; the second holds by
