@@ -43,7 +43,9 @@ proc simulated {bench name {corner tt}} {
         # copy of the project (tests/planted.test) must not share its runs
         set here [pwd]
         cd $root
-        set status [catch {exec signoff sim signoff/fbdda.toml $bench --schematic --corner $corner 2>@1} output]
+        # the schematic's run, with its pre-layout loads
+        set status [catch {exec signoff sim signoff/fbdda.toml $bench --schematic --corner $corner \
+            -D view=schematic -D layout= -D extracted= -D levels=build/fbdda/levels.spice 2>@1} output]
         cd $here
         if {$status} {
             error "signoff sim $bench failed: [string range $output 0 300]"

@@ -44,7 +44,8 @@ make check
 ```
 
 `make` builds every layout, netlist and generator dict into `build/`,
-and the FBDDA's netlist from its schematic.
+the FBDDA's netlist from its schematic, and the FBDDA's layout with its
+extraction (`signoff extract`, then `fbdda/supplies.tcl`).
 `make check` runs the FBDDA's hand sizing (`make sizing`), the tests in
 `tests/` and then `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs what it
 needs, runs both, prints `signoff/pending` and fails when `signoff run`
@@ -584,7 +585,7 @@ from elsewhere in `tests/fixtures/`.
 | `fbdda_op.test` | `op` on the built netlist, its shadows' output currents and margins and `slew`'s shadow currents and figures against the devices read by name within 0.1 %, `op` on a copy with every instance renumbered, a deck with shadows missing and of a wrong flavour, a stand-in without the net PL, and a garbled and a missing netlist, which must withhold the margin, every bench's DC guard on a stand-in at 49 and 51 mV either side of VCM, each amplifier of `thd` and `fig4` alone, the end of the `range` sweep, and the planted `guard_cmfb_sense_tied.patch` on `op` and `cmfb` |
 | `fbdda_startup.test` | `startup` on the built netlist and on a copy with the planted `startup_stuck.patch`, which must read over 50 mV, stand-ins with the common mode and the difference unequal in both orders and signs, 49 and 51 mV, a late offset, and missing, cut, doubled and nan figures, a non-zero exit and an ngspice error, which must fail |
 | `fbdda_levels.test` | the bench levels of the schematic and of the layout (both pre-layout loads at 0, VCM kept), a design without a load and one with a garbled VCM in either mode, and the script with `--layout`, without an output file and with a missing design, which must fail |
-| `fbdda_supplies.test` | the lumping of VDD and VSS on a small case netlist (resistors and capacitors inside one supply dropped, those to a supply piece moved onto it, a net named VSSX left alone, device nodes joined with models and sizes kept), netlists without a VSS port, with two subcircuits, without `.ends`, with a garbled resistor, a continuation line or a device without a kit model, and the script with a missing netlist and one argument, which must fail |
+| `fbdda_supplies.test` | the lumping of VDD and VSS on a small case netlist (resistors and capacitors inside one supply dropped, those to a supply piece moved onto it, a net named VSSX left alone, device nodes joined with models and sizes kept), netlists without a VSS port, with two subcircuits, without `.ends`, with a garbled resistor, a continuation line or a device without a kit model, the script with a missing netlist and one argument, which must fail, and `openloop` and `op` at tt on the built lumped netlist against signoff's whole extraction within 3 % |
 | `fbdda_layout.magic.test` | the layout script's interleaving of a group's sides (even, two rows, a lone unit with either side first, and a count that can't fill its rows), odd and missing fingers and roles, a whole run whose printed box agrees with the GDS's own box and the area table and whose top cell labels every port and every net that `op` and `slew` copy, and runs without an output folder, with a garbled, a missing and an odd-finger design, which must end with status 1 |
 | `fbdda_cells.magic.test` | the FBDDA cells' drawn area against signoff's area for one pair and a hand figure for the Miller capacitor's units and ring, and designs with a bad entry, an unknown generator or a garbled file, which must fail |
 | `fbdda_schematic.test` | the committed schematic against the writer's output, every device group's fingers, model and size against the sizing, the tails and fixed loads following `tail_ratio`, the Miller and CMFB passives, designs that are missing, garbled or have a bad ratio or entry, the netlist script on a good, a misspelt, a misnamed and a missing schematic, and the built netlist's ports, sizes and nets |
