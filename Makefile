@@ -11,6 +11,7 @@ PRIMS := \
 	pair_interdigitated_least pair_interdigitated_widest pair_interdigitated_most \
 	pair_centroid_least pair_centroid_widest pair_centroid_most \
 	pair_interdigitated_pfet pair_centroid_pfet \
+	pair_quad_small pair_quad_input pair_quad_most \
 	mirror_nfet_small mirror_nfet_medium mirror_nfet_large \
 	mirror_pfet_small mirror_pfet_medium mirror_pfet_large \
 	mirror_nfet_most mirror_pfet_most \

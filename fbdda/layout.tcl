@@ -589,12 +589,12 @@ proc okaweave::fbdda::layout::draw {} {
     set cells [dict get $design cells]
     set pair [lrange [dict get $cells input_pair call] 0 end]
 
-    # input pairs, each in its own p-tap ring
-    set input_p [library fbdda_input_p $pair {D1 X1 D2 X2 G1 VPP G2 VPN S TP B VSS}]
-    set input_n [library fbdda_input_n $pair {D1 X2 D2 X1 G1 VNP G2 VNN S TN B VSS}]
-    foreach name {input_p input_n} {
-        dict set $name kind rows
+    # both input pairs about one centre in one p-tap ring
+    if {[lindex $pair 0] ne "pair_quad"} {
+        error "layout: the input pairs are drawn by pair_quad, and the design gives [lindex $pair 0]"
     }
+    set inputs [library fbdda_inputs $pair {D1 X1 D2 X2 D3 X2 D4 X1 G1 VPP G2 VPN G3 VNP G4 VNN S1 TP S2 TN B VSS}]
+    dict set inputs kind rows
 
     # nfet groups on VSS
     lassign [role bias_n] - tail_w tail_l
@@ -655,7 +655,7 @@ proc okaweave::fbdda::layout::draw {} {
     # floor plan, inputs on the left and outputs on the right
     load fbdda -silent
     set columns [list \
-        [list $input_p $input_n $reference $cascode] \
+        [list $inputs $reference $cascode] \
         [list $tails $bias $output_n] \
         [list $loads $load_cmfb $output_p] \
         [list $float_pa $float_pb $string_p $cascode_p $cmfb $rc_a] \

@@ -3,7 +3,7 @@
 namespace eval okaweave {
     variable root [file dirname [file normalize [info script]]]
     variable kit sky130A
-    variable generators {pair_interdigitated pair_centroid mirror_nfet mirror_pfet ring_ptap ring_nwell mim_array res_array pnp_array}
+    variable generators {pair_interdigitated pair_centroid pair_quad mirror_nfet mirror_pfet ring_ptap ring_nwell mim_array res_array pnp_array}
 }
 
 namespace eval okaweave::draw {}

@@ -8,7 +8,9 @@
 # its least W and L, at its greatest W, and at the longest row and most
 # rows that the generators accept, and each mirror at the longest row.
 # The pfet pairs are the FBDDA's floating pfet and first-stage load, each
-# in an n-well tied to its source.
+# in an n-well tied to its source. The pair blocks hold two pairs about
+# one centre in one ring: the smallest, the FBDDA's input pairs, and the
+# longest rows at the most rows that the generators accept.
 # The MIM cells _cc and _ccm are the FBDDA's Miller and CMFB capacitors,
 # drawn without dummy units, because they need no matching to each other.
 # The _bare cells are the same capacitors without the substrate ring, for
@@ -29,6 +31,9 @@ set okaweave::sizes {
     pair_centroid_most         {pair_centroid -w 1 -l 0.5 -fingers 40 -ratio 80}
     pair_interdigitated_pfet   {pair_interdigitated -device pfet_01v8_lvt -w 12 -l 1 -fingers 8 -ratio 4}
     pair_centroid_pfet         {pair_centroid -device pfet_01v8 -w 9 -l 2 -fingers 24 -ratio 24}
+    pair_quad_small            {pair_quad -w 2 -l 0.5 -fingers 4 -ratio 4 -ring 1}
+    pair_quad_input            {pair_quad -w 10 -l 1 -fingers 8 -ratio 8 -ring 1}
+    pair_quad_most             {pair_quad -w 1 -l 0.5 -fingers 40 -ratio 40 -ring 1}
     mirror_nfet_small          {mirror_nfet -w 2 -l 1 -fingers 4 -ratio 1}
     mirror_nfet_medium         {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 2}
     mirror_nfet_large          {mirror_nfet -w 4 -l 1 -fingers 2 -ratio 8}

@@ -162,6 +162,12 @@ foreach {cell call} [dict filter $okaweave::sizes key pair_*] {
     set ratio [dict get $options -ratio]
     set rows [expr {2 * $ratio / [dict get $options -fingers]}]
     set ports [expr {[dict exists $options -device] && [string match pfet* [dict get $options -device]] ? "D1 D2 G1 G2 S" : "D1 D2 G1 G2 S B"}]
+    # a pair block holds two pairs, each with rows of its own
+    set pairs 1
+    if {$generator eq "pair_quad"} {
+        set pairs 2
+        set ports "D1 D2 D3 D4 G1 G2 G3 G4 S1 S2 B"
+    }
 
     test netlist-$cell "$cell netlist holds the drawn devices" -body {
         lassign [draw $generator {*}$options] status layout
@@ -177,12 +183,12 @@ foreach {cell call} [dict filter $okaweave::sizes key pair_*] {
         list $status [lsearch -inline $lines .subckt*] [expr {$sizes eq $drawn}] \
             [llength [lsearch -all $roles side1]] [llength [lsearch -all $roles side2]] \
             [llength [lsearch -all $roles dummy]]
-    } -result [list ok ".subckt $cell $ports" 1 $ratio $ratio [expr {2 * $rows}]]
+    } -result [list ok ".subckt $cell $ports" 1 $ratio $ratio [expr {2 * $rows * $pairs}]]
 
-    # gate area by hand: both sides, W times L for each finger
-    test area-$cell "$cell device area is 2 ratio W L" -body {
+    # gate area by hand: every side, W times L for each finger
+    test area-$cell "$cell device area is 2 ratio W L a pair" -body {
         lassign [draw $generator {*}$options] status layout
-        expr {abs([dict get $layout device_area_um2] - 2 * $ratio * [dict get $options -w] * [dict get $options -l]) < 1e-9}
+        expr {abs([dict get $layout device_area_um2] - 2 * $pairs * $ratio * [dict get $options -w] * [dict get $options -l]) < 1e-9}
     } -result 1
 }
 

@@ -73,7 +73,7 @@ set okaweave::fbdda::design {
     }
 
     cells {
-        input_pair {count 2 call {pair_centroid -w 10 -l 1 -fingers 8 -ratio 8 -ring 1}}
+        input_pair {count 1 call {pair_quad -w 10 -l 1 -fingers 8 -ratio 8 -ring 1}}
         tail       {count 2 call {mirror_nfet -w 8 -l 2 -fingers 2 -ratio 12}}
         load       {count 2 call {mirror_pfet -w 9 -l 2 -fingers 2 -ratio 12}}
         load_cmfb  {count 2 call {mirror_pfet -device pfet_01v8_lvt -w 9 -l 2 -fingers 2 -ratio 2}}

@@ -5,8 +5,10 @@
 # wiring. wiring holds the kit model, the tap kind (ptap, or ntap in an
 # n-well drawn here), each side's drain, gate and role, the nets that get a
 # spine from left to right, and the port order. An optional body S ties
-# the taps to the spine of S in place of a B port. Dummies take the source
-# net S on every terminal.
+# the taps to the spine of S in place of a B port. An optional source
+# gives a side its own source net in place of S; the sides of one row
+# share their source diffusion, so they must share that net. Dummies take
+# their row's source net on every terminal.
 proc okaweave::draw::rows {cell options rows wiring} {
     set model [dict get $wiring model]
     set tap_kind [dict get $wiring tap]
@@ -15,6 +17,10 @@ proc okaweave::draw::rows {cell options rows wiring} {
     set role [dict get $wiring role]
     set ports [dict get $wiring ports]
     set body [expr {[dict exists $wiring body] ? [dict get $wiring body] : "B"}]
+    set source [dict create]
+    foreach side [dict keys $drain] {
+        dict set source $side [expr {[dict exists $wiring source $side] ? [dict get $wiring source $side] : "S"}]
+    }
     set w [dict get $options w]
     set l [dict get $options l]
     set units [llength [lindex $rows 0]]
@@ -45,7 +51,11 @@ proc okaweave::draw::rows {cell options rows wiring} {
         lappend tap_levels $y
 
         # place the row and its tracks
-        set sd_nets [list S]
+        set row_source [lsort -unique [lmap side $pattern {dict get $source $side}]]
+        if {[llength $row_source] != 1} {
+            error "rows: a row can't join the sources [join $row_source {, }], which would share its diffusion"
+        }
+        set sd_nets [list $row_source]
         set g_nets {}
         foreach side [dict keys $drain] {
             if {$side ni $pattern} {
@@ -73,7 +83,7 @@ proc okaweave::draw::rows {cell options rows wiring} {
         for {set contact 0} {$contact <= $fingers} {incr contact} {
             set x [expr {$xlo + 0.145 + $contact * $pitch}]
             if {$contact % 2 == 1 || $contact == 0 || $contact == $fingers} {
-                set net S
+                set net $row_source
             } else {
                 set net [dict get $drain [lindex $pattern [expr {$contact / 2 - 1}]]]
             }
@@ -92,7 +102,7 @@ proc okaweave::draw::rows {cell options rows wiring} {
                     [expr {$outer + 0.115}] [expr {$origin + $pad_hi}]
                 rect metal1 $outer [expr {$origin + $pad_lo}] $x [expr {$origin + $pad_hi}]
                 lappend devices [dict create model $model w $w l $l \
-                    d S g S s S b $body role dummy]
+                    d $row_source g $row_source s $row_source b $body role dummy]
                 continue
             }
             set side [lindex $pattern [expr {($finger - 1) / 2}]]
@@ -102,7 +112,7 @@ proc okaweave::draw::rows {cell options rows wiring} {
             via $x $track metal1 metal2
             dict lappend tracks $net [list $x $track]
             lappend devices [dict create model $model w $w l $l \
-                d [dict get $drain $side] g $net s S b $body role [dict get $role $side]]
+                d [dict get $drain $side] g $net s $row_source b $body role [dict get $role $side]]
         }
         set y [expr {[tcl::mathfunc::max {*}[dict values $g_tracks]] + $track_pitch}]
     }

@@ -13,6 +13,8 @@ Xpcc_medium d1_ccm d2_ccm g1_ccm g2_ccm 0 0 pair_centroid_medium
 Xpcc_large d1_ccl d2_ccl g1_ccl g2_ccl 0 0 pair_centroid_large
 Xpid_pfet d1_idp d2_idp g1_idp g2_idp vdd pair_interdigitated_pfet
 Xpcc_pfet d1_ccp d2_ccp g1_ccp g2_ccp vdd pair_centroid_pfet
+Xpq_small d1_qs d2_qs d3_qs d4_qs g1_qs g2_qs g3_qs g4_qs 0 0 0 pair_quad_small
+Xpq_input d1_qi d2_qi d3_qi d4_qi g1_qi g2_qi g3_qi g4_qi 0 0 0 pair_quad_input
 
 * drain currents and gate loops
 I1ids vdd d1_ids 10u
@@ -48,6 +50,24 @@ I1ccp d1_ccp 0 10u
 I2ccp d2_ccp 0 10u
 E1ccp g1_ccp 0 d1_ccp mid 1e4
 E2ccp g2_ccp 0 d2_ccp mid 1e4
+
+* pair blocks: each side of both pairs as above
+I1qs vdd d1_qs 10u
+I2qs vdd d2_qs 10u
+I3qs vdd d3_qs 10u
+I4qs vdd d4_qs 10u
+E1qs g1_qs 0 d1_qs mid 1e4
+E2qs g2_qs 0 d2_qs mid 1e4
+E3qs g3_qs 0 d3_qs mid 1e4
+E4qs g4_qs 0 d4_qs mid 1e4
+I1qi vdd d1_qi 10u
+I2qi vdd d2_qi 10u
+I3qi vdd d3_qi 10u
+I4qi vdd d4_qi 10u
+E1qi g1_qi 0 d1_qi mid 1e4
+E2qi g2_qi 0 d2_qi mid 1e4
+E3qi g3_qi 0 d3_qi mid 1e4
+E4qi g4_qi 0 d4_qi mid 1e4
 
 * mirrors: 10 uA into the reference, output held at the reference's
 * voltage, so the output current over N times 10 uA is the ratio
@@ -89,6 +109,11 @@ print pair_centroid_small_uv pair_centroid_medium_uv pair_centroid_large_uv
 let pair_interdigitated_pfet_uv = (v(g1_idp) - v(g2_idp)) * 1e6
 let pair_centroid_pfet_uv = (v(g1_ccp) - v(g2_ccp)) * 1e6
 print pair_interdigitated_pfet_uv pair_centroid_pfet_uv
+let pair_quad_small_12_uv = (v(g1_qs) - v(g2_qs)) * 1e6
+let pair_quad_small_34_uv = (v(g3_qs) - v(g4_qs)) * 1e6
+let pair_quad_input_12_uv = (v(g1_qi) - v(g2_qi)) * 1e6
+let pair_quad_input_34_uv = (v(g3_qi) - v(g4_qi)) * 1e6
+print pair_quad_small_12_uv pair_quad_small_34_uv pair_quad_input_12_uv pair_quad_input_34_uv
 let mirror_nfet_small_error_pct = (i(vmns) / (1 * 10u) - 1) * 100
 let mirror_nfet_medium_error_pct = (i(vmnm) / (2 * 10u) - 1) * 100
 let mirror_nfet_large_error_pct = (i(vmnl) / (8 * 10u) - 1) * 100

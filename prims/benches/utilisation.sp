@@ -22,6 +22,9 @@ Xpcc_widest vdd vdd 0 0 0 0 pair_centroid_widest
 Xpcc_most vdd vdd 0 0 0 0 pair_centroid_most
 Xpid_pfet 0 0 vdd vdd vdd pair_interdigitated_pfet
 Xpcc_pfet 0 0 vdd vdd vdd pair_centroid_pfet
+Xpq_small vdd vdd vdd vdd 0 0 0 0 0 0 0 pair_quad_small
+Xpq_input vdd vdd vdd vdd 0 0 0 0 0 0 0 pair_quad_input
+Xpq_most vdd vdd vdd vdd 0 0 0 0 0 0 0 pair_quad_most
 Xmn_small vdd vdd 0 0 mirror_nfet_small
 Xmn_medium vdd vdd 0 0 mirror_nfet_medium
 Xmn_large vdd vdd 0 0 mirror_nfet_large

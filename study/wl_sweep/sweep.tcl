@@ -69,8 +69,10 @@ proc okaweave::study::variant {entry side} {
         dict set design roles $role id_finger [format %.6g [expr {$current / $fingers}]]
     }
     dict set design devices M1-M4 fingers $fingers
-    dict set design cells input_pair call [list pair_centroid -w [dict get $entry w] -l [dict get $entry l] \
-        -fingers $fingers -ratio $fingers -ring 1]
+    # The study weighs one pair's cell, as it was run: two pair_centroid
+    # cells, where the layout now draws both pairs in one pair_quad block.
+    dict set design cells input_pair [dict create count 2 call [list pair_centroid -w [dict get $entry w] -l [dict get $entry l] \
+        -fingers $fingers -ratio $fingers -ring 1]]
     if {$side ne ""} {
         lassign [cc_units $side] count unit
         dict set design passives cc w $unit

@@ -460,13 +460,14 @@ few um on each side. The floating pfets, D2 and MLC need wells of their
 own, which no library cell draws yet, so each is counted as a 1:1 mirror
 of its size, and so are the floating nfets and D4. floating_p holds MFP,
 D2 and MLC, and floating_n holds MFN and D4. MRC, one
-10/1 nfet finger, has no library cell and is not in the table. The CMFB
+10/1 nfet finger, has no library cell and is not in the table. Both
+input pairs are one pair_quad block in one guard ring. The CMFB
 pair is counted as an interdigitated pair. The sum leaves out the
 routing between cells.
 
 | cell       | options                                                                  | width um | height um | count | area  |
 | ---------- | ------------------------------------------------------------------------ | -------- | --------- | ----- | ----- |
-| input_pair | pair_centroid -w 10 -l 1 -fingers 8 -ratio 8 -ring 1                     | 19.90    | 31.26     | 2     | 1244  |
+| input_pair | pair_quad -w 10 -l 1 -fingers 8 -ratio 8 -ring 1                         | 23.00    | 59.64     | 1     | 1372  |
 | tail       | mirror_nfet -w 8 -l 2 -fingers 2 -ratio 12                               | 67.53    | 12.25     | 2     | 1655  |
 | load       | mirror_pfet -w 9 -l 2 -fingers 2 -ratio 12                               | 67.59    | 13.40     | 2     | 1812  |
 | load_cmfb  | mirror_pfet -device pfet_01v8_lvt -w 9 -l 2 -fingers 2 -ratio 2          | 21.79    | 13.40     | 2     | 584   |
@@ -481,7 +482,7 @@ routing between cells.
 | ccm        | mim_array units -w 10 -l 10 -fingers 1 -rows 1, plate and guard ring     | 13.93    | 12.47     | 2     | 347   |
 | rc         | res_array -w 1.41 -l 4.6 -fingers 4                                      | 12.89    | 10.79     | 2     | 278   |
 | rcm        | res_array -w 0.35 -l 20 -fingers 16 -ratio 8                             | 16.49    | 26.19     | 1     | 432   |
-| total      | -                                                                        | -        | -         | -     | 17267 |
+| total      | -                                                                        | -        | -         | -     | 17395 |
 
 ## Tests
 
