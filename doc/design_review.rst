@@ -278,8 +278,12 @@ ngspice runs on the schematic netlist, which found the other five.
        degrees at sf_cold_low and 63.2 at fs_hot_high, the least two; the
        fault ``cc_quarter`` reads 16.0 to 26.4 degrees; ``signoff run
        signoff/fbdda.toml`` on the layout at 3306cf6: ``loop`` 60.6
-       degrees at sf_cold_low and 51.4 at fs_hot_high, under the row, so
-       ``fbdda-layout:spec:phase_margin`` stays pending
+       degrees at sf_cold_low and 51.4 at fs_hot_high, and at b6376a7
+       60.4 and 51.25, under the row, so ``fbdda:spec:phase_margin``
+       stays pending; ``signoff sim signoff/fbdda.toml loop --corner
+       fs_hot_high`` on copies of the extracted netlist puts about 6
+       degrees of the loss on the wiring of X1 and X2 and about 4 on
+       the wiring resistance (``fbdda/README.md``, After extraction)
    * - 20
      - With device instances renamed as extraction renames them, ``op``
        prints ``sat_margin_mv = 1e9``, which passes its goal, and the

@@ -126,14 +126,18 @@ on the right, both on the channel.
 
 | column | cells, bottom to top |
 |---|---|
-| 1 | input pairs p and n, PMOS reference, MRC cascode |
+| 1 | input pair block, PMOS reference, MRC cascode |
 | 2 | tails, nfet bias, output nfets M10 |
 | 3 | fixed loads, CMFB loads, output pfets M9 |
 | 4 | floating pfets A and B, PMOS string, MLC cascode, CMFB pair, Rc A |
 | 5 | floating nfets A and B, NMOS string, load reference, Rcm, Rc B |
 
-The input pairs are each a `pair_centroid` cell (8 + 8 fingers of 10/1
-um with dummies) inside its own p-tap ring, with no MIM over them. The
+Both input pairs are one `pair_quad` cell inside one p-tap ring, with
+no MIM over it: four rows of four two-finger units of 10/1 um with a
+dummy at each end, pair p in the outer rows (A B B A over B A A B) and
+pair n in the two rows between them, so that every side of both pairs
+has its centroid at the block's centre. A row holds one pair, because
+the fingers of a row share their source diffusion. The
 tails and fixed loads are `pair_centroid` cells, and each other group
 of one flavour, size and source is drawn by the library's row engine
 with the two halves interleaved along the row, so every row holds A and
@@ -146,14 +150,13 @@ and their bottom plates (VOP and VON) shield the circuits beneath.
 Beneath MIM the cells route in li, metal1 and metal2, and metal3 runs
 only within the arrays and on the plates' drops to the channel.
 
-The area table below is the one that `make layout` wrote at 3306cf6. Each
+The area table below is the one that `make layout` wrote at b6376a7. Each
 box is the cell's Magic bounding box, and "under" names the arrays that
 overlap it.
 
 | cell | box um | area um2 | under |
 |---|---|---|---|
-| input_p | 19.65 x 31.01 | 609 |  |
-| input_n | 19.65 x 31.01 | 609 |  |
+| inputs | 22.75 x 59.39 | 1351 |  |
 | reference | 17.21 x 8.41 | 145 |  |
 | cascode | 8.45 x 13.40 | 113 |  |
 | tails | 36.59 x 49.17 | 1799 | Cc A |
@@ -176,13 +179,15 @@ overlap it.
 | rc_b | 12.64 x 10.54 | 133 |  |
 | Cc A, Cc B | 62.22 x 60.50 each | 3764 each | laid over the cells |
 | Ccm A, Ccm B | 13.36 x 11.50 each | 154 each | laid over the cells |
-| fbdda | 178.44 x 109.22 | 19489 | |
+| fbdda | 181.54 x 109.22 | 19828 | |
 
-The block meets the area row with 2.5 % to spare (signoff reads 19512
-um2 from the GDS) and takes 162 % of the plan's budget of 12000 um2.
-The cells beneath the arrays and beside them sum to 9886 um2, so the
+The block meets the area row with 0.8 % to spare (signoff reads 19850
+um2 from the GDS) and takes 165 % of the plan's budget of 12000 um2.
+The cells beneath the arrays and beside them sum to 10019 um2, so the
 buses, the metal2 channel, the supply rails and the gaps between columns
-take the rest.
+take the rest. The pair block is 3.1 um wider than the two pair cells
+it replaced, because each of its four drains has a spine of its own,
+and it widens the first column by that much (19489 um2 before it).
 
 VDD and VSS run on bus lines 1.2 um wide and on two metal2 rails 2 um
 wide under the channel, with six vias where each bus line meets its
@@ -191,14 +196,19 @@ extraction put the loads' sources 6.9 mV under VDD and the tails'
 sources 5.1 mV over VSS at tt, and M9's standby current read 10 % apart
 from a netlist with ideal supplies. With the wide supplies the worst
 drops are 2.2 and 2.0 mV, most of them inside the tail and load cells'
-source spines (one-off runs, not committed). The layout departs from the plan in these points, each of which is
-an open item in `signoff/pending` for the next layout issue:
+source spines (one-off runs, not committed).
 
-- The two input pairs are two common-centroid cells, each in its own
-  ring, not one block.
+The layout departs from the plan in these points, each of which is an
+open item in `signoff/pending` for the next layout issue:
+
 - The halves are interleaved within each row rather than mirrored about
   a centre line.
-- Rcm lies under Cc B. Rc lies clear of the arrays.
+- Rcm lies under Cc B. Rc lies clear of the arrays. Two placements
+  that keep Rcm clear were drawn at b6376a7 and not committed: Rcm
+  above Cc B in its column (a floor of 64 um, as Rc has) made the block
+  181.54 x 120.34 um, 21847 um2, and Rcm in the first column with MRC
+  in its place made it 180.99 x 117.20 um, 21211 um2, both over the
+  20000 um2 row.
 - MRC takes two fingers in place of one, so that a row can draw it.
 
 ## Benches
@@ -399,48 +409,77 @@ signoff sim signoff/fbdda.toml loop --schematic --corner sf_cold_low
 ### After extraction
 
 The figures below come from `signoff run signoff/fbdda.toml` on the
-layout at commit 3306cf6, on 2026-12-25, which took 22 minutes on two
-cores. The area is 19512 um2 against 20000 um2, and the offset is
-3.47 mV, the 3 sigma spread about the mean of 30 mismatch samples at
-tt, against 15 mV. The whole-extraction columns come from
-`signoff sim signoff/fbdda.toml openloop loop op -D
-extracted=build/extracted/fbdda.spice` on the same layout.
+layout at commit b6376a7, on 2026-12-25, which took 15 minutes on four
+cores. The area is 19850 um2 against 20000 um2, and the offset is
+3.51 mV, the larger end of the mean and 3 sigma of 30 mismatch samples
+at tt, against 15 mV.
 
-| corner | gain dB | UGF MHz | PM deg | CM PM deg | supply uA | M9 standby uA | saturation margin mV | whole: UGF MHz | whole: PM deg | whole: M9 uA |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 65.6 | 8.77 | 75.9 | 73.4 | 92.2 | 11.7 | 360 | 8.64 | 76.7 | 12.0 |
-| ss_cold_low | 63.0 | 6.76 | 72.6 | 73.6 | 83.8 | 8.4 | 213 | 6.64 | 73.3 | 8.6 |
-| ss_hot_low | 64.4 | 6.65 | 83.4 | 76.8 | 92.6 | 11.5 | 294 | 6.56 | 84.0 | 11.8 |
-| ff_cold_high | 66.3 | 11.62 | 71.8 | 71.3 | 93.2 | 12.6 | 349 | 11.35 | 73.0 | 13.0 |
-| ff_hot_high | 64.1 | 10.05 | 72.9 | 72.0 | 101.7 | 15.7 | 133 | 9.89 | 73.9 | 16.1 |
-| sf_cold_low | 61.7 | 6.57 | 60.5 | 68.5 | 84.4 | 8.3 | 209 | 6.46 | 61.4 | 8.6 |
-| fs_hot_high | 63.3 | 14.98 | 51.4 | 77.9 | 104.2 | 17.2 | 77 | 14.85 | 52.5 | 17.6 |
-| limit | 60 | 5 | 55 | | 120 | | 50 | 5 | 55 | |
+| corner | gain dB | UGF MHz | PM deg | CM PM deg | supply uA | M9 standby uA | saturation margin mV |
+|---|---|---|---|---|---|---|---|
+| tt | 65.6 | 8.76 | 75.8 | 73.4 | 92.2 | 11.8 | 360 |
+| ss_cold_low | 63.0 | 6.76 | 72.5 | 73.6 | 83.8 | 8.4 | 213 |
+| ss_hot_low | 64.4 | 6.65 | 83.3 | 76.8 | 92.6 | 11.5 | 295 |
+| ff_cold_high | 66.3 | 11.61 | 71.6 | 71.4 | 93.2 | 12.6 | 349 |
+| ff_hot_high | 64.1 | 10.06 | 72.7 | 72.0 | 101.7 | 15.7 | 133 |
+| sf_cold_low | 61.7 | 6.57 | 60.4 | 68.5 | 84.4 | 8.3 | 209 |
+| fs_hot_high | 63.3 | 14.87 | 51.2 | 77.9 | 104.2 | 17.2 | 77 |
+| limit | 60 | 5 | 55 | | 120 | | 50 |
 
 Every binding row but the phase margin is met after extraction. At
-fs_hot_high the phase margin reads 51.4 degrees against 55, and 52.5 on
-the whole extraction, where the schematic with its pre-layout loads
-reads 62.8. The crossover there lies at 14 MHz, above the Miller zero,
-and the cause of the 11 degrees lost is not traced yet. The row stays
-in `signoff/pending` for the extraction issue. The whole extraction
-reads the unity-gain frequency 1 to 2 % lower and the phase margin 0.6
-to 1.2 degrees higher than the lumped one at every corner.
+fs_hot_high the phase margin reads 51.25 degrees against 55, where the
+schematic with its pre-layout loads reads 62.8 (`signoff sim ... loop
+--schematic`, the same day). The loss was traced with `signoff sim
+signoff/fbdda.toml loop --corner fs_hot_high` on copies of the
+extracted netlist with one kind of parasitic taken off one pair of nets
+at a time (copies and runs not committed):
+
+| copy of the extracted netlist | PM deg | loop UGF MHz |
+|---|---|---|
+| as extracted | 51.25 | 14.05 |
+| capacitors on X1 and X2 removed | 57.48 | 14.74 |
+| capacitors on Y1 and Y2 removed | 51.98 | 16.19 |
+| capacitors on VOP and VON removed | 51.44 | 15.25 |
+| capacitors on ZA and ZB removed | 50.68 | 14.18 |
+| every wiring resistor shorted | 55.23 | 13.50 |
+| resistors of ZA and ZB shorted | 53.28 | 13.74 |
+| resistors of X1 and X2 shorted | 51.55 | 14.03 |
+| resistors of Y1 and Y2 shorted | 51.73 | 14.01 |
+| resistors of VOP and VON shorted | 51.26 | 14.05 |
+| resistors of VDD and VSS shorted | 51.25 | 14.05 |
+
+The first-stage outputs X1 and X2 carry 299 and 290 fF of wiring
+after extraction, against the 100 fF of the pre-layout load, and 66 fF
+of it lies between X1 and X2, which a differential swing sees twice.
+On the schematic the same bench reads 62.8, 58.4 and 56.3 degrees with
+100, 300 and 430 fF on each of X1 and X2, so the capacitance on the
+first-stage outputs costs about 6 degrees, and the wiring resistance
+about 4, half of it in the Miller path through ZA and ZB (the MIM
+plates and Rc's ends). The interleaved halves run X1 and X2 side by
+side in the load, floating and output cells and on the buses. The row
+stays in `signoff/pending` for the extraction issue.
+
+On signoff's whole extraction at 3306cf6 (the layout with two pair
+cells), `signoff sim signoff/fbdda.toml openloop loop op -D
+extracted=build/extracted/fbdda.spice` read the unity-gain frequency 0.9
+to 2.3 % lower, the phase margin 0.6 to 1.2 degrees higher and M9's
+standby current 2.3 to 3.6 % higher than the lumped netlist at every
+corner (52.5 degrees at fs_hot_high).
 
 | corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | start-up mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 220 | 39.9 | -95.5 | -20.0 | -84.5 | 6.21 | 8.5 | 487 | 1.3 | 2.5 |
-| ss_cold_low | 211 | 36.2 | -95.1 | -19.6 | -82.8 | 4.92 | 13.7 | 607 | 3.9 | 4.9 |
-| ss_hot_low | 242 | 47.0 | -98.2 | -20.4 | -85.3 | 5.26 | 8.9 | 735 | -0.6 | 1.1 |
-| ff_cold_high | 212 | 36.2 | -95.4 | -21.2 | -84.3 | 7.17 | 8.7 | 519 | 2.7 | 3.6 |
-| ff_hot_high | 243 | 47.0 | -95.4 | -21.7 | -85.9 | 6.32 | 6.4 | 717 | -1.7 | 0.9 |
-| sf_cold_low | 212 | 36.2 | -97.9 | -20.3 | -90.8 | 6.36 | 11.2 | 465 | 5.6 | 6.7 |
-| fs_hot_high | 244 | 47.3 | -93.9 | -21.1 | -83.4 | 5.82 | 6.2 | 639 | -0.6 | 3.2 |
+| tt | 220 | 39.9 | -95.6 | -20.0 | -84.5 | 6.21 | 8.5 | 487 | 1.3 | 2.5 |
+| ss_cold_low | 211 | 36.2 | -95.1 | -19.6 | -82.8 | 4.91 | 13.5 | 607 | 3.9 | 4.9 |
+| ss_hot_low | 242 | 47.0 | -98.4 | -20.4 | -85.4 | 5.26 | 8.9 | 735 | -0.6 | 1.1 |
+| ff_cold_high | 212 | 36.2 | -95.4 | -21.2 | -84.4 | 7.17 | 8.7 | 517 | 2.7 | 3.6 |
+| ff_hot_high | 243 | 47.0 | -95.5 | -21.7 | -86.0 | 6.31 | 6.4 | 715 | -1.7 | 0.9 |
+| sf_cold_low | 212 | 36.2 | -98.0 | -20.3 | -90.9 | 6.38 | 11.2 | 465 | 5.6 | 6.7 |
+| fs_hot_high | 244 | 47.3 | -94.0 | -21.1 | -83.4 | 5.81 | 6.2 | 641 | -0.7 | 3.2 |
 
-At tt over 30 mismatch samples the CMRR at 10 kHz reads 36.6 dB at
-worst and the PSRR 76.2 dB at worst. The layout's run spent 2628 s in
-ngspice over its two cores, of which `thd` took 801 s, `fig4` 745 s,
-`slew` 397 s and `cmfb` 242 s for their seven corners, and every AC and
-DC bench under 130 s.
+At tt over 30 mismatch samples the CMRR at 10 kHz reads 38.1 dB at
+worst and the PSRR 78.5 dB at worst. At 3306cf6 the layout's run spent
+2628 s in ngspice over two cores, of which `thd` took 801 s, `fig4`
+745 s, `slew` 397 s and `cmfb` 242 s for their seven corners, and every
+AC and DC bench under 130 s.
 
 ### On the schematic
 
