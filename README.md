@@ -153,6 +153,26 @@ generator with an error before anything is drawn.
 | S | shared source, also the dummies' drain, gate and source |
 | B | substrate tap |
 
+### Pair block
+
+`pair_quad` draws two nfet_01v8 pairs about one centre inside one p-tap
+guard ring, for the FBDDA's two input pairs. Each pair is laid as
+`pair_centroid` lays it, A B B A over B A A B for the first pair and
+C D D C over D C C D for the second, and the second pair's rows sit
+between the first pair's, so that all four sides have their centroid at
+the block's centre. A row holds one pair, because the fingers of a row
+share their source diffusion, and each dummy takes its own row's
+source. It takes `-w`, `-l`, `-fingers`, `-ratio`, `-ring` and `-kit`
+as the pairs do, with a ring of 1 to 4 contact rows (default 1), and
+both pairs together fill at most four rows, so each pair has two.
+
+| port | description |
+|---|---|
+| D1, D2, G1, G2 | drains and gates of the first pair's sides |
+| D3, D4, G3, G4 | drains and gates of the second pair's sides |
+| S1, S2 | the two pairs' sources |
+| B | substrate tap and guard ring |
+
 ### Mirror generators
 
 `mirror_nfet` and `mirror_pfet` draw a 1:N current mirror in one row, with
@@ -401,6 +421,10 @@ least W and L, at its greatest W and at the longest row and the most rows
 that it accepts, and each mirror at the longest row, so that sign-off
 covers the ends of the option range. They have no rows in the limits
 either.
+`pair_quad_small`, `pair_quad_input` and `pair_quad_most` are the pair
+block at its least size, at the FBDDA's input pairs (8 + 8 fingers of
+10/1 a pair) and at the longest rows; each pair's offset row and each
+block's utilisation row stand in `signoff/prims.toml`.
 `pair_interdigitated_pfet` and `pair_centroid_pfet` are the FBDDA's
 floating pfet (4 + 4 fingers of pfet_01v8_lvt 12/1) and first-stage load
 (24 + 24 of pfet_01v8 9/2). Their offset rows, which bind like the
@@ -435,6 +459,9 @@ split it 3:1 and 2:1 between A and B.
 | pair_centroid_most | 80 + 80 of 1/0.5, four rows of 40 | 810.43 | 9.87 | |
 | pair_interdigitated_pfet | 4 + 4 of pfet_01v8_lvt 12/1, well on S | 299.46 | 32.06 | -22.98 uV |
 | pair_centroid_pfet | 24 + 24 of pfet_01v8 9/2, two rows, well on S | 1750.20 | 49.37 | 0.00 uV |
+| pair_quad_small | two pairs of 4 + 4 of 2/0.5, one-row ring | 410.18 | 3.90 | -0.02 and -0.02 uV |
+| pair_quad_input | two pairs of 8 + 8 of 10/1, one-row ring | 1371.72 | 23.33 | -0.01 and -0.01 uV |
+| pair_quad_most | two pairs of 40 + 40 of 1/0.5, four rows of 40, one-row ring | 1023.14 | 7.82 | |
 | mirror_nfet_small | 1:1, 4 + 4 of 2/1 | 101.97 | 15.69 | 0.14 % |
 | mirror_nfet_medium | 1:2, 2 + 4 of 4/1 | 113.31 | 21.18 | 0.18 % |
 | mirror_nfet_large | 1:8, 2 + 16 of 4/1 | 241.02 | 29.87 | 0.12 % |
@@ -481,6 +508,9 @@ come from two runs on 2026-12-24 of copies of that configuration, one
 with drc, lvs and pex on the MIM arrays alone and one with the spec group.
 The rows of mim_array_cc_bare and mim_array_ccm_bare come from a whole
 run of `signoff run signoff/prims.toml` on 2026-12-24.
+The rows of the pair blocks come from a whole run of `signoff run
+signoff/prims.toml` on the tree of b6376a7 on 2026-12-25; their last
+column gives the first pair's offset and then the second's.
 
 Extraction adds wiring capacitance to every MIM array. The table sums
 the wiring capacitors in the netlists that the same run extracted

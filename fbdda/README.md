@@ -202,7 +202,14 @@ The layout departs from the plan in these points, each of which is an
 open item in `signoff/pending` for the next layout issue:
 
 - The halves are interleaved within each row rather than mirrored about
-  a centre line.
+  a centre line. The input pairs, tails and fixed loads are
+  common-centroid blocks that hold both halves, but the halves' wiring
+  is unequal: after extraction at b6376a7 VOP carries 666 fF and VON
+  627, ZA 354 and ZB 340, X1 299 and X2 290. A hand estimate from the
+  boxes in the area table puts either mirrored plan at about the area
+  row or over it: with a vertical centre line the pair block sits
+  between the two Cc arrays (about 192 x 112 um), and with a horizontal
+  one the two arrays stack (about 150 x 133 um). Neither was drawn.
 - Rcm lies under Cc B. Rc lies clear of the arrays. Two placements
   that keep Rcm clear were drawn at b6376a7 and not committed: Rcm
   above Cc B in its column (a floor of 64 um, as Rc has) made the block
