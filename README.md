@@ -414,7 +414,7 @@ four fingers a side, because each of its two rows needs a unit of two
 fingers for each side, and the small mirrors have four reference fingers,
 because a lone reference unit at 1:1 can't share the output's centroid.
 `pair_centroid_medium_ring` is the medium centroid pair inside a one-row
-guard ring, as the FBDDA's input pairs will be. It has no row of its own
+guard ring. It has no row of its own
 in the limits and is signed off for DRC, LVS and extraction with the rest.
 The edge cells (`_least`, `_widest` and `_most`) draw each pair at its
 least W and L, at its greatest W and at the longest row and the most rows
