@@ -208,8 +208,11 @@ open item in `signoff/pending` for the next layout issue:
   627, ZA 354 and ZB 340, X1 299 and X2 290. A hand estimate from the
   boxes in the area table puts either mirrored plan at about the area
   row or over it: with a vertical centre line the pair block sits
-  between the two Cc arrays (about 192 x 112 um), and with a horizontal
-  one the two arrays stack (about 150 x 133 um). Neither was drawn.
+  between the two Cc arrays (about 192 x 112 um, 21500 um2), and with
+  a horizontal one the two arrays stack, each half's columns stand about
+  63 um tall on either side of a channel of about 19 um on the centre
+  line, and the columns take about 146 um (about 146 x 145 um, 21200
+  um2). Neither was drawn.
 - Rcm lies under Cc B. Rc lies clear of the arrays. Two placements
   that keep Rcm clear were drawn at b6376a7 and not committed: Rcm
   above Cc B in its column (a floor of 64 um, as Rc has) made the block
