@@ -175,6 +175,16 @@ test layout-labels "the top cell labels every port and every net that the benche
         set name
     }
 } -result {}
+test layout-input-block "both input pairs are one cell in the area table, with no array over it" -body {
+    set channel [open [file join [dict get $built folder] area.md]]
+    set rows [lsearch -all -inline [split [read $channel] \n] {| input*}]
+    close $channel
+    set result {}
+    foreach row $rows {
+        lappend result [lmap field [lrange [split $row |] 1 end-1] {string trim $field}]
+    }
+    list [llength $result] [lindex $result 0 0] [lindex $result 0 3]
+} -result {1 inputs {}}
 
 puts "fbdda_layout: runs that must fail"
 test layout-no-folder "a run without an output folder ends with status 1 and writes nothing" -body {
@@ -198,6 +208,11 @@ test layout-odd-fingers "a design with an odd finger count ends with status 1 an
     set result [run_layout odd [changed_design odd {dict set okaweave::fbdda::design devices MFN fingers 3}]]
     list [dict get $result status] [file exists [file join [dict get $result folder] fbdda.gds]] \
         [string match "*MFN has 3 fingers*" [dict get $result output]]
+} -result {1 0 1}
+test layout-input-not-quad "a design whose input pairs aren't a pair_quad ends with status 1" -body {
+    set result [run_layout not_quad [changed_design not_quad {dict set okaweave::fbdda::design cells input_pair call {pair_centroid -w 10 -l 1 -fingers 8 -ratio 8 -ring 1}}]]
+    list [dict get $result status] [file exists [file join [dict get $result folder] fbdda.gds]] \
+        [string match "*input pairs are drawn by pair_quad, and the design gives pair_centroid*" [dict get $result output]]
 } -result {1 0 1}
 
 file delete -force $scratch
