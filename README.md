@@ -56,27 +56,30 @@ fails.
 CI must finish within 60 minutes on a machine with two cores. `.ci/run`
 prints the time of each of its steps, and `make check` prints the time
 of the hand sizing, of the tests and of each `signoff run`. The figures
-below come from `.ci/run` on a clean clone of main at commit 1161847, run
-under `taskset -c 0,1` with an empty environment and home on 2026-12-24.
+below come from `.ci/run` on a clean clone of main at commit dd66aae, run
+under `taskset -c 0,1` with an empty environment and home on 2026-12-25.
 
 | step | time (s) |
 |---|---|
-| packages (`apt-get`) | 3 |
+| packages (`apt-get`) | 2 |
 | tools | 0 |
-| `make` (36 cells and the FBDDA netlist, two at a time) | 9 |
+| `make` (45 cells, the FBDDA netlist, its layout and extraction, two at a time) | 22 |
 | `make sizing` (15 FBDDA cells drawn, then the tables) | 1 |
-| tests (1067 cases, five of them listed misses, two files at a time) | 184 |
-| `signoff run signoff/prims.toml` (36 cells) | 49 |
-| `signoff run signoff/fbdda.toml` (11 benches at 7 corners, 30 offset and 30 rejection samples, 2 faults) | 577 |
-| total | 825 |
+| tests (1319 cases, four of them listed misses, two files at a time) | 200 |
+| `signoff run signoff/prims.toml` (45 cells) | 85 |
+| `signoff run signoff/fbdda.toml` on the layout (11 benches at 7 corners, 30 offset and 30 rejection samples, 2 faults) | 1388 |
+| `signoff run signoff/fbdda.toml` on the schematic (`-D view=schematic ...`) | 229 |
+| total | 1928 |
 
-For the FBDDA, `report.json` gives 563 s for the benches and 14 s for
-the two faults, each of which runs one row at the seven corners. The
-transient benches take most of it: `fig4` and `thd` each simulate two
-amplifiers over 8 periods of 10 kHz. The longest test file is
-`planted.test` (120 s), which runs `fbdda_hand.test` twice on copies of
-the project, and then `fbdda_startup.test` (47 s) and `fbdda_op.test`
-(35 s), which run ngspice on copies of the netlist.
+The layout's run is the longest step, because the extracted netlist
+carries about 2700 resistors and 1600 capacitors. By the times of its
+decks and logs, ngspice spent 859 s on `fig4`, 821 s on `thd`, 418 s
+on `slew` and 225 s on `cmfb` over their seven corners (the two cores
+run two decks at a time), and under 110 s on each other bench. `fig4`
+and `thd` each simulate two amplifiers over 8 periods of 10 kHz. The
+longest test files are `planted.test` (113 s), which runs `fbdda_hand.test`
+twice on copies of the project, and `fbdda_op.test` (55 s), which runs
+ngspice on copies of the netlist.
 
 ## Library
 
