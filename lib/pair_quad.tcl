@@ -12,13 +12,6 @@ proc okaweave::pair_quad {args} {
     set defaults [dict create w 2 l 0.5 fingers 4 ratio 4 ring 1 kit $okaweave::kit]
     set options [okaweave::draw::options pair_quad sky130_fd_pr__nfet_01v8 $defaults $args]
     set row_count [okaweave::draw::pair_check pair_quad $options]
-    set fingers [dict get $options fingers]
-    if {$fingers % 4 != 0} {
-        error "pair_quad: -fingers $fingers per row must be a multiple of 4 to hold both sides equally"
-    }
-    if {$row_count % 2 != 0} {
-        error "pair_quad: [dict get $options ratio] fingers per side give $row_count rows a pair, and each centroid needs an even count"
-    }
     if {[dict get $options ring] < 1} {
         error "pair_quad: -ring 0 leaves the pairs without their guard ring (use 1 to 4)"
     }
@@ -27,18 +20,10 @@ proc okaweave::pair_quad {args} {
         error "pair_quad: [dict get $options ratio] fingers per side give [expr {2 * $row_count}] rows for both pairs, above $most, the most rows signed off"
     }
 
-    # rows of one pair, as the common-centroid pair lays them
+    # rows of each pair, as the common-centroid pair lays them
     set patterns [dict create]
     foreach {pair first second} {1 A B 2 C D} {
-        set rows {}
-        for {set row 0} {$row < $row_count} {incr row} {
-            set pattern {}
-            for {set unit 0} {$unit < $fingers / 2} {incr unit} {
-                lappend pattern [lindex [list $first $second] [expr {(($unit + 1) / 2 + $row) % 2}]]
-            }
-            lappend rows $pattern
-        }
-        dict set patterns $pair $rows
+        dict set patterns $pair [okaweave::draw::centroid_rows pair_quad $options $row_count $first $second]
     }
 
     # the first pair's rows outside, the second pair's between them

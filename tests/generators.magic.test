@@ -95,7 +95,7 @@ foreach {generator arguments message} {
     pair_interdigitated {-fingers 4 -ratio 3} {*-ratio 3 fingers per side must be even*}
     pair_interdigitated {-fingers 8 -ratio 2} {*2 fingers per side don't fill whole rows of 8*}
     pair_centroid       {-fingers 2 -ratio 2} {*-fingers 2 per row must be a multiple of 4*}
-    pair_centroid       {-fingers 4 -ratio 2} {*give 1 rows, and the centroid needs an even count*}
+    pair_centroid       {-fingers 4 -ratio 2} {*give 1 rows for each pair, and a centroid needs an even count*}
 } {
     test $generator-layout-[join $arguments {}] "$generator $arguments stops" -body {
         set result [draw $generator {*}$arguments]

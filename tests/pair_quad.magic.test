@@ -28,7 +28,7 @@ foreach {case arguments expected} {
     ring_above       {-ring 5}                {*-ring must be a whole number of contact rows from 0 (no ring) to 4, got '5'*}
     ring_garbled     {-ring yes}              {*-ring must be a whole number*}
     fingers_six      {-fingers 6 -ratio 6}    {*-fingers 6 per row must be a multiple of 4*}
-    rows_odd         {-fingers 8 -ratio 4}    {*4 fingers per side give 1 rows a pair*}
+    rows_odd         {-fingers 8 -ratio 4}    {*4 fingers per side give 1 rows for each pair, and a centroid needs an even count*}
     rows_above       {-fingers 4 -ratio 8}    {*8 fingers per side give 8 rows for both pairs, above 4, the most rows signed off*}
     row_above        {-fingers 44 -ratio 44}  {*a row of 44 active fingers is above 40, the longest row signed off*}
 } {

@@ -61,3 +61,26 @@ set okaweave::draw::pair_wiring {
     spines {G1 G2 D1 D2 S}
     ports {D1 D2 G1 G2 S B}
 }
+
+# rows of one common-centroid pair, A B B A over B A A B
+# first and second name the two sides. The centroid needs each side
+# equally in every row, so -fingers must be a multiple of 4, and an even
+# count of rows, so that every two rows share one centroid.
+proc okaweave::draw::centroid_rows {generator options row_count first second} {
+    set fingers [dict get $options fingers]
+    if {$fingers % 4 != 0} {
+        error "$generator: -fingers $fingers per row must be a multiple of 4 to hold both sides equally"
+    }
+    if {$row_count % 2 != 0} {
+        error "$generator: [dict get $options ratio] fingers per side give $row_count rows for each pair, and a centroid needs an even count"
+    }
+    set rows {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        set pattern {}
+        for {set unit 0} {$unit < $fingers / 2} {incr unit} {
+            lappend pattern [lindex [list $first $second] [expr {(($unit + 1) / 2 + $row) % 2}]]
+        }
+        lappend rows $pattern
+    }
+    return $rows
+}
