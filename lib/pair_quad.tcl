@@ -20,16 +20,12 @@ proc okaweave::pair_quad {args} {
         error "pair_quad: [dict get $options ratio] fingers per side give [expr {2 * $row_count}] rows for both pairs, above $most, the most rows signed off"
     }
 
-    # rows of each pair, as the common-centroid pair lays them
-    set patterns [dict create]
-    foreach {pair first second} {1 A B 2 C D} {
-        dict set patterns $pair [okaweave::draw::centroid_rows pair_quad $options $row_count $first $second]
-    }
-
-    # the first pair's rows outside, the second pair's between them
+    # each pair as the common-centroid pair lays it, the first pair's
+    # rows outside and the second pair's between them
+    set outer [okaweave::draw::centroid_rows pair_quad $options $row_count A B]
+    set inner [okaweave::draw::centroid_rows pair_quad $options $row_count C D]
     set half [expr {$row_count / 2}]
-    set outer [dict get $patterns 1]
-    set rows [concat [lrange $outer 0 $half-1] [dict get $patterns 2] [lrange $outer $half end]]
+    set rows [concat [lrange $outer 0 $half-1] $inner [lrange $outer $half end]]
     return [okaweave::draw::rows [cellname list window] $options $rows $okaweave::draw::quad_wiring]
 }
 

@@ -117,8 +117,7 @@ test pair_quad-dummies "pair_quad ties each dummy to its row's source" -body {
 test rows-mixed-sources "rows stops on a row that joins two sources" -body {
     incr cell_count
     load scratch_$cell_count -silent
-    set wiring [dict replace $okaweave::draw::quad_wiring]
-    set status [catch {okaweave::draw::rows scratch_$cell_count {w 2 l 0.5 ring 0} {{A C A C}} $wiring} message]
+    set status [catch {okaweave::draw::rows scratch_$cell_count {w 2 l 0.5 ring 0} {{A C A C}} $okaweave::draw::quad_wiring} message]
     list $status [string match {*can't join the sources S1, S2*} $message]
 } -result {1 1}
 
