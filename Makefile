@@ -30,7 +30,7 @@ SIGNOFF_RUNS := signoff/prims.toml signoff/fbdda.toml \
 FBDDA_CORNERS := tt ss_cold_low ss_hot_low sf_cold_low ff_cold_high ff_hot_high fs_hot_high
 SIZING := fbdda/sizing
 
-.PHONY: all prims fbdda layout picture schematic check test signoff clean characterise sizing wl-study $(PRIMS)
+.PHONY: all prims fbdda layout picture schematic check test signoff clean characterise sizing wl-study cm-variance $(PRIMS)
 .DELETE_ON_ERROR:
 
 all: prims fbdda layout
@@ -121,6 +121,11 @@ build/sizing/cells.tcl: $(SIZING)/cells.tcl $(SIZING)/design.tcl prims/benches/g
 sizing: build/sizing/cells.tcl
 	@started=$$(date +%s); status=0; tclsh $(SIZING)/size.tcl || status=$$?; \
 		echo "sizing: $$(( $$(date +%s) - started )) s"; exit $$status
+
+# output common mode's sigma under mismatch by device group, at tt on
+# the schematic, for the table in fbdda/README.md
+cm-variance: build/fbdda/fbdda.spice build/fbdda/levels.spice
+	tclsh fbdda/variance.tcl build/fbdda/fbdda.spice build/fbdda/levels.spice build/variance build/variance/cm.md
 
 # FBDDA process characterisation, run by hand and committed, because
 # seven corners and the mismatch run take a few minutes

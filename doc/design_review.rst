@@ -346,3 +346,51 @@ common-mode window, and are now 21 and 22. The CI run time was not part
 of the column review. The CMFB loop's phase margin was not computed
 there, and it stands as the stretch row ``cm_phase_margin``
 (``okaweave:fbdda:cm_loop_second_look``).
+
+The first layout's extraction was measured at seven corners, and the
+plan's repairs for it were reviewed by reading and by one-thread ngspice
+runs on the extracted netlist and on the schematic. That review numbered
+its findings 21 to 26; they are 23 to 28 here. The rows below are the
+ones that the common-mode repair covers. Findings 21 to 23 (the gain
+shelf, Rc against the passives' spread, and choosing Cc and Rc on the
+extraction) and 26 (the wiring target on the first-stage nodes) belong
+to the compensation and floor-plan work and are not yet in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Moving 8 of the 24 fingers of M5 and M6 onto the CMFB gate raised
+       the CM loop gain 2.4 times at tt, while the CM unity-gain
+       frequency went from 0.95 to 2.50 MHz and the CM phase margin from
+       80.3 to 50.9 degrees at tt (44.3 at sf_cold_low).
+     - Blocks the output_cm_error row and the CM margin of 60 degrees.
+     - The error's sources were found by gate steps of each device's
+       threshold sigma. MLR and MRL gave 90 % of the variance, so they
+       are twice as large. The CMFB part takes 4 fingers of each fixed
+       load (8 of 28 uA), which doubles the CM loop's gain, and its
+       diodes and loads are 9/1.2 um in place of 9/2 um, which keeps the
+       CM phase margin at 65.9 degrees or more on the schematic.
+     - ``make cm-variance`` and the variance tables in
+       ``fbdda/README.md``; ``tests/fbdda_hand.test`` (the table's total
+       against 30 samples, the CM shift per uA against ``cm_shift``);
+       ``output_cm_error`` and its goal in ``signoff/fbdda.toml``; the
+       300-sample run with seed 2512 in ``fbdda/README.md``;
+       ``cm_phase_margin`` at seven corners in ``make check``
+   * - 27
+     - After extraction fs_hot_high reads 104.2 uA with M9 at 17.2 uA a
+       stage, 0.8 uA under the sizing's 105 uA bound, and tripling the
+       CMFB pair's 4 uA gives about 112 uA.
+     - Breaks the sizing's 105 uA bound; the 120 uA row still holds.
+     - The 2 uA that the larger load reference takes comes back from the
+       pfet reference branch: MR and MPR are removed and MSN copies MLR.
+       The CMFB pair keeps its 4 uA.
+     - ``make sizing`` (the 105 uA bound on the hand figures);
+       ``supply_current`` on both runs of ``make check`` (103.6 uA at
+       fs_hot_high on the schematic)

@@ -602,8 +602,8 @@ proc okaweave::fbdda::layout::draw {} {
         -fingers [units MT] -ratio [expr {2 * [units MT]}]] {D1 TP D2 TN G1 IBIAS G2 IBIAS S VSS B VSS}]
     dict set tails kind rows
     set bias [group fbdda_bias bias_n {
-        A {MB IBIAS IBIAS} B {MR PREF IBIAS} C {MSP PB IBIAS} D {MRL RL IBIAS}
-        E {MS Y1 IBIAS} F {MS Y2 IBIAS} G {MCT CT IBIAS}
+        A {MB IBIAS IBIAS} B {MSP PB IBIAS} C {MRL RL IBIAS}
+        D {MS Y1 IBIAS} E {MS Y2 IBIAS} F {MCT CT IBIAS}
     } VSS 2]
     set cmfb [group fbdda_cmfb cmfb_n {A {MC1-MC2 CG VS} B {MC1-MC2 CR VCM}} CT 1]
     set cascode [group fbdda_cascode input {A {MRC PL VCM}} RL 1]
@@ -614,18 +614,17 @@ proc okaweave::fbdda::layout::draw {} {
 
     # pfet groups, each in an n-well on its source
     lassign [role load] - load_w load_l
-    set loads [library fbdda_loads [list pair_centroid -device pfet_01v8 -w $load_w -l $load_l \
+    set loads [library fbdda_loads [list pair_interdigitated -device pfet_01v8 -w $load_w -l $load_l \
         -fingers [units M5-M6] -ratio [expr {2 * [units M5-M6]}]] {D1 X1 D2 X2 G1 PL G2 PL S VDD}]
     dict set loads kind rows
-    set load_reference [group fbdda_load_reference load {A {MLR PD PL}} VDD 1]
+    set load_reference [group fbdda_load_reference load {A {MLR PD PL} B {MSN NB PL}} VDD 1]
     set load_cmfb [group fbdda_load_cmfb cmfb_p {A {M7-M8 X1 CG} B {M7-M8 X2 CG} C {MCD CG CG} D {MCD CR CR}} VDD 1]
     set output_p [group fbdda_output_p out_p {A {M9 VOP X1} B {M9 VON X2} C {D1 P1 P1}} VDD 1]
     set float_pa [group fbdda_float_pa float_p {A {MFP Y1 PB}} X1 1]
     set float_pb [group fbdda_float_pb float_p {A {MFP Y2 PB}} X2 1]
     set string_p [group fbdda_string_p float_p {A {D2 PB PB}} P1 1]
     set cascode_p [group fbdda_cascode_p float_p {A {MLC PL PB}} PD 1]
-    set reference [group fbdda_reference bias_p {A {MPR PREF PREF} B {MSN NB PREF}} VDD 1]
-    foreach name {bias cmfb cascode float_na float_nb string_n output_n load_reference load_cmfb output_p float_pa float_pb string_p cascode_p reference} {
+    foreach name {bias cmfb cascode float_na float_nb string_n output_n load_reference load_cmfb output_p float_pa float_pb string_p cascode_p} {
         dict set $name kind rows
     }
 
@@ -655,10 +654,10 @@ proc okaweave::fbdda::layout::draw {} {
     # floor plan, inputs on the left and outputs on the right
     load fbdda -silent
     set columns [list \
-        [list $inputs $reference $cascode] \
+        [list $inputs $cascode $cmfb] \
         [list $tails $bias $output_n] \
         [list $loads $load_cmfb $output_p] \
-        [list $float_pa $float_pb $string_p $cascode_p $cmfb $rc_a] \
+        [list $float_pa $float_pb $string_p $cascode_p $rc_a] \
         [list $float_na $float_nb $string_n $load_reference $rcm $rc_b]]
     set overlays [list [list $cc_a 1 2.5 0] [list $ccm_b right 1.5 76] \
         [list $ccm_a left 2.0 62.5] [list $cc_b left 2.0 0]]

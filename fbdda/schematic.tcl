@@ -50,9 +50,7 @@ namespace eval okaweave::fbdda::schematic {
         MSP   MSP     {PB IBIAS VSS VSS}
         D3    D3      {N1 N1 VSS VSS}
         D4    D4      {NB NB N1 VSS}
-        MSN   MSN     {NB PREF VDD VDD}
-        MPR   MPR     {PREF PREF VDD VDD}
-        MR    MR      {PREF IBIAS VSS VSS}
+        MSN   MSN     {NB PL VDD VDD}
         MLR   MLR     {PD PL VDD VDD}
         MLC   MLC     {PL PB PD PD}
         MRC   MRC     {PL VCM RL VSS}
@@ -118,25 +116,13 @@ proc okaweave::fbdda::schematic::place {lines_name labels_name symbol x y attrib
     }
 }
 
-# fingers of every group
-# The tails take tail_ratio times the IBIAS diode's fingers and the fixed
-# load parts tail_ratio times their reference's, so the one ratio entry
-# sets both tails and the load current that they draw.
+# fingers of every group, the tail copies by their rule
 proc okaweave::fbdda::schematic::fingers {design entry} {
     if {![dict exists $design tail_copies]} {
         error "schematic: the design has no tail_copies"
     }
-    set references [dict get $design tail_copies]
-    if {[dict exists $references $entry]} {
-        set ratio [dict get $design tail_ratio]
-        if {![string is integer -strict $ratio] || $ratio < 1} {
-            error "schematic: tail_ratio must be a whole number, got '$ratio'"
-        }
-        set reference [dict get $references $entry]
-        if {![dict exists $design devices $reference fingers]} {
-            error "schematic: the design has no device $reference"
-        }
-        return [expr {$ratio * [dict get $design devices $reference fingers]}]
+    if {[dict exists $design tail_copies $entry]} {
+        return [okaweave::fbdda::copy_fingers $design $entry]
     }
     if {![dict exists $design devices $entry fingers]} {
         error "schematic: the design has no device $entry"

@@ -139,11 +139,64 @@ test cmfb-settling-loop "the cmfb bench's settling against a first-order loop at
     within_factor [simulated cmfb cm_settle_ns] [expr {[okaweave::fbdda::settling_time [expr {[simulated loop cm_ugf_mhz] * 1e6}] 0.01] * 1e9}]
 } -result ok
 
+puts "hand: the CM loop at DC"
+foreach corner {tt sf_cold_low fs_hot_high} {
+    test cm-shift-$corner "the output CM shift per uA drawn from X1 and X2 against the cm_shift bench at $corner" -body {
+        set figures [okaweave::fbdda::evaluate $design $process $corner [dict get $corners $corner vdd]]
+        within_factor [simulated cm_shift cm_shift_mv_per_ua $corner] [expr {[dict get $figures cm_shift] * 1e-3}]
+    } -result ok
+}
+
 puts "hand: the loop's phase margin against the open-loop phase"
 test margin-second-look "Tian's margin in the buffer lies within 15 degrees of the open-loop margin" -body {
     set tian [simulated loop pm_deg]
     set open [simulated openloop open_pm_deg]
     expr {abs($tian - $open) < 15 ? "ok" : "loop reads $tian degrees, openloop $open"}
+} -result ok
+
+puts "hand: the output common mode's variance against 30 samples"
+source [file join $root fbdda variance.tcl]
+
+# sigma of one figure from the mismatch line of signoff sim
+proc sample_sigma {output bench name} {
+    if {![regexp -line "^$bench tt mismatch: (.*)\$" $output - line]} {
+        error "no mismatch line for $bench in: [string range $output 0 300]"
+    }
+    if {![regexp "(?:^|, )$name=\\S+\\(sigma (\\S+)\\)" $line - sigma] || ![string is double -strict $sigma]} {
+        error "$bench printed '$line', which gives no sigma of $name"
+    }
+    return $sigma
+}
+
+test sample-sigma-good "the sigma of each figure is read from the mismatch line" -body {
+    set line "offset tt mismatch: vos_mv=-2.5797..2.5342(sigma 1.52), cm_error_mv=-8.4291..7.592(sigma 4.02)"
+    list [sample_sigma $line offset vos_mv] [sample_sigma $line offset cm_error_mv]
+} -result {1.52 4.02}
+test sample-sigma-garbled "a sigma that isn't a number is refused" -body {
+    sample_sigma "offset tt mismatch: cm_error_mv=-8.4..7.6(sigma lots)" offset cm_error_mv
+} -returnCodes error -match glob -result "*gives no sigma*"
+test sample-sigma-missing "output with no mismatch line is refused" -body {
+    sample_sigma "offset tt: vos_mv=1.2" offset cm_error_mv
+} -returnCodes error -match glob -result "no mismatch line*"
+
+set variance_folder [file join [tcltest::temporaryDirectory] fbdda_hand_variance_[pid]]
+set variance [okaweave::fbdda::variance::run [file join $root build fbdda fbdda.spice] \
+    [file join $root build fbdda levels.spice] $variance_folder]
+file delete -force $variance_folder
+puts "hand: signoff sim offset, 30 samples at tt"
+set here [pwd]
+cd $root
+set status [catch {exec signoff sim signoff/fbdda.toml offset --schematic --corner tt \
+    -D view=schematic -D layout= -D extracted= -D levels=build/fbdda/levels.spice 2>@1} samples]
+cd $here
+test variance-samples-run "signoff sim runs the offset bench's samples" -body {
+    set status
+} -result 0
+test variance-cm "the variance table's output CM sigma against the 30 samples' sigma" -body {
+    within_factor [sample_sigma $samples offset cm_error_mv] [dict get $variance table cm]
+} -result ok
+test variance-dm "the variance table's differential sigma against the 30 samples' offset sigma" -body {
+    within_factor [sample_sigma $samples offset vos_mv] [dict get $variance table dm]
 } -result ok
 
 cleanupTests

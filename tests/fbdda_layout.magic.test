@@ -156,7 +156,8 @@ test layout-area "the printed box agrees with the GDS's own box, which grows by 
             lappend problems "$name printed $printed, read $read"
         }
     }
-    if {abs($area - $width * $height) > 1} {
+    # Width and height are printed to 0.005 um and the area to 0.5 um2.
+    if {abs($area - $width * $height) > 0.005 * ($width + $height) + 0.5} {
         lappend problems "area $area against $width x $height"
     }
     set problems

@@ -22,7 +22,7 @@ set transistor_groups {
     M5 M5-M6  M6 M5-M6  M7 M7-M8  M8 M7-M8  M9A M9  M9B M9
     M10A M10  M10B M10  MFPA MFP  MFPB MFP  MFNA MFN  MFNB MFN
     MSA MS  MSB MS  D1 D1  D2 D2  MSP MSP  D3 D3  D4 D4  MSN MSN
-    MPR MPR  MR MR  MLR MLR  MLC MLC  MRC MRC  MRL MRL  MC1 MC1-MC2  MC2 MC1-MC2
+    MLR MLR  MLC MLC  MRC MRC  MRL MRL  MC1 MC1-MC2  MC2 MC1-MC2
     MCT MCT  MCD1 MCD  MCD2 MCD
 }
 set passive_groups {CCA cc  CCB cc  RCA rc  RCB rc  CMA ccm  CMB ccm  RCM rcm}
@@ -52,14 +52,15 @@ proc schematic_of {path} {
     okaweave::fbdda::schematic::write [okaweave::fbdda::read_generated $path okaweave::fbdda::design]
 }
 
-# entries that tail_ratio scales, and their references
-set ratioed {MT MB M5-M6 MLR}
+# entries that tail_ratio scales, their references and the fingers that
+# they hand to the CMFB part
+set ratioed [list MT {MB 0} M5-M6 [list MB [lindex [dict get $design tail_copies M5-M6] 1]]]
 
 # fingers the sizing asks of an entry
 proc expected_fingers {design entry} {
     if {[dict exists $::ratioed $entry]} {
-        set reference [dict get $::ratioed $entry]
-        return [expr {[dict get $design tail_ratio] * [dict get $design devices $reference fingers]}]
+        lassign [dict get $::ratioed $entry] reference less
+        return [expr {[dict get $design tail_ratio] * [dict get $design devices $reference fingers] - $less}]
     }
     return [dict get $design devices $entry fingers]
 }
@@ -275,7 +276,8 @@ test groups-count "each sizing entry appears as many times as its count" -body {
 puts "schematic: tails and fixed loads"
 set ratio [dict get $design tail_ratio]
 set tail_fingers [expr {$ratio * [dict get $design devices MB fingers]}]
-set load_fingers [expr {$ratio * [dict get $design devices MLR fingers]}]
+set handed [lindex [dict get $design tail_copies M5-M6] 1]
+set load_fingers [expr {$ratio * [dict get $design devices MB fingers] - $handed}]
 set doubled $design
 dict set doubled tail_ratio [expr {2 * $ratio}]
 set doubled_file [write_design doubled $doubled]
@@ -283,17 +285,17 @@ set ratioed_rows {{MTP, MT} {MTN, MT} {M5, M5-M6} {M6, M5-M6}}
 test tails-ratio "MTP and MTN each get tail_ratio times MB's fingers" -body {
     lmap prefix {MTP MTN} {lindex [group_sizes [committed_parts] $prefix] 0}
 } -result [list $tail_fingers $tail_fingers]
-test loads-ratio "M5 and M6 each get tail_ratio times MLR's fingers" -body {
+test loads-ratio "M5 and M6 each get tail_ratio times MB's fingers less those handed to the CMFB" -body {
     lmap prefix {M5 M6} {lindex [group_sizes [committed_parts] $prefix] 0}
 } -result [list $load_fingers $load_fingers]
 test ratio-entries "the MT and M5-M6 entries' fingers agree with tail_ratio" -body {
     list [dict get $design devices MT fingers] [dict get $design devices M5-M6 fingers]
 } -result [list $tail_fingers $load_fingers]
-test ratio-doubled "a doubled tail_ratio gives twice the tail and fixed load fingers" -body {
+test ratio-doubled "a doubled tail_ratio doubles the tails and adds the same to the fixed loads" -body {
     set parts [schematic_parts [schematic_of $doubled_file]]
     lmap prefix {MTP MTN M5 M6 MB MLR} {lindex [group_sizes $parts $prefix] 0}
-} -result [list [expr {2 * $tail_fingers}] [expr {2 * $tail_fingers}] [expr {2 * $load_fingers}] [expr {2 * $load_fingers}] \
-    [dict get $design devices MB fingers] [dict get $design devices MLR fingers]]
+} -result [list [expr {2 * $tail_fingers}] [expr {2 * $tail_fingers}] [expr {$load_fingers + $tail_fingers}] \
+    [expr {$load_fingers + $tail_fingers}] [dict get $design devices MB fingers] [dict get $design devices MLR fingers]]
 test ratio-doubled-rest "a doubled tail_ratio changes no row but the tails and fixed loads" -body {
     changed_rows [okaweave::fbdda::schematic::write $design] [schematic_of $doubled_file] $ratioed_rows
 } -result {}
@@ -312,7 +314,17 @@ test ratio-odd "an odd whole tail_ratio of 13 is taken" -body {
     dict set copy tail_ratio 13
     set parts [schematic_parts [schematic_of [write_design odd $copy]]]
     lmap prefix {MTN M6} {lindex [group_sizes $parts $prefix] 0}
-} -result [list [expr {13 * [dict get $design devices MB fingers]}] [expr {13 * [dict get $design devices MLR fingers]}]]
+} -result [list [expr {13 * [dict get $design devices MB fingers]}] [expr {13 * [dict get $design devices MB fingers] - $handed}]]
+test ratio-handed-none "a copy with no fingers handed on takes tail_ratio times its reference" -body {
+    set copy $design
+    dict set copy tail_copies M5-M6 MB
+    lindex [group_sizes [schematic_parts [schematic_of [write_design none $copy]]] M5] 0
+} -result $tail_fingers
+test ratio-handed-last "a copy may hand on all but one of its fingers" -body {
+    set copy $design
+    dict set copy tail_copies M5-M6 [list MB [expr {$tail_fingers - 1}]]
+    lindex [group_sizes [schematic_parts [schematic_of [write_design last $copy]]] M5] 0
+} -result 1
 
 puts "schematic: passives"
 test miller-units "each Miller capacitor gets the design's units on ZA or ZB and its output" -body {
@@ -359,13 +371,15 @@ proc string_summary {parts prefix middle} {
     set chain [string_nets $parts $prefix]
     return [list [lindex $chain 1] [lindex $chain end] $touching $broken]
 }
-test rcm-middle "RCM runs VOP to VON with VS between segments 8 and 9" -body {
+set half [expr {[dict get $design passives rcm segments] / 2}]
+set after [expr {$half + 1}]
+test rcm-middle "RCM runs VOP to VON with VS between its two halves" -body {
     string_summary [committed_parts] RCM VS
-} -result {VOP VON {RCM_8 RCM_9} {}}
-test rcm-ends "segment 8 ends on VS and segment 9 starts on it" -body {
+} -result [list VOP VON [list RCM_$half RCM_$after] {}]
+test rcm-ends "the first half's last segment ends on VS and the second half's first starts on it" -body {
     set parts [committed_parts]
-    list [dict get $parts RCM_8 pins M] [dict get $parts RCM_9 pins P] [dict get $parts RCM_8 pins P] [dict get $parts RCM_9 pins M]
-} -result {VS VS RCM_7 RCM_9}
+    list [dict get $parts RCM_$half pins M] [dict get $parts RCM_$after pins P] [dict get $parts RCM_$half pins P] [dict get $parts RCM_$after pins M]
+} -result [list VS VS RCM_[expr {$half - 1}] RCM_$after]
 test rcm-follows "a string of 8 segments puts VS between segments 4 and 5" -body {
     set copy $design
     dict set copy passives rcm segments 8
@@ -400,6 +414,18 @@ foreach {name ratio} {fraction 12.5 word twelve zero 0 negative -12} {
         refused [write_design ratio_$name $copy] "*tail_ratio must be a whole number*"
     } -result {}
 }
+foreach {name handed} {negative -1 all 24 fraction 8.5 word eight} {
+    test refused-handed-$name "a fixed load handing $handed fingers to the CMFB is refused" -body {
+        set copy $design
+        dict set copy tail_copies M5-M6 [list MB $handed]
+        refused [write_design handed_$name $copy] "*can't hand*"
+    } -result {}
+}
+test refused-copy-long "a tail copy of three words is refused" -body {
+    set copy $design
+    dict set copy tail_copies M5-M6 {MB 8 2}
+    refused [write_design copy_long $copy] "*must name a device*"
+} -result {}
 foreach {entry kind} {M9 devices MB devices MT devices MLR devices MCD devices cc passives rcm passives} {
     test refused-no-$entry "a design without $entry is refused" -body {
         set copy $design
@@ -622,13 +648,13 @@ test built-nets "every finger sits on the nets of the writer's table" -body {
     }
     set problems
 } -result {}
-test built-rcm "in the netlist only RCM_8 and RCM_9 of the string touch VS" -body {
+test built-rcm "in the netlist only the two segments at the middle of the string touch VS" -body {
     set instances [built_instances]
     lmap name [dict get [prefix_groups [dict keys $instances]] RCM] {
         if {"VS" ni [dict get $instances $name nets]} continue
         set name
     }
-} -result {RCM_8 RCM_9}
+} -result [list RCM_$half RCM_$after]
 
 file delete -force $scratch
 cleanupTests

@@ -73,17 +73,17 @@ Xshadow_msb copy_y2 copy_ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 Xshadow_mct copy_ct copy_ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-Xshadow_mc1 copy_cg copy_vs copy_ct 0 sky130_fd_pr__nfet_01v8 L=1 W=4
+Xshadow_mc1 copy_cg copy_vs copy_ct 0 sky130_fd_pr__nfet_01v8 L=2 W=8
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-Xshadow_mc2 copy_cr copy_vcm copy_ct 0 sky130_fd_pr__nfet_01v8 L=1 W=4
+Xshadow_mc2 copy_cr copy_vcm copy_ct 0 sky130_fd_pr__nfet_01v8 L=2 W=8
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 Xshadow_m5 copy_x1 copy_pl copy_vdd copy_vdd sky130_fd_pr__pfet_01v8 L=2 W=9
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 Xshadow_m6 copy_x2 copy_pl copy_vdd copy_vdd sky130_fd_pr__pfet_01v8 L=2 W=9
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-Xshadow_m7 copy_x1 copy_cg copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=9
+Xshadow_m7 copy_x1 copy_cg copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=1.2 W=9
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-Xshadow_m8 copy_x2 copy_cg copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=9
+Xshadow_m8 copy_x2 copy_cg copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=1.2 W=9
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 Xshadow_m9a copy_vop copy_x1 copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6
 + nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1

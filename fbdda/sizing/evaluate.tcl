@@ -136,12 +136,16 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     set x1 [expr {$vdd - $vsg9}]
     set vds1 [expr {$x1 - $tail_vds}]
     set input [role_at $process $corner input $vds1]
+    # The fixed part of each load carries its fingers' share and the
+    # CMFB part the rest, each with its own flavour's output conductance.
     set load_current [expr {$tail + [dict get $design float_current]}]
+    set fixed_current [expr {min([device_current $design M5-M6], $load_current)}]
     set load [role_at $process $corner load $vsg9]
+    set cmfb_load [role_at $process $corner cmfb_p $vsg9]
     set gm1 [expr {[dict get $input gm_id] * $i1}]
     set gm5 [expr {[dict get $load gm_id] * $load_current}]
     set rds1 [expr {1.0 / ([dict get $input lambda] * $i1)}]
-    set rds5 [expr {1.0 / ([dict get $load lambda] * $load_current)}]
+    set rds5 [expr {1.0 / ([dict get $load lambda] * $fixed_current + [dict get $cmfb_load lambda] * ($load_current - $fixed_current))}]
     dict set result vds1 $vds1
     dict set result gm1 $gm1
     dict set result gm5 $gm5
@@ -194,8 +198,15 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     set cmfb_vds [expr {$vdd - $diode_vsg - ($vcm - [role $process $corner cmfb_n vgs_diode])}]
     set cmfb_gm [expr {[dict get [role_at $process $corner cmfb_n $cmfb_vds] gm_id] * [device_current $design MC1-MC2]}]
     set cmfb_ratio [expr {double([dict get $design devices M7-M8 fingers]) / [dict get $design devices MCD fingers]}]
+    set cm_gm [expr {$cmfb_gm * $cmfb_ratio / 2}]
     dict set result cmfb_gm $cmfb_gm
-    dict set result cmfb_unity [unity_gain_frequency [expr {$cmfb_gm * $cmfb_ratio / 2}] $cc]
+    dict set result cmfb_unity [unity_gain_frequency $cm_gm $cc]
+
+    # A current drawn from both first-stage nodes, as a tail-to-load
+    # mismatch, moves the output common mode until the CMFB part of the
+    # loads supplies it.
+    dict set result cm_transconductance $cm_gm
+    dict set result cm_shift [expr {1.0 / $cm_gm}]
 
     # Miller-limited slew: one tail's current into one Cc, on each output
     dict set result slew_miller [expr {2 * [slew_rate $tail $cc]}]
@@ -203,7 +214,7 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     # windows of every stack
     set float_vdsat [expr {max([dict get $floating_p vdsat], [dict get $floating_n vdsat])}]
     set sink [role_at $process $corner bias_n 0.3]
-    set source [role_at $process $corner bias_p 0.3]
+    set source [role_at $process $corner load 0.3]
     set cmfb_vgs [role $process $corner cmfb_n vgs_diode]
     set string_bottom [expr {$vdd - [role $process $corner out_p vgs_diode] - [role $process $corner float_p vgs_diode]}]
     set string_top [expr {[role $process $corner out_n vgs_diode] + [role $process $corner float_n vgs_diode]}]

@@ -254,3 +254,31 @@ proc okaweave::fbdda::read_generated {path variable} {
     interp delete $reader
     return $value
 }
+
+# fingers of a tail copy
+# The tails take tail_ratio times the IBIAS diode's fingers and the fixed
+# load parts tail_ratio times their reference's, less the fingers that
+# they hand to the CMFB part, so the one ratio entry sets both tails and
+# the load current that they draw.
+proc okaweave::fbdda::copy_fingers {design entry} {
+    set ratio [dict get $design tail_ratio]
+    if {![string is integer -strict $ratio] || $ratio < 1} {
+        error "schematic: tail_ratio must be a whole number, got '$ratio'"
+    }
+    set copy [dict get $design tail_copies $entry]
+    if {[llength $copy] < 1 || [llength $copy] > 2} {
+        error "schematic: the tail copy $entry must name a device and at most a number of fingers, got '$copy'"
+    }
+    lassign $copy reference less
+    if {$less eq ""} {
+        set less 0
+    }
+    if {![dict exists $design devices $reference fingers]} {
+        error "schematic: the design has no device $reference"
+    }
+    set fingers [expr {$ratio * [dict get $design devices $reference fingers]}]
+    if {![string is integer -strict $less] || $less < 0 || $less >= $fingers} {
+        error "schematic: the tail copy $entry can't hand '$less' of its $fingers fingers to the CMFB"
+    }
+    return [expr {$fingers - $less}]
+}

@@ -72,11 +72,17 @@ proc okaweave::fbdda::size {design process corners drawn} {
     check_process $process $design [dict keys $corners]
 
     # the schematic draws the tails and the fixed loads from tail_ratio
-    foreach {device reference} [dict get $design tail_copies] {
-        set fingers [expr {[dict get $design tail_ratio] * [dict get $design devices $reference fingers]}]
+    foreach device [dict keys [dict get $design tail_copies]] {
+        set fingers [copy_fingers $design $device]
         if {[dict get $design devices $device fingers] != $fingers} {
             error "sizing: $device has [dict get $design devices $device fingers] fingers, but tail_ratio [dict get $design tail_ratio] gives $fingers"
         }
+    }
+
+    # A fixed-load finger carries what an MB finger does only while the
+    # load reference chain keeps one current in every finger.
+    if {[dict get $design devices MRL fingers] != [dict get $design devices MLR fingers]} {
+        error "sizing: MRL and MLR must have equal fingers"
     }
     set figures [dict create]
     dict for {corner entry} $corners {
@@ -273,6 +279,16 @@ proc okaweave::fbdda::report {design process corners figures drawn} {
     }
     table "DC gain (eq. 6, Rcm on each output), least first, and speed" \
         {corner "gain dB" "first stage dB" "gm1 uS" "Rcm kohm" "Cc pF" "UGF MHz" "output pole MHz" "phase margin deg"} $rows
+
+    # CM loop at DC
+    set rows {}
+    foreach corner [dict keys [dict get $figures corners]] {
+        set entry [dict get $figures corners $corner]
+        lappend rows [list $corner [micro [dict get $entry cmfb_gm]] [micro [dict get $entry cm_transconductance]] \
+            [format %.2f [expr {[dict get $entry cm_shift] * 1e-3}]]]
+    }
+    table "Common-mode loop at DC (each first-stage node)" \
+        {corner "CMFB pair gm uS" "transconductance uS" "output CM shift mV per uA drawn"} $rows
     set supplies [dict create]
     set unities [dict create]
     dict for {corner entry} [dict get $figures corners] {

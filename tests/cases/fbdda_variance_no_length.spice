@@ -1,0 +1,4 @@
+* a netlist case written for the variance tests, with a finger that has no L
+.subckt fbdda VPP VPN VOP VON VDD VSS
+XM1_1 X1 VPP TP VSS sky130_fd_pr__nfet_01v8 W=10 nf=1 mult=1 m=1
+.ends

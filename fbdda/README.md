@@ -34,42 +34,41 @@ the common-mode floor at ss_cold_low too close to VCM.
 
 ## Circuit notes
 
-Each first-stage load is split in two. The fixed part (M5, M6, 24
+Each first-stage load is split in two. The fixed part (M5, M6, 20
 fingers each) mirrors a reference diode (MLR) that carries a copy of
-IBIAS, at the tail ratio, so it supplies the tail current. The CMFB part
-(M7, M8, 4 fingers each) hangs on the diode of the sense side of the CMFB
-pair (MCD1) and supplies the floating pair's 4 uA, trimming whatever the
-two mirrors leave. The CMFB pair compares the sense node VS, the middle
-of the Rcm string, with VCM.
+IBIAS, so it supplies all but 4 uA of the tail current. The CMFB part
+(M7, M8, 8 fingers each) hangs on the diode of the sense side of the
+CMFB pair (MCD1) and supplies those 4 uA and the floating pair's 4 uA,
+trimming whatever the two mirrors leave. The CMFB pair compares the
+sense node VS, the middle of the Rcm string, with VCM. MSN, which feeds
+the NMOS string, is a copy of MLR on the same gate.
 
 The fixed load's reference chain is cascoded so that each mirror copies
-at the VDS of its copies. MRC, a single input-sized finger with its gate
+at the VDS of its copies. MRC, four input-sized fingers with their gate
 on VCM, holds the drain of the sink MRL at VCM less an input VGS, the
 level of the tail nodes. MLC, a copy of D2 with its gate on PB, holds
 the drain of MLR at P1, which is VDD less the VSG of an M9 replica, the
 level of X1 and X2. Without them MRL copied MB at the VDS of PL (0.73 V
 at tt and 1.07 V at ff_hot_high, against 0.43 to 0.50 V at the tails),
 so the fixed loads carried up to 1.5 uA more than the tails took, and
-the CMFB pair had to cancel it with its own imbalance. The loop turns a
-current at each first-stage node into output common-mode error at about
-25 mV per uA at tt (39 uS), so the settled common mode sat 15 mV below
-VCM at tt and 32 mV below at ff_hot_high. The residue of 1 to 6 mV comes
-mostly from the floating-pair sinks MS, whose drains sit at Y, above the
-level of the other nfet copies. These figures come from operating-point
-runs of the cmfb bench's wiring at tt, ss_cold_low and ff_hot_high on
-the netlists before and after the cascodes, which are not committed.
+the CMFB pair had to cancel it with its own imbalance. These figures
+come from operating-point runs of the cmfb bench's wiring at tt,
+ss_cold_low and ff_hot_high on the netlists before and after the
+cascodes, which are not committed.
 
 The split keeps the CMFB loop stable. With the whole load of 28 fingers
 on the CMFB diode, the gate pole of the loads sits near 1 MHz by the
-sizing's formula, under a common-mode crossover of 3.3 MHz, and the loop bench read a
-common-mode phase margin of 9 degrees at tt and 2 degrees at
-ss_cold_low. The CMFB part has a range of about 4 uA each way.
+sizing's formula, under a common-mode crossover of 3.3 MHz, and the loop
+bench read a common-mode phase margin of 9 degrees at tt and 2 degrees
+at ss_cold_low. The CMFB part has a range of about 8 uA each way.
 
 `tail_ratio` in `sizing/design.tcl` sets both tails and the fixed load
 parts. Doubling it doubles the current that the first stage draws, which
 is what the fault `tail_ratio_double` checks. With the tails alone
 doubled, the fixed loads could not supply them, the first stage would
-stop working, and the supply current would rise by only a few uA.
+stop working, and the supply current would rise by only a few uA. The
+fixed loads hand a constant 4 fingers to the CMFB part, so the doubled
+design is balanced too (44 fingers against tails of 48).
 
 The floating pair passes about half of X's swing to the gate of M10 at
 low frequency, with a pole near 60 MHz (a ratio of 0.48 and 10 degrees
@@ -126,22 +125,28 @@ on the right, both on the channel.
 
 | column | cells, bottom to top |
 |---|---|
-| 1 | input pair block, PMOS reference, MRC cascode |
+| 1 | input pair block, MRC cascode, CMFB pair |
 | 2 | tails, nfet bias, output nfets M10 |
 | 3 | fixed loads, CMFB loads, output pfets M9 |
-| 4 | floating pfets A and B, PMOS string, MLC cascode, CMFB pair, Rc A |
-| 5 | floating nfets A and B, NMOS string, load reference, Rcm, Rc B |
+| 4 | floating pfets A and B, PMOS string, MLC cascode, Rc A |
+| 5 | floating nfets A and B, NMOS string, load reference and MSN, Rcm, Rc B |
 
 Both input pairs are one `pair_quad` cell inside one p-tap ring, with
 no MIM over it: four rows of four two-finger units of 10/1 um with a
 dummy at each end, pair p in the outer rows (A B B A over B A A B) and
 pair n in the two rows between them, so that every side of both pairs
 has its centroid at the block's centre. A row holds one pair, because
-the fingers of a row share their source diffusion. The
-tails and fixed loads are `pair_centroid` cells, and each other group
-of one flavour, size and source is drawn by the library's row engine
-with the two halves interleaved along the row, so every row holds A and
-B devices side by side. Rc and Rcm are `res_array` cells.
+the fingers of a row share their source diffusion. The tails are a
+`pair_centroid` cell. The fixed loads are a `pair_interdigitated` cell
+of four rows of ten fingers (A B A B A over B A B A B), because 20
+fingers a side make no whole number of A B B A units in four rows, and
+a trial layout with two rows of 20 was 202.65 um wide and 21348 um2.
+The two sides' centroids lie a fifth of a row pitch apart, so a
+gradient across the rows gives the loads a small systematic mismatch
+that the common-centroid cell did not. Each other group of one
+flavour, size and source is drawn by the library's row engine with the
+two halves interleaved along the row, so every row holds A and B
+devices side by side. Rc and Rcm are `res_array` cells.
 
 Cc A, Cc B and the two CMFB capacitors are `mim_array -dummies 0 -ring 0`
 laid over the columns. A guard ring round an array laid over routed
@@ -150,44 +155,44 @@ and their bottom plates (VOP and VON) shield the circuits beneath.
 Beneath MIM the cells route in li, metal1 and metal2, and metal3 runs
 only within the arrays and on the plates' drops to the channel.
 
-The area table below is the one that `make layout` wrote at b6376a7. Each
-box is the cell's Magic bounding box, and "under" names the arrays that
-overlap it.
+The area table below is the one that `make layout` wrote at this
+commit. Each box is the cell's Magic bounding box, and "under" names the
+arrays that overlap it.
 
 | cell | box um | area um2 | under |
 |---|---|---|---|
 | inputs | 22.75 x 59.39 | 1351 |  |
-| reference | 17.21 x 8.41 | 145 |  |
-| cascode | 8.45 x 13.40 | 113 |  |
+| cascode | 11.03 x 13.40 | 148 |  |
+| cmfb | 18.27 x 12.60 | 230 |  |
 | tails | 36.59 x 49.17 | 1799 | Cc A |
-| bias | 33.87 x 27.19 | 921 | Cc A |
+| bias | 33.25 x 27.19 | 904 | Cc A |
 | output_n | 36.11 x 7.80 | 282 |  |
-| loads | 36.77 x 53.71 | 1975 | Cc A, Cc B |
-| load_cmfb | 36.77 x 15.21 | 559 | Cc A, Ccm A, Cc B |
+| loads | 32.19 x 53.71 | 1729 | Cc A, Cc B |
+| load_cmfb | 37.49 x 15.21 | 570 | Cc A, Ccm A, Cc B |
 | output_p | 36.29 x 12.20 | 443 | Ccm B, Ccm A |
 | float_pa | 16.37 x 15.81 | 259 | Cc B |
 | float_pb | 16.37 x 15.80 | 259 | Cc B |
 | string_p | 15.75 x 15.80 | 249 | Cc B |
 | cascode_p | 16.37 x 15.80 | 259 | Cc B |
-| cmfb | 12.27 x 8.60 | 106 |  |
 | rc_a | 12.64 x 10.54 | 133 |  |
 | float_na | 16.19 x 9.40 | 152 | Cc B |
 | float_nb | 16.19 x 9.40 | 152 | Cc B |
 | string_n | 15.57 x 9.40 | 146 | Cc B |
-| load_reference | 12.63 x 12.80 | 162 | Cc B |
-| rcm | 16.24 x 25.94 | 421 | Cc B |
+| load_reference | 22.41 x 13.40 | 300 | Cc B |
+| rcm | 22.88 x 25.94 | 594 | Cc B |
 | rc_b | 12.64 x 10.54 | 133 |  |
 | Cc A, Cc B | 62.22 x 60.50 each | 3764 each | laid over the cells |
 | Ccm A, Ccm B | 13.36 x 11.50 each | 154 each | laid over the cells |
-| fbdda | 181.54 x 109.22 | 19828 | |
+| fbdda | 185.52 x 105.34 | 19544 | |
 
-The block meets the area row with 0.8 % to spare (signoff reads 19850
-um2 from the GDS) and takes 165 % of the plan's budget of 12000 um2.
-The cells beneath the arrays and beside them sum to 10019 um2, so the
-buses, the metal2 channel, the supply rails and the gaps between columns
-take the rest. The pair block is 3.1 um wider than the two pair cells
-it replaced, because each of its four drains has a spine of its own,
-and it widens the first column by that much (19489 um2 before it).
+The block meets the area row with 2.3 % to spare and takes 163 % of the
+plan's budget of 12000 um2. The CMFB pair moved to the first column,
+where it fits under the input pair block's height. Rcm is drawn as 24
+segments of 20 um side by side, because 16 segments of 28 um made the
+last column the tallest and the block 20974 um2 in a trial layout. The
+cells beside and beneath the arrays sum to 10092 um2, so the buses, the
+metal2 channel, the supply rails and the gaps between columns take the
+rest.
 
 VDD and VSS run on bus lines 1.2 um wide and on two metal2 rails 2 um
 wide under the channel, with six vias where each bus line meets its
@@ -340,6 +345,117 @@ lvt CMFB diodes and loads, and the wider M9, tails and input pairs hold
 the buffer at 1 Vpp at every corner. `slew` now reaches its target of
 plus and minus 0.5 V at every corner, and `slew.tcl` refuses an edge
 whose output settles more than 2 % of the input step from the input.
+
+## Output common mode under mismatch
+
+The output common mode settles where the CMFB part of the loads supplies
+what the fixed parts and the tails leave at X1 and X2. A current drawn
+from both first-stage nodes, such as a mismatch between the tails and
+the fixed loads, moves the output common mode by that current over the
+CM loop's DC transconductance, which is the CMFB pair's gm times the
+ratio of M7 to MCD over 2. `make sizing` prints both figures at seven
+corners, and the `cm_shift` bench measures the shift by drawing 0.5 uA
+from each node and then pushing 0.5 uA into each, in the unity buffer.
+
+| corner | transconductance uS (hand) | shift mV per uA (hand) | shift mV per uA (`cm_shift`) |
+|---|---|---|---|
+| tt | 86.7 | 11.53 | 11.75 |
+| ss_cold_low | 105.0 | 9.53 | 10.10 |
+| ss_hot_low | 67.9 | 14.72 | 14.64 |
+| ff_cold_high | 104.4 | 9.58 | 10.02 |
+| ff_hot_high | 67.6 | 14.80 | 14.68 |
+| sf_cold_low | 105.3 | 9.50 | 9.94 |
+| fs_hot_high | 67.4 | 14.83 | 15.12 |
+
+The bench figures come from `signoff sim signoff/fbdda.toml cm_shift
+--schematic` with the schematic's levels. `tests/fbdda_hand.test` holds
+the hand figure against the bench at tt, sf_cold_low and fs_hot_high
+within a factor of 1.6. Before the repair below the bench read 24.98 mV
+per uA at tt.
+
+### Variance by device group
+
+`make cm-variance` runs `variance.tcl` on the schematic netlist at tt.
+It puts a voltage source in series with each device's gate and steps it
+by one finger's threshold sigma either way, with the sigma taken from
+the kit's mismatch figure (`sw_mm_vth0` over the square root of W L,
+with the kit's geometry factor for nfet_01v8). A device of n fingers
+varies as n independent fingers, so its share of the output common
+mode's sigma is the step's effect over the square root of n. The kit's
+combined models vary only the threshold under mismatch, so the steps
+stand for the whole mismatch model. The groups add in root sum square.
+
+Before the repair, on the schematic at 38d44b4 (this commit's
+`variance.tcl` with MPR and MR, which the repair removed, added to the
+last group):
+
+| group | devices | output CM sigma (mV) | share of CM variance | differential output sigma (mV) |
+|---|---|---|---|---|
+| input pairs | M1, M2, M3, M4 | 0.01 | 0.0 % | 0.788 |
+| tails and MB | MB, MTP, MTN | 1.57 | 1.5 % | 0.012 |
+| fixed loads, MRL, MLR and cascodes | M5, M6, MRL, MLR, MRC, MLC | 12.03 | 90.4 % | 0.546 |
+| CMFB loads M7, M8 | M7, M8 | 1.28 | 1.0 % | 0.380 |
+| CMFB pair, tail and diodes | MC1, MC2, MCT, MCD1, MCD2 | 3.29 | 6.7 % | 0.000 |
+| floating-pair sinks MS | MSA, MSB | 0.66 | 0.3 % | 0.205 |
+| output stages and their strings | M9A to D4, MSP, MSN, MPR, MR | 0.05 | 0.0 % | 0.024 |
+| total, root sum square | | 12.66 | 100 % | 1.051 |
+
+MLR (9.04 mV) and MRL (7.73 mV) alone gave 90 % of the variance. They
+are the only small devices between the two copies of IBIAS, one into
+the tails and one into the fixed loads, and MB's own error reaches both
+copies alike. The 30 mismatch samples of `signoff sim ... offset
+--schematic` at the same commit read 11.9 mV sigma (-18.4 to +25.5 mV),
+and 300 samples on the extracted netlist read 13.0 mV sigma with one
+sample past the benches' 50 mV DC guard.
+
+The repair, in `sizing/design.tcl`:
+
+| change | reason |
+|---|---|
+| M5 and M6 from 24 to 20 fingers, M7 and M8 from 4 to 8 | the CMFB part carries 8 of the 28 uA at each node, which doubles the CM loop's transconductance and halves every current-type error |
+| MCD, M7 and M8 from 9/2 to 9/1.2 um | the smaller gate load on CG keeps the CM phase margin over 60 degrees at the doubled crossover |
+| MRL and MLR from 2 to 4 fingers, MRC from 2 to 4 | halves the reference chain's share of the variance, at 2 uA more |
+| MR and MPR removed, MSN a copy of MLR on PL | gives back the 2 uA, so the supply current stays within the 105 uA bound |
+| CMFB pair from 4/1 to 8/2 um | halves the pair's own offset |
+| Rcm from 16 to 24 segments (500 kohm at tt) | wins back the DC gain that the larger CMFB share costs at sf_cold_low |
+
+After the repair, at this commit:
+
+| group | devices | output CM sigma (mV) | share of CM variance | differential output sigma (mV) |
+|---|---|---|---|---|
+| input pairs | M1, M2, M3, M4 | 0.01 | 0.0 % | 0.787 |
+| tails and MB | MB, MTP, MTN | 0.74 | 2.1 % | 0.002 |
+| fixed loads, MRL, MLR and cascodes | M5, M6, MRL, MLR, MRC, MLC | 3.42 | 44.6 % | 0.499 |
+| CMFB loads M7, M8 | M7, M8 | 1.19 | 5.4 % | 0.751 |
+| CMFB pair, tail and diodes | MC1, MC2, MCT, MCD1, MCD2 | 3.52 | 47.5 % | 0.000 |
+| floating-pair sinks MS | MSA, MSB | 0.32 | 0.4 % | 0.208 |
+| output stages and their strings | M9A to D4, MSP, MSN | 0.04 | 0.0 % | 0.032 |
+| total, root sum square | | 5.12 | 100 % | 1.216 |
+
+The largest terms are now MCD1 (3.31 mV), MLR (2.52 mV) and MRL
+(2.17 mV). MCD1's threshold counts twice at VS, because half of the
+CMFB pair's tail change reaches the sense side. A larger MCD1 loads CG,
+and the CM phase margin at sf_cold_low falls below 60 degrees, so it
+stays at two fingers. `tests/fbdda_hand.test` holds the table's total
+against the sigma of the 30 samples of `signoff sim ... offset
+--schematic` within a factor of 1.6, and the differential total against
+the offset's sigma.
+
+### Mismatch runs
+
+`signoff/fbdda.toml` holds the row `output_cm_error`: the offset bench
+prints the output common mode's distance from VCM for each of its 30
+mismatch samples, and a goal holds every sample within 20 mV on both the
+schematic's run and the layout's.
+
+| run | samples | output CM mean and sigma (mV) | least and greatest (mV) | offset, mean and 3 sigma (mV) |
+|---|---|---|---|---|
+| `signoff sim signoff/fbdda.toml offset --schematic --samples 300 --seed 2512` | 300 | 0.68, 4.82 | -13.59, 13.87 | -3.18 to 3.20 |
+
+The sigma, the extremes and the offset are as signoff printed them, and
+the mean is taken from the run's `spec/values.csv`. Every sample lies
+within the 20 mV of `output_cm_error` and the offset within the 15 mV of
+its row.
 
 ## Sign-off
 
@@ -559,6 +675,7 @@ The changes below were made on the schematic and carried back into
 | VCM from VDD/2 to 1.09 V, CMFB diodes and loads to lvt, M9, tails and input pairs widened | the common-mode window at 1.62 V was empty |
 | Cc units from 24 to 28.5 um (4.67 to 6.57 pF), Rc segments from 5.5 to 4.6 um | with the pre-layout loads the phase margin read 58.0 degrees at sf_cold_low and 44.8 at fs_hot_high |
 | cascodes MRC and MLC in the fixed load's reference chain | the output common mode sat 15 to 34 mV off VCM |
+| fixed parts of 20 fingers and CMFB parts of 8, CMFB diodes and loads at 9/1.2 um, MRL and MLR at 4 fingers, CMFB pair at 8/2 um, MR and MPR removed with MSN on PL, Rcm of 24 segments | the output common mode varied 11.9 mV sigma over 30 mismatch samples (Output common mode under mismatch) |
 
 Cc and Rc were chosen from a grid on the schematic, run at sf_cold_low
 and fs_hot_high and then at the seven corners (not committed). The two

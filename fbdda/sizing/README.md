@@ -35,16 +35,21 @@ resistor Rc (res_high_po) from each output to its first-stage node.
 
 Both tails are copies of the IBIAS diode at one ratio, `tail_ratio` in
 `design.tcl`, and the fixed load parts are copies of MLR, which carries
-a copy of IBIAS through MRL, at the same ratio. The schematic and the
-layout take that entry, and the fault `tail_ratio_double` doubles it, so
-both tails and the loads that feed them double together. `make sizing`
-stops when the finger counts of MT and M5-M6 disagree with the ratio.
+a copy of IBIAS through MRL, at the same ratio less the 4 fingers that
+each hands to the CMFB part (`tail_copies`). The CMFB part then carries
+8 of the 28 uA at each first-stage node. The schematic and the layout
+take those entries, and the fault `tail_ratio_double` doubles the ratio,
+so both tails and the loads that feed them grow together. `make sizing`
+stops when the finger counts of MT and M5-M6 disagree with the ratio,
+and when MRL and MLR differ in fingers, since a fixed-load finger then
+no longer carries what an MB finger does. MSN, which feeds the NMOS
+string, is a copy of MLR on the same gate.
 
 The fixed load's reference chain holds two cascodes, so that each mirror
 copies at the VDS of its copies. MLC is a copy of D2 in a well of its own
 on its source, with its gate on PB, the bottom node of the PMOS string.
 It holds the drain of MLR at P1, which is VDD less the VSG of D1, so MLR
-sees the VSD that M5 and M6 see at X1 and X2. MRC is one finger of the
+sees the VSD that M5 and M6 see at X1 and X2. MRC is four fingers of the
 input device with its gate on VCM. It holds the drain of MRL at VCM less
 an input VGS, the level of the tails. Before the cascodes, MRL copied MB
 at VDS = V(PL), which was 0.73 V at tt and 1.07 V at ff_hot_high against
@@ -56,10 +61,10 @@ cascodes the cmfb bench on the schematic reads a cm_error of 0.9 to
 6.3 mV over the seven corners (`signoff run signoff/fbdda.toml` at commit
 1161847, on 2026-12-24).
 
-The device table plans MRC at its role's 1.5 uA, but in series with MRL
-it carries 2 uA. By hand, from the input role's gm/ID of about 22 at tt,
-its VGS then sits about 13 mV above that of an input device, and the
-drain of MRL that much under the tails.
+The device table plans MRC at its role's 1.5 uA a finger, but in series
+with MRL its four fingers carry 4 uA. By hand, from the input role's
+gm/ID of about 22 at tt, its VGS then sits about 18 mV under that of an
+input device, and the drain of MRL that much over the tails.
 
 ## Running it
 
@@ -145,7 +150,11 @@ every device at its working VDS and the outputs at VCM (`vcm` in
 - The tails see VCM less the input VGS, and are scaled in the same way
   from the IBIAS diode.
 - DC gain is eq. 6 with Rcm (half of the CMFB array at that corner) on
-  each output, gm and rds read at each device's working point.
+  each output, gm and rds read at each device's working point. The
+  load's rds is that of the fixed part at its fingers' current in
+  parallel with that of the CMFB part at the rest, each at its own
+  flavour's lambda. M7 and M8 sit close to the edge of saturation at
+  fs_hot_high, so the hand gain is least there.
 - UGF is the crossing of |gm1 (1 + s tz) / (s Cc (1 + s / wp))| with
   tz = Cc (Rc - 1/gm2) (`miller_unity` in `equations.tcl`), with gm1 of
   one input device, gm2 = gm9 + gm10 and wp the output pole below. The
@@ -179,9 +188,13 @@ every device at its working VDS and the outputs at VCM (`vcm` in
   referred to the input by gm5/gm1.
 - The pole inside the CMFB loop is the sense-side diode's gm over the
   gate capacitance of M7, M8 and the diode.
-- Supply current counts IBIAS, the two pfet reference branches (MPR and
-  MLR, 2 uA each), both tails, the floating sinks, both strings, the CMFB
-  tail and both output stages.
+- The CM loop's DC transconductance at each first-stage node is the
+  CMFB pair's gm times the ratio of M7 to MCD over 2, and a current
+  drawn from both nodes moves the output common mode by that current
+  over it.
+- Supply current counts IBIAS, the fixed load's reference branch (MLR,
+  4 uA), both tails, the floating sinks, both strings, the CMFB tail and
+  both output stages.
 
 ## Common-mode window
 
@@ -283,33 +296,31 @@ The tables below were printed by `make sizing` at commit 1161847, on
 design. The split of the loads was set on the schematic
 (`fbdda/README.md`, Changes from the hand sizing).
 
-| device  | model         | W  | L | fingers | count | uA   | about                                                                                        |
-| ------- | ------------- | -- | - | ------- | ----- | ---- | -------------------------------------------------------------------------------------------- |
-| M1-M4   | nfet_01v8     | 10 | 1 | 8       | 4     | 12.0 | input pairs, port p (M1, M2) and port n (M3, M4)                                             |
-| M5-M6   | pfet_01v8     | 9  | 2 | 24      | 2     | 24.0 | first-stage loads, fixed part                                                                |
-| M7-M8   | pfet_01v8_lvt | 9  | 2 | 4       | 2     | 4.0  | first-stage loads, part set by the CMFB                                                      |
-| M9      | pfet_01v8_lvt | 6  | 1 | 10      | 2     | 10.0 | output pfets                                                                                 |
-| M10     | nfet_01v8     | 2  | 1 | 10      | 2     | 10.0 | output nfets                                                                                 |
-| MFP     | pfet_01v8_lvt | 12 | 1 | 8       | 2     | 2.0  | floating pfets, each in its own well on its source                                           |
-| MFN     | nfet_01v8     | 6  | 1 | 8       | 2     | 2.0  | floating nfets                                                                               |
-| D1      | pfet_01v8_lvt | 6  | 1 | 2       | 1     | 2.0  | PMOS string, first diode                                                                     |
-| D2      | pfet_01v8_lvt | 12 | 1 | 8       | 1     | 2.0  | PMOS string, second diode, in its own well on its source                                     |
-| D3      | nfet_01v8     | 2  | 1 | 2       | 1     | 2.0  | NMOS string, first diode                                                                     |
-| D4      | nfet_01v8     | 6  | 1 | 8       | 1     | 2.0  | NMOS string, second diode                                                                    |
-| MB      | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | IBIAS diode                                                                                  |
-| MT      | nfet_01v8     | 8  | 2 | 24      | 2     | 24.0 | tails, tail_ratio times the IBIAS diode                                                      |
-| MS      | nfet_01v8     | 8  | 2 | 4       | 2     | 4.0  | floating-pair sinks                                                                          |
-| MSP     | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | PMOS string sink                                                                             |
-| MR      | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | pfet reference sink                                                                          |
-| MCT     | nfet_01v8     | 8  | 2 | 4       | 1     | 4.0  | CMFB tail                                                                                    |
-| MPR     | pfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | pfet reference diode                                                                         |
-| MSN     | pfet_01v8     | 4  | 2 | 2       | 1     | 2.0  | NMOS string source                                                                           |
-| MLR     | pfet_01v8     | 9  | 2 | 2       | 1     | 2.0  | fixed load reference diode                                                                   |
-| MLC     | pfet_01v8_lvt | 12 | 1 | 8       | 1     | 2.0  | fixed load reference cascode, a copy of D2 in its own well, holding the drain of MLR at P1   |
-| MRL     | nfet_01v8     | 8  | 2 | 2       | 1     | 2.0  | fixed load reference sink                                                                    |
-| MRC     | nfet_01v8     | 10 | 1 | 1       | 1     | 1.5  | fixed load reference sink cascode, gate on VCM, holding the drain of MRL at the tails' level |
-| MC1-MC2 | nfet_01v8     | 4  | 1 | 2       | 2     | 2.0  | CMFB pair                                                                                    |
-| MCD     | pfet_01v8_lvt | 9  | 2 | 2       | 2     | 2.0  | CMFB diodes, the sense side driving M7 and M8                                                |
+| device  | model         | W  | L   | fingers | count | uA   | about                                                                                        |
+| ------- | ------------- | -- | --- | ------- | ----- | ---- | -------------------------------------------------------------------------------------------- |
+| M1-M4   | nfet_01v8     | 10 | 1   | 8       | 4     | 12.0 | input pairs, port p (M1, M2) and port n (M3, M4)                                             |
+| M5-M6   | pfet_01v8     | 9  | 2   | 20      | 2     | 20.0 | first-stage loads, fixed part                                                                |
+| M7-M8   | pfet_01v8_lvt | 9  | 1.2 | 8       | 2     | 8.0  | first-stage loads, part set by the CMFB                                                      |
+| M9      | pfet_01v8_lvt | 6  | 1   | 10      | 2     | 10.0 | output pfets                                                                                 |
+| M10     | nfet_01v8     | 2  | 1   | 10      | 2     | 10.0 | output nfets                                                                                 |
+| MFP     | pfet_01v8_lvt | 12 | 1   | 8       | 2     | 2.0  | floating pfets, each in its own well on its source                                           |
+| MFN     | nfet_01v8     | 6  | 1   | 8       | 2     | 2.0  | floating nfets                                                                               |
+| D1      | pfet_01v8_lvt | 6  | 1   | 2       | 1     | 2.0  | PMOS string, first diode                                                                     |
+| D2      | pfet_01v8_lvt | 12 | 1   | 8       | 1     | 2.0  | PMOS string, second diode, in its own well on its source                                     |
+| D3      | nfet_01v8     | 2  | 1   | 2       | 1     | 2.0  | NMOS string, first diode                                                                     |
+| D4      | nfet_01v8     | 6  | 1   | 8       | 1     | 2.0  | NMOS string, second diode                                                                    |
+| MB      | nfet_01v8     | 8  | 2   | 2       | 1     | 2.0  | IBIAS diode                                                                                  |
+| MT      | nfet_01v8     | 8  | 2   | 24      | 2     | 24.0 | tails, tail_ratio times the IBIAS diode                                                      |
+| MS      | nfet_01v8     | 8  | 2   | 4       | 2     | 4.0  | floating-pair sinks                                                                          |
+| MSP     | nfet_01v8     | 8  | 2   | 2       | 1     | 2.0  | PMOS string sink                                                                             |
+| MCT     | nfet_01v8     | 8  | 2   | 4       | 1     | 4.0  | CMFB tail                                                                                    |
+| MSN     | pfet_01v8     | 9  | 2   | 2       | 1     | 2.0  | NMOS string source, a copy of the fixed load reference                                       |
+| MLR     | pfet_01v8     | 9  | 2   | 4       | 1     | 4.0  | fixed load reference diode                                                                   |
+| MLC     | pfet_01v8_lvt | 12 | 1   | 8       | 1     | 2.0  | fixed load reference cascode, a copy of D2 in its own well, holding the drain of MLR at P1   |
+| MRL     | nfet_01v8     | 8  | 2   | 4       | 1     | 4.0  | fixed load reference sink                                                                    |
+| MRC     | nfet_01v8     | 10 | 1   | 4       | 1     | 6.0  | fixed load reference sink cascode, gate on VCM, holding the drain of MRL at the tails' level |
+| MC1-MC2 | nfet_01v8     | 8  | 2   | 2       | 2     | 2.0  | CMFB pair                                                                                    |
+| MCD     | pfet_01v8_lvt | 9  | 1.2 | 2       | 2     | 2.0  | CMFB diodes, the sense side driving M7 and M8                                                |
 
 | part | model            | size               | value      | about                                                  |
 | ---- | ---------------- | ------------------ | ---------- | ------------------------------------------------------ |
@@ -350,10 +361,10 @@ tightest cold, the load under M9 hot.
 | tail                              | 0.388       | 0.432       | 0.500       | 0.456       |
 | input                             | 0.386       | 0.289       | 0.975       | 1.062       |
 | load                              | 0.590       | 0.642       | 0.115       | 0.072       |
-| cmfb_pair                         | 0.356       | 0.257       | 0.993       | 1.096       |
-| cmfb_tail                         | 0.365       | 0.412       | 0.469       | 0.422       |
+| cmfb_pair                         | 0.382       | 0.285       | 1.004       | 1.103       |
+| cmfb_tail                         | 0.386       | 0.429       | 0.502       | 0.459       |
 | pmos_string                       | 0.240       | 0.132       | 1.500       | 1.603       |
-| nmos_string                       | 0.088       | 0.193       | 0.727       | 0.621       |
+| nmos_string                       | 0.113       | 0.217       | 0.756       | 0.651       |
 | floating_sink                     | 0.604       | 0.554       | 0.432       | 0.482       |
 | half M9's VSG less load VDSAT (V) | 0.243       | 0.269       | -0.021      | -0.043      |
 | load gate (V)                     | 0.426       | 0.398       | 1.078       | 1.106       |
@@ -372,7 +383,7 @@ wider load or a denser M9. M9 and D1 went from 2 to 6 um fingers at
 commit 82a0057, for the common-mode window, which lowered VSG9 and
 widened the miss. It stands in `signoff/pending`.
 
-Supply current, in uA, with IBIAS and the two pfet reference branches counted:
+Supply current, in uA, with IBIAS and the fixed load's reference branch counted:
 
 | corner                 | tails | floating | strings | cmfb | outputs | total |
 | ---------------------- | ----- | -------- | ------- | ---- | ------- | ----- |
@@ -388,19 +399,31 @@ Supply current, in uA, with IBIAS and the two pfet reference branches counted:
 
 | corner       | gain dB | first stage dB | gm1 uS | Rcm kohm | Cc pF | UGF MHz | output pole MHz | phase margin deg |
 | ------------ | ------- | -------------- | ------ | -------- | ----- | ------- | --------------- | ---------------- |
-| fs_hot_high  | 63.5    | 30.7           | 211.2  | 177      | 6.57  | 6.73    | 23.5            | 111.8            |
-| ff_hot_high  | 64.7    | 33.1           | 213.6  | 156      | 5.81  | 6.38    | 21.3            | 97.5             |
-| ss_hot_low   | 66.1    | 35.0           | 212.7  | 195      | 7.37  | 5.67    | 16.8            | 106.4            |
-| sf_cold_low  | 66.2    | 35.5           | 313.7  | 162      | 6.57  | 9.33    | 19.2            | 100.8            |
-| ss_cold_low  | 67.4    | 36.1           | 307.9  | 179      | 7.37  | 10.47   | 19.1            | 109.6            |
-| tt           | 68.1    | 36.6           | 266.1  | 167      | 6.57  | 8.01    | 20.2            | 104.3            |
-| ff_cold_high | 68.8    | 37.0           | 309.3  | 143      | 5.81  | 10.35   | 24.5            | 102.0            |
+| fs_hot_high  | 61.3    | 26.7           | 211.2  | 265      | 6.57  | 6.73    | 23.5            | 111.8            |
+| ff_hot_high  | 63.0    | 29.4           | 213.6  | 234      | 5.81  | 6.38    | 21.3            | 97.5             |
+| ss_hot_low   | 65.1    | 32.0           | 212.7  | 292      | 7.37  | 5.67    | 16.8            | 106.4            |
+| sf_cold_low  | 65.4    | 32.7           | 313.7  | 243      | 6.57  | 9.33    | 19.2            | 100.8            |
+| ss_cold_low  | 66.5    | 33.4           | 307.9  | 268      | 7.37  | 10.47   | 19.1            | 109.6            |
+| tt           | 67.0    | 33.5           | 266.1  | 250      | 6.57  | 8.01    | 20.2            | 104.3            |
+| ff_cold_high | 67.8    | 34.0           | 309.3  | 215      | 5.81  | 10.35   | 24.5            | 102.0            |
+
+The CM loop at DC, for each first-stage node:
+
+| corner       | CMFB pair gm uS | transconductance uS | output CM shift mV per uA drawn |
+| ------------ | --------------- | ------------------- | ------------------------------- |
+| tt           | 43.4            | 86.7                | 11.53                           |
+| ss_cold_low  | 52.5            | 105.0               | 9.53                            |
+| ss_hot_low   | 34.0            | 67.9                | 14.72                           |
+| ff_cold_high | 52.2            | 104.4               | 9.58                            |
+| ff_hot_high  | 33.8            | 67.6                | 14.80                           |
+| sf_cold_low  | 52.6            | 105.3               | 9.50                            |
+| fs_hot_high  | 33.7            | 67.4                | 14.83                           |
 
 ```
-Least DC gain: 63.5 dB at fs_hot_high
+Least DC gain: 61.3 dB at fs_hot_high
 Least unity-gain frequency: 5.67 MHz at ss_hot_low
 Greatest supply current: 101.9 uA at fs_hot_high
-Pole at the gates of M7 and M8, inside the CMFB loop: 8.45 MHz at tt
+Pole at the gates of M7 and M8, inside the CMFB loop: 9.48 MHz at tt
 Cc at tt: 6.57 pF, within 1.94 pF (60 degrees at ff_cold_high, low MIM) and 6.80 pF (5.5 MHz at ss_hot_low, high MIM)
 ```
 
@@ -444,7 +467,7 @@ input devices (0.84 at tt), whose term is the larger.
 
 ```
 Miller-limited differential slew at tt, a tail into each Cc: 7.3 V/us
-CMFB loop at tt: unity gain at 1.02 MHz, 1 % settling in 718 ns
+CMFB loop at tt: unity gain at 2.10 MHz, 1 % settling in 349 ns
 ```
 
 ```
@@ -459,8 +482,10 @@ plates and the p-tap guard ring only, without the routing, which adds a
 few um on each side. The floating pfets, D2 and MLC need wells of their
 own, which no library cell draws yet, so each is counted as a 1:1 mirror
 of its size, and so are the floating nfets and D4. floating_p holds MFP,
-D2 and MLC, and floating_n holds MFN and D4. MRC, one
-10/1 nfet finger, has no library cell and is not in the table. Both
+D2 and MLC, and floating_n holds MFN and D4. MRC, four
+10/1 nfet fingers, has no library cell and is not in the table. The
+load entry holds M5 with MLR and M6 with MSN, and bias_n holds every
+nfet copy of MB. Both
 input pairs are one pair_quad block in one guard ring. The CMFB
 pair is counted as an interdigitated pair. The sum leaves out the
 routing between cells.
@@ -469,20 +494,19 @@ routing between cells.
 | ---------- | ------------------------------------------------------------------------ | -------- | --------- | ----- | ----- |
 | input_pair | pair_quad -w 10 -l 1 -fingers 8 -ratio 8 -ring 1                         | 23.00    | 59.64     | 1     | 1372  |
 | tail       | mirror_nfet -w 8 -l 2 -fingers 2 -ratio 12                               | 67.53    | 12.25     | 2     | 1655  |
-| load       | mirror_pfet -w 9 -l 2 -fingers 2 -ratio 12                               | 67.59    | 13.40     | 2     | 1812  |
-| load_cmfb  | mirror_pfet -device pfet_01v8_lvt -w 9 -l 2 -fingers 2 -ratio 2          | 21.79    | 13.40     | 2     | 584   |
+| load       | mirror_pfet -w 9 -l 2 -fingers 4 -ratio 5                                | 63.01    | 13.40     | 2     | 1689  |
+| load_cmfb  | mirror_pfet -device pfet_01v8_lvt -w 9 -l 1.2 -fingers 2 -ratio 4        | 21.35    | 13.40     | 2     | 572   |
 | output_p   | mirror_pfet -device pfet_01v8_lvt -w 6 -l 1 -fingers 2 -ratio 10         | 34.43    | 10.40     | 1     | 358   |
 | output_n   | mirror_nfet -w 2 -l 1 -fingers 2 -ratio 10                               | 34.38    | 6.25      | 1     | 215   |
 | floating_p | mirror_pfet -device pfet_01v8_lvt -w 12 -l 1 -fingers 4 -ratio 1         | 16.37    | 16.41     | 4     | 1074  |
 | floating_n | mirror_nfet -w 6 -l 1 -fingers 4 -ratio 1                                | 16.32    | 10.25     | 3     | 502   |
 | bias_n     | mirror_nfet -w 8 -l 2 -fingers 2 -ratio 10                               | 58.38    | 12.25     | 1     | 715   |
-| bias_p     | mirror_pfet -w 4 -l 2 -fingers 4 -ratio 1                                | 26.37    | 8.40      | 1     | 222   |
-| cmfb_pair  | pair_interdigitated -w 4 -l 1 -fingers 4 -ratio 2                        | 12.39    | 8.85      | 1     | 110   |
+| cmfb_pair  | pair_interdigitated -w 8 -l 2 -fingers 4 -ratio 2                        | 18.39    | 12.85     | 1     | 236   |
 | cc         | mim_array units -w 28.5 -l 28.5 -fingers 2 -rows 2, plate and guard ring | 62.79    | 61.47     | 2     | 7719  |
 | ccm        | mim_array units -w 10 -l 10 -fingers 1 -rows 1, plate and guard ring     | 13.93    | 12.47     | 2     | 347   |
 | rc         | res_array -w 1.41 -l 4.6 -fingers 4                                      | 12.89    | 10.79     | 2     | 278   |
-| rcm        | res_array -w 0.35 -l 20 -fingers 16 -ratio 8                             | 16.49    | 26.19     | 1     | 432   |
-| total      | -                                                                        | -        | -         | -     | 17395 |
+| rcm        | res_array -w 0.35 -l 20 -fingers 24 -ratio 12                            | 23.13    | 26.19     | 1     | 606   |
+| total      | -                                                                        | -        | -         | -     | 17339 |
 
 ## Tests
 
