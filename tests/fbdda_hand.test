@@ -179,24 +179,41 @@ test sample-sigma-missing "output with no mismatch line is refused" -body {
     sample_sigma "offset tt: vos_mv=1.2" offset cm_error_mv
 } -returnCodes error -match glob -result "no mismatch line*"
 
-set variance_folder [file join [tcltest::temporaryDirectory] fbdda_hand_variance_[pid]]
-set variance [okaweave::fbdda::variance::run [file join $root build fbdda fbdda.spice] \
-    [file join $root build fbdda levels.spice] $variance_folder]
-file delete -force $variance_folder
-puts "hand: signoff sim offset, 30 samples at tt"
-set here [pwd]
-cd $root
-set status [catch {exec signoff sim signoff/fbdda.toml offset --schematic --corner tt \
-    -D view=schematic -D layout= -D extracted= -D levels=build/fbdda/levels.spice 2>@1} samples]
-cd $here
+# the variance table, run once when a case asks for it
+proc variance {key} {
+    global root
+    if {![info exists ::variance]} {
+        set folder [file join [tcltest::temporaryDirectory] fbdda_hand_variance_[pid]]
+        set ::variance [okaweave::fbdda::variance::run [file join $root build fbdda fbdda.spice] \
+            [file join $root build fbdda levels.spice] $folder]
+        file delete -force $folder
+    }
+    return [dict get $::variance table $key]
+}
+
+# the offset bench's 30 samples, run once when a case asks for them
+proc samples {} {
+    global root
+    if {![info exists ::samples]} {
+        puts "hand: signoff sim offset, 30 samples at tt"
+        set here [pwd]
+        cd $root
+        set ::samples_status [catch {exec signoff sim signoff/fbdda.toml offset --schematic --corner tt \
+            -D view=schematic -D layout= -D extracted= -D levels=build/fbdda/levels.spice 2>@1} ::samples]
+        cd $here
+    }
+    return $::samples
+}
+
 test variance-samples-run "signoff sim runs the offset bench's samples" -body {
-    set status
+    samples
+    set ::samples_status
 } -result 0
 test variance-cm "the variance table's output CM sigma against the 30 samples' sigma" -body {
-    within_factor [sample_sigma $samples offset cm_error_mv] [dict get $variance table cm]
+    within_factor [sample_sigma [samples] offset cm_error_mv] [variance cm]
 } -result ok
 test variance-dm "the variance table's differential sigma against the 30 samples' offset sigma" -body {
-    within_factor [sample_sigma $samples offset vos_mv] [dict get $variance table dm]
+    within_factor [sample_sigma [samples] offset vos_mv] [variance dm]
 } -result ok
 
 cleanupTests

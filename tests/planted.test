@@ -39,10 +39,19 @@ proc copy_tree {name} {
 }
 
 # output of one test file of a copy, passes and failures named
+# Only the cases that some entry names for the file are run, because a
+# whole run of fbdda_hand.test takes minutes of ngspice.
 proc run_test {copy file} {
+    global planted
+    set names {}
+    foreach entry $planted {
+        if {[lindex $entry 1] eq $file} {
+            lappend names {*}[lindex $entry 2]
+        }
+    }
     puts "planted:   running $file in [file tail $copy]"
     catch {exec [info nameofexecutable] [file join $copy tests $file] -verbose pe \
-        -tmpdir [file join $copy scratch] </dev/null 2>@1} output
+        -tmpdir [file join $copy scratch] -match $names </dev/null 2>@1} output
     return $output
 }
 

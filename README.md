@@ -56,7 +56,7 @@ fails.
 CI must finish within 60 minutes on a machine with two cores. `.ci/run`
 prints the time of each of its steps, and `make check` prints the time
 of the hand sizing, of the tests and of each `signoff run`. The figures
-below come from `.ci/run` on a clean clone of main at commit dd66aae, run
+below come from `.ci/run` on a clean clone of main at commit 2ec4f07, run
 under `taskset -c 0,1` with an empty environment and home on 2026-12-25.
 
 | step | time (s) |
@@ -65,21 +65,23 @@ under `taskset -c 0,1` with an empty environment and home on 2026-12-25.
 | tools | 0 |
 | `make` (45 cells, the FBDDA netlist, its layout and extraction, two at a time) | 22 |
 | `make sizing` (15 FBDDA cells drawn, then the tables) | 1 |
-| tests (1319 cases, four of them listed misses, two files at a time) | 200 |
-| `signoff run signoff/prims.toml` (45 cells) | 85 |
-| `signoff run signoff/fbdda.toml` on the layout (11 benches at 7 corners, 30 offset and 30 rejection samples, 2 faults) | 1388 |
-| `signoff run signoff/fbdda.toml` on the schematic (`-D view=schematic ...`) | 229 |
-| total | 1928 |
+| tests (1373 cases, five of them listed misses, two files at a time) | 397 |
+| `signoff run signoff/prims.toml` (45 cells) | 58 |
+| `signoff run signoff/fbdda.toml` on the layout (11 benches at 7 corners, 30 offset and 30 rejection samples, 2 faults) | 1301 |
+| `signoff run signoff/fbdda.toml` on the schematic (`-D view=schematic ...`) | 215 |
+| total | 1997 |
 
 The layout's run is the longest step, because the extracted netlist
-carries about 2700 resistors and 1600 capacitors. By the times of its
-decks and logs, ngspice spent 859 s on `fig4`, 821 s on `thd`, 418 s
-on `slew` and 225 s on `cmfb` over their seven corners (the two cores
-run two decks at a time), and under 110 s on each other bench. `fig4`
-and `thd` each simulate two amplifiers over 8 periods of 10 kHz. The
-longest test files are `planted.test` (113 s), which runs `fbdda_hand.test`
-twice on copies of the project, and `fbdda_op.test` (55 s), which runs
-ngspice on copies of the netlist.
+carries about 2900 resistors and 1600 capacitors. By the times of its
+decks and logs, ngspice spent 795 s on `fig4`, 795 s on `thd`, 364 s
+on `slew` and 227 s on `cmfb` over their seven corners (the two cores
+run two decks at a time), and under 111 s on each other bench. `fig4`
+and `thd` each simulate two amplifiers over 8 periods of 10 kHz. In
+that run the longest test files were `planted.test` (262 s), which ran
+`fbdda_hand.test` three times on copies of the project, and
+`fbdda_hand.test` (99 s), which runs `signoff sim` on the schematic.
+After that run `planted.test` runs only the cases that its patches
+name, which took it from 243 to 41 s on a loaded eight-core machine.
 
 ## Library
 
@@ -573,9 +575,10 @@ signoff's extraction with resistance, and `make check` runs it a second
 time on the schematic alone, whose ROW/schematic items gate as well.
 `fbdda/README.md` describes the circuit, the floor plan, the benches,
 the two faults judged on the schematic and the figures at every corner
-after extraction and on the schematic. The phase margin after
-extraction misses its row at fs_hot_high, which `signoff/pending`
-lists.
+after extraction and on the schematic, and the output common mode's
+variance under mismatch by device group (`make cm-variance`). The phase
+margin after extraction misses its row at fs_hot_high, which
+`signoff/pending` lists.
 
 ## Tests
 
@@ -623,7 +626,8 @@ from elsewhere in `tests/fixtures/`.
 | `fbdda_cells.magic.test` | the FBDDA cells' drawn area against signoff's area for one pair and a hand figure for the Miller capacitor's units and ring, and designs with a bad entry, an unknown generator or a garbled file, which must fail |
 | `fbdda_schematic.test` | the committed schematic against the writer's output, every device group's fingers, model and size against the sizing, the tails and fixed loads following `tail_ratio`, the Miller and CMFB passives, designs that are missing, garbled or have a bad ratio or entry, the netlist script on a good, a misspelt, a misnamed and a missing schematic, and the built netlist's ports, sizes and nets |
 | `fbdda_loop.test` | Tian's loop gain on a unilateral loop with real and complex gains and on positive feedback, the combined common-mode loop, the phase margin of two-pole and three-pole loops against the exact figure, a gain just above and just below 1 at the first point, a loop that never crosses, the least of two crossings in both orders, the unwrapped phase, and missing, garbled, short and mismatched tables |
-| `fbdda_hand.test` | eq. 11, eq. 6, the unity-gain frequency, eq. 3, the input noise at 1 kHz and 100 kHz (eqs. 4 and 5), the slew from the peak drive current and, at tt and ff_hot_high, from a tail into each Cc, and the CMFB loop's settling and unity-gain frequency, at tt against `signoff sim` on the schematic within a factor of 1.6, Tian's phase margin against the open-loop margin, the band just inside and outside in both directions, and garbled or missing bench output; the eq. 3 and peak-drive slew cases are listed misses |
+| `fbdda_hand.test` | eq. 11, eq. 6, the unity-gain frequency, eq. 3, the input noise at 1 kHz and 100 kHz (eqs. 4 and 5), the slew from the peak drive current and, at tt and ff_hot_high, from a tail into each Cc, and the CMFB loop's settling and unity-gain frequency, at tt against `signoff sim` on the schematic within a factor of 1.6, the output common-mode shift per uA drawn from X1 and X2 against `cm_shift` at tt, sf_cold_low and fs_hot_high, the variance table's common-mode and differential totals against the sigma of 30 mismatch samples of `offset`, Tian's phase margin against the open-loop margin, the band just inside and outside in both directions, and garbled or missing bench output and mismatch lines; the eq. 3 and peak-drive slew cases are listed misses |
+| `fbdda_variance.test` | the variance script: the finger sigma from the kit's figure for each flavour against hand values, W and L swapped, zero, negative and garbled sizes, the kit file read with a near-miss model name, netlists with continuation lines, other subcircuits, one finger and fingers that differ, the stepped subcircuit and deck, the shares with fingers counted and a falling step, the groups' root sum square, devices that no group holds or that a group misses, the device table ordered both ways, and missing or garbled logs |
 | `fbdda_thd.test` | the THD measurement on records with known harmonics (-50 and -70 dBc read -49.96 dB, in both orders, and two at -40 dBc), records just past each limit (7.001 and 8 periods, 1000 and 32 samples, an uneven step, the 10th harmonic above Nyquist, an empty signal bin) with the passing side of each, two records in one table in both column orders, and missing, garbled and empty tables and bad command lines |
 | `fbdda_waves.test` | the waveform reader, crossings and interpolation, the slew measurement on ramps of known rate with the slower edge first and last, the drive ratio with the greatest ratio on different devices and a larger peak that must not win, the CMFB settling on exponentials of known time constant, a decay just inside and just past the settling limit, the settled error of both signs, an output that settles 19 and 21 mV short of its target and a 20 mV kick within the input edge, and refusals of wrong, unsettled, missing and garbled tables |
 | `planted.test` | each planted test bug in `tests/faults/planted_*.patch`, applied with `patch` to a copy of the project outside it, must fail the cases that it names, and the same cases pass on an unpatched copy |
@@ -639,7 +643,7 @@ above. Renew it when a pair's outline changes.
 |---|---|
 | `lib/` | generators, one proc per file, and the drawing helpers in `lib/draw/` |
 | `prims/` | the size table, the build script and the library benches |
-| `fbdda/` | the FBDDA's schematic, its writer and netlist script, the benches in `fbdda/benches/` and the hand sizing in `fbdda/sizing/` |
+| `fbdda/` | the FBDDA's schematic, its writer and netlist script, the layout script, the common-mode variance script, the benches in `fbdda/benches/` and the hand sizing in `fbdda/sizing/` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
 | `study/` | short studies with their decks and reports |

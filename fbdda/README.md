@@ -419,7 +419,7 @@ The repair, in `sizing/design.tcl`:
 | CMFB pair from 4/1 to 8/2 um | halves the pair's own offset |
 | Rcm from 16 to 24 segments (500 kohm at tt) | wins back the DC gain that the larger CMFB share costs at sf_cold_low |
 
-After the repair, at this commit:
+After the repair, at 2ec4f07:
 
 | group | devices | output CM sigma (mV) | share of CM variance | differential output sigma (mV) |
 |---|---|---|---|---|
@@ -433,10 +433,12 @@ After the repair, at this commit:
 | total, root sum square | | 5.12 | 100 % | 1.216 |
 
 The largest terms are now MCD1 (3.31 mV), MLR (2.52 mV) and MRL
-(2.17 mV). MCD1's threshold counts twice at VS, because half of the
-CMFB pair's tail change reaches the sense side. A larger MCD1 loads CG,
-and the CM phase margin at sf_cold_low falls below 60 degrees, so it
-stays at two fingers. `tests/fbdda_hand.test` holds the table's total
+(2.17 mV). MCD1's threshold counts twice at VS, because a step at VS
+moves each side of the CMFB pair by half of it. A larger MCD1 loads CG,
+and the CM phase margin at sf_cold_low follows: in `signoff sim ...
+loop --schematic` on variant netlists with Rcm at 16 segments (not
+committed), MCD, M7 and M8 at 9/1.5 um read 62.7 degrees there and at
+9/2 um 57.1, against 65.9 at 9/1.2 um in the committed design. `tests/fbdda_hand.test` holds the table's total
 against the sigma of the 30 samples of `signoff sim ... offset
 --schematic` within a factor of 1.6, and the differential total against
 the offset's sigma.
@@ -451,9 +453,14 @@ schematic's run and the layout's.
 | run | samples | output CM mean and sigma (mV) | least and greatest (mV) | offset, mean and 3 sigma (mV) |
 |---|---|---|---|---|
 | `signoff sim signoff/fbdda.toml offset --schematic --samples 300 --seed 2512` | 300 | 0.68, 4.82 | -13.59, 13.87 | -3.18 to 3.20 |
+| `signoff run` on the schematic, as `make check` runs it | 30 | 1.47, 4.42 | -6.19, 11.86 | -4.13 to 3.89 |
+| `signoff run` on the layout | 30 | 0.62, 5.82 | -13.79, 14.58 | -3.93 to 3.93 |
 
-The sigma, the extremes and the offset are as signoff printed them, and
-the mean is taken from the run's `spec/values.csv`. Every sample lies
+All three runs are of commit 2ec4f07. The sigma, the extremes and the
+offset are as signoff printed them, and the mean is taken from each
+run's `spec/values.csv`. The layout's 30 samples spread wider than the
+schematic's, within the statistical spread of a 30-sample sigma (about
+13 %) of the variance table's 5.12 mV. Every sample lies
 within the 20 mV of `output_cm_error` and the offset within the 15 mV of
 its row.
 
@@ -535,29 +542,34 @@ signoff sim signoff/fbdda.toml loop --schematic --corner sf_cold_low
 ### After extraction
 
 The figures below come from `signoff run signoff/fbdda.toml` on the
-layout at commit b6376a7, on 2026-12-25, which took 15 minutes on four
-cores. The area is 19850 um2 against 20000 um2, and the offset is
-3.51 mV, the larger end of the mean and 3 sigma of 30 mismatch samples
-at tt, against 15 mV.
+layout at commit 2ec4f07, on 2026-12-25, which took 6 minutes on eight
+cores. The area is 19567 um2 against 20000 um2, the offset is 3.93 mV,
+the larger end of the mean and 3 sigma of 30 mismatch samples at tt,
+against 15 mV, and over the same samples the output common mode sits
+0.62 mV above VCM on average with a sigma of 5.82 mV (-13.79 to
+14.58 mV), against the 20 mV of `output_cm_error`.
 
 | corner | gain dB | UGF MHz | PM deg | CM PM deg | supply uA | M9 standby uA | saturation margin mV |
 |---|---|---|---|---|---|---|---|
-| tt | 65.6 | 8.76 | 75.8 | 73.4 | 92.2 | 11.8 | 360 |
-| ss_cold_low | 63.0 | 6.76 | 72.5 | 73.6 | 83.8 | 8.4 | 213 |
-| ss_hot_low | 64.4 | 6.65 | 83.3 | 76.8 | 92.6 | 11.5 | 295 |
-| ff_cold_high | 66.3 | 11.61 | 71.6 | 71.4 | 93.2 | 12.6 | 349 |
-| ff_hot_high | 64.1 | 10.06 | 72.7 | 72.0 | 101.7 | 15.7 | 133 |
-| sf_cold_low | 61.7 | 6.57 | 60.4 | 68.5 | 84.4 | 8.3 | 209 |
-| fs_hot_high | 63.3 | 14.87 | 51.2 | 77.9 | 104.2 | 17.2 | 77 |
+| tt | 65.4 | 8.96 | 74.9 | 70.4 | 91.8 | 11.6 | 378 |
+| ss_cold_low | 62.8 | 6.79 | 72.9 | 69.0 | 84.1 | 8.5 | 212 |
+| ss_hot_low | 64.2 | 6.68 | 83.2 | 75.3 | 92.5 | 11.5 | 315 |
+| ff_cold_high | 66.3 | 12.20 | 69.0 | 68.2 | 92.1 | 12.2 | 362 |
+| ff_hot_high | 64.3 | 10.75 | 69.8 | 70.3 | 101.0 | 15.5 | 157 |
+| sf_cold_low | 61.6 | 6.63 | 61.1 | 61.1 | 84.7 | 8.5 | 207 |
+| fs_hot_high | 63.6 | 15.22 | 48.7 | 79.2 | 103.5 | 17.0 | 102 |
 | limit | 60 | 5 | 55 | | 120 | | 50 |
 
 Every binding row but the phase margin is met after extraction. At
-fs_hot_high the phase margin reads 51.25 degrees against 55, where the
-schematic with its pre-layout loads reads 62.8 (`signoff sim ... loop
---schematic`, the same day). The loss was traced with `signoff sim
-signoff/fbdda.toml loop --corner fs_hot_high` on copies of the
-extracted netlist with one kind of parasitic taken off one pair of nets
-at a time (copies and runs not committed):
+fs_hot_high the phase margin reads 48.71 degrees against 55, where the
+schematic with its pre-layout loads reads 58.26 at the same commit.
+Before the common-mode repair the two read 51.25 and 62.8, so the
+repair cost 2.5 degrees there after extraction and 4.5 on the
+schematic. The loss after extraction was
+traced at b6376a7 with `signoff sim signoff/fbdda.toml loop --corner
+fs_hot_high` on copies of the extracted netlist with one kind of
+parasitic taken off one pair of nets at a time (copies and runs not
+committed):
 
 | copy of the extracted netlist | PM deg | loop UGF MHz |
 |---|---|---|
@@ -591,18 +603,20 @@ to 2.3 % lower, the phase margin 0.6 to 1.2 degrees higher and M9's
 standby current 2.3 to 3.6 % higher than the lumped netlist at every
 corner (52.5 degrees at fs_hot_high).
 
+The stretch figures below come from the same run at 2ec4f07.
+
 | corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | start-up mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 220 | 39.9 | -95.6 | -20.0 | -84.5 | 6.21 | 8.5 | 487 | 1.3 | 2.5 |
-| ss_cold_low | 211 | 36.2 | -95.1 | -19.6 | -82.8 | 4.91 | 13.5 | 607 | 3.9 | 4.9 |
-| ss_hot_low | 242 | 47.0 | -98.4 | -20.4 | -85.4 | 5.26 | 8.9 | 735 | -0.6 | 1.1 |
-| ff_cold_high | 212 | 36.2 | -95.4 | -21.2 | -84.4 | 7.17 | 8.7 | 517 | 2.7 | 3.6 |
-| ff_hot_high | 243 | 47.0 | -95.5 | -21.7 | -86.0 | 6.31 | 6.4 | 715 | -1.7 | 0.9 |
-| sf_cold_low | 212 | 36.2 | -98.0 | -20.3 | -90.9 | 6.38 | 11.2 | 465 | 5.6 | 6.7 |
-| fs_hot_high | 244 | 47.3 | -94.0 | -21.1 | -83.4 | 5.81 | 6.2 | 641 | -0.7 | 3.2 |
+| tt | 221 | 39.9 | -102.8 | -20.0 | -91.0 | 6.10 | 8.7 | 431 | -0.6 | 0.5 |
+| ss_cold_low | 212 | 36.2 | -104.5 | -19.6 | -90.8 | 4.91 | 13.5 | 459 | 0.8 | 1.9 |
+| ss_hot_low | 243 | 47.1 | -98.8 | -20.5 | -93.2 | 5.12 | 8.9 | 571 | -2.0 | 0.5 |
+| ff_cold_high | 213 | 36.2 | -101.9 | -21.3 | -91.1 | 7.13 | 8.9 | 333 | 0.3 | 1.1 |
+| ff_hot_high | 244 | 47.1 | -103.2 | -21.8 | -91.6 | 6.26 | 6.6 | 543 | -4.3 | 2.4 |
+| sf_cold_low | 212 | 36.2 | -105.8 | -20.4 | -106.2 | 6.34 | 11.3 | 399 | 1.4 | 2.5 |
+| fs_hot_high | 244 | 47.5 | -101.0 | -21.2 | -88.0 | 5.76 | 6.3 | 491 | -6.8 | 4.3 |
 
-At tt over 30 mismatch samples the CMRR at 10 kHz reads 38.1 dB at
-worst and the PSRR 78.5 dB at worst. At 3306cf6 the layout's run spent
+At tt over 30 mismatch samples the CMRR at 10 kHz reads 37.2 dB at
+worst and the PSRR 84.0 dB at worst. At 3306cf6 the layout's run spent
 2628 s in ngspice over two cores, of which `thd` took 801 s, `fig4`
 745 s, `slew` 397 s and `cmfb` 242 s for their seven corners, and every
 AC and DC bench under 130 s.
@@ -610,19 +624,21 @@ AC and DC bench under 130 s.
 ### On the schematic
 
 The figures below come from `signoff run signoff/fbdda.toml` on the
-schematic at commit 1161847, on 2026-12-24. The offset is 3.28 mV, the
-3 sigma spread about the mean of 30 mismatch samples at tt, against
-15 mV.
+schematic, as `make check` runs it, at commit 2ec4f07 on 2026-12-25. The
+offset is 4.13 mV, the larger end of the mean and 3 sigma of 30
+mismatch samples at tt, against 15 mV, and over the same samples the
+output common mode sits 1.47 mV above VCM on average with a sigma of
+4.42 mV (-6.19 to 11.86 mV).
 
 | corner | gain dB | UGF MHz | PM deg | CM PM deg | supply uA | M9 standby uA | saturation margin mV |
 |---|---|---|---|---|---|---|---|
-| tt | 65.6 | 8.13 | 83.2 | 79.9 | 92.2 | 11.5 | 361 |
-| ss_cold_low | 63.1 | 6.61 | 74.9 | 79.3 | 83.9 | 8.2 | 214 |
-| ss_hot_low | 64.4 | 6.07 | 90.0 | 82.0 | 92.6 | 11.3 | 292 |
-| ff_cold_high | 66.3 | 10.76 | 80.6 | 78.9 | 93.2 | 12.3 | 350 |
-| ff_hot_high | 64.1 | 8.62 | 87.7 | 79.3 | 101.7 | 15.5 | 131 |
-| sf_cold_low | 61.7 | 6.67 | 61.5 | 75.6 | 84.4 | 8.1 | 211 |
-| fs_hot_high | 63.3 | 16.84 | 63.2 | 83.4 | 104.2 | 17.0 | 74 |
+| tt | 65.5 | 8.29 | 82.9 | 75.0 | 91.8 | 11.3 | 378 |
+| ss_cold_low | 62.8 | 6.66 | 75.0 | 72.9 | 84.1 | 8.3 | 213 |
+| ss_hot_low | 64.3 | 6.11 | 89.9 | 78.6 | 92.6 | 11.3 | 314 |
+| ff_cold_high | 66.3 | 11.33 | 79.4 | 73.6 | 92.2 | 11.9 | 363 |
+| ff_hot_high | 64.4 | 9.06 | 87.0 | 75.0 | 101.1 | 15.2 | 155 |
+| sf_cold_low | 61.6 | 6.71 | 61.8 | 65.9 | 84.7 | 8.2 | 209 |
+| fs_hot_high | 63.7 | 17.55 | 58.3 | 82.4 | 103.6 | 16.7 | 101 |
 | limit | 60 | 5 | 55 | | 120 | | 50 |
 
 The least saturation margin, at fs_hot_high, is that of M7 and M8, the
@@ -639,30 +655,28 @@ start-up row's own limit is 50 mV. The other stretch rows have no limit.
 
 | corner | noise 1 kHz nV/rtHz | noise 100 kHz nV/rtHz | THD dB | fig4 4(a) dB | fig4 4(c) dB | slew V/us | drive ratio | CM settling ns | CM error mV | start-up mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 220 | 39.8 | -98.2 | -20.2 | -85.4 | 5.96 | 8.8 | 693 | 3.4 | 4.5 |
-| ss_cold_low | 212 | 36.2 | -97.5 | -19.8 | -83.6 | 5.78 | 11.8 | 769 | 5.5 | 6.5 |
-| ss_hot_low | 242 | 46.9 | -109.1 | -20.7 | -86.4 | 4.90 | 9.4 | 969 | 2.0 | 3.7 |
-| ff_cold_high | 212 | 36.2 | -97.6 | -21.6 | -85.2 | 7.13 | 8.1 | 527 | 4.6 | 5.4 |
-| ff_hot_high | 243 | 46.9 | -98.8 | -22.0 | -86.9 | 7.40 | 6.8 | 681 | 0.9 | 3.5 |
-| sf_cold_low | 212 | 36.2 | -102.3 | -20.6 | -92.0 | 6.31 | 11.3 | 653 | 6.3 | 7.3 |
-| fs_hot_high | 244 | 47.2 | -96.7 | -21.3 | -84.3 | 6.70 | 6.7 | 851 | 2.1 | 5.9 |
+| tt | 221 | 39.8 | -104.2 | -20.2 | -91.3 | 5.91 | 9.2 | 393 | -0.6 | 0.4 |
+| ss_cold_low | 212 | 36.1 | -107.1 | -19.9 | -91.1 | 5.60 | 11.8 | 385 | 0.7 | 1.8 |
+| ss_hot_low | 243 | 47.0 | -99.6 | -20.6 | -93.4 | 4.88 | 9.4 | 317 | -2.1 | 0.6 |
+| ff_cold_high | 212 | 36.1 | -102.9 | -21.6 | -91.3 | 7.04 | 8.9 | 311 | 0.2 | 1.0 |
+| ff_hot_high | 244 | 47.0 | -104.8 | -22.1 | -91.8 | 7.33 | 7.2 | 397 | -4.4 | 2.5 |
+| sf_cold_low | 212 | 36.1 | -109.7 | -20.6 | -110.6 | 6.15 | 11.3 | 363 | 1.3 | 2.3 |
+| fs_hot_high | 244 | 47.4 | -102.2 | -21.4 | -88.2 | 6.68 | 6.9 | 271 | -6.9 | 4.4 |
 
-The Fig. 4(c) buffer is 63 to 72 dB better than the Fig. 4(a) buffer at
+The Fig. 4(c) buffer is 67 to 90 dB better than the Fig. 4(a) buffer at
 every corner. At tt over 30 mismatch samples, the CMRR at 10 kHz reads
-37.5 dB at worst (64.7 dB at best) and the PSRR 75.3 dB at worst
-(104.2 dB at best). A unity buffer in the Fig. 4(c) wiring keeps its
+38.2 dB at worst (76.9 dB at best) and the PSRR 78.8 dB at worst
+(106.2 dB at best). A unity buffer in the Fig. 4(c) wiring keeps its
 output common mode at VCM, so an input common-mode signal drives each
 pair differentially and only the pairs' mismatch turns it into
 differential output. For that reason the CMRR gets no hand figure, and
 neither does the PSRR.
 
-The slew of 4.9 to 7.4 V/us agrees with one tail current into each Cc.
-The CM settling grew from about 500 ns with the larger Cc, on which the
-CMFB loop integrates. The start-up figure is the settled common-mode
-error, since every corner comes up at its operating point. Over the 30
-mismatch samples of the offset bench at tt the output common mode sits
-6.9 mV above VCM on average with a sigma of 11.6 mV (-19.2 to 25.6 mV),
-so the DC guard's 50 mV is about 4 sigma from the mean.
+The slew of 4.9 to 7.3 V/us agrees with one tail current into each Cc.
+The CM settling of 271 to 397 ns follows the doubled CM loop
+transconductance (693 ns at tt before the common-mode repair). The
+start-up figure is the settled common-mode error, since every corner
+comes up at its operating point.
 
 ## Changes from the hand sizing
 

@@ -271,7 +271,9 @@ within 6 mV of the hand ones and the ceilings within 9 mV. BSIM's
 smaller `vdsat` widens the simulated window, and its floors lie 39 and
 40 mV under the hand ones, on the edge of the band. At 1161847, before
 MRC took two fingers, they read 40 and 41 mV and those two cases were
-listed misses.
+listed misses. At 2ec4f07, after the common-mode repair, the floor at
+ss_cold_low reads 0.990 V again, just past the band, and its case is a
+listed miss once more (`okaweave:test:floor-bsim-ss_cold_low`).
 
 ## Bounds
 
@@ -291,8 +293,8 @@ listed misses.
 
 ## Results
 
-The tables below were printed by `make sizing` at commit 1161847, on
-2026-12-24, from the `process.tcl` committed with it for the same
+The tables below were printed by `make sizing` at commit 2ec4f07, on
+2026-12-25, from the `process.tcl` committed with it for the same
 design. The split of the loads was set on the schematic
 (`fbdda/README.md`, Changes from the hand sizing).
 
