@@ -256,6 +256,44 @@ test evaluate-one-tail "doubling port p's tail alone adds one tail" -body {
     set doubled [okaweave::fbdda::evaluate $design $process tt 1.8 1 2]
     near [expr {[dict get $doubled supply] - [dict get $typical supply]}] [expr {[dict get $typical branches tails] / 2}] 1e-9
 } -result ok
+test evaluate-cm-transconductance "the CM loop's DC transconductance is the CMFB pair's gm times M7 over MCD, over 2" -body {
+    set ratio [expr {double([dict get $design devices M7-M8 fingers]) / [dict get $design devices MCD fingers]}]
+    near [dict get $typical cm_transconductance] [expr {[dict get $typical cmfb_gm] * $ratio / 2}] 1e-12
+} -result ok
+test evaluate-cm-shift "the output CM shift per ampere drawn is the inverse of that transconductance" -body {
+    near [expr {[dict get $typical cm_shift] * [dict get $typical cm_transconductance]}] 1 1e-12
+} -result ok
+test evaluate-load-split "moving fingers from the fixed loads to the CMFB part lowers the first stage's gain" -body {
+    set shifted $design
+    dict set shifted devices M5-M6 fingers 16
+    set split [okaweave::fbdda::evaluate $shifted $process tt 1.8]
+    expr {[dict get $split first_stage_db] < [dict get $typical first_stage_db]}
+} -result 1
+
+# the tail copies and the load reference
+proc size_refused {design} {
+    set drawn [okaweave::fbdda::read_generated [file join $::root build sizing cells.tcl] okaweave::fbdda::drawn]
+    catch {okaweave::fbdda::size $design $::process $::corners $drawn} message
+    return $message
+}
+set reference [dict get $design devices MRL fingers]
+test size-reference-unequal "MLR two fingers over MRL is refused" -body {
+    set copy $design
+    dict set copy devices MLR fingers [expr {$reference + 2}]
+    size_refused $copy
+} -match glob -result {*MRL and MLR must have equal fingers*}
+test size-reference-equal "MLR and MRL both two fingers larger pass the check" -body {
+    set copy $design
+    dict set copy devices MLR fingers [expr {$reference + 2}]
+    dict set copy devices MRL fingers [expr {$reference + 2}]
+    string match {*MRL and MLR*} [size_refused $copy]
+} -result 0
+test size-copy-off-by-one "fixed loads one finger over the tail copy's rule are refused" -body {
+    set copy $design
+    dict set copy devices M5-M6 fingers [expr {[dict get $design devices M5-M6 fingers] + 1}]
+    size_refused $copy
+} -match glob -result {*M5-M6 has * fingers, but tail_ratio * gives*}
+
 test evaluate-unity "the UGF is the Miller stage's crossing with the zero and the output pole" -body {
     set gm2 [expr {[dict get $typical gm9] + [dict get $typical gm10]}]
     set unity [dict get $typical unity]

@@ -136,6 +136,7 @@ proc okaweave::fbdda::evaluate {design process corner vdd {tail_scale 1} {tail_p
     set x1 [expr {$vdd - $vsg9}]
     set vds1 [expr {$x1 - $tail_vds}]
     set input [role_at $process $corner input $vds1]
+
     # The fixed part of each load carries its fingers' share and the
     # CMFB part the rest, each with its own flavour's output conductance.
     set load_current [expr {$tail + [dict get $design float_current]}]
