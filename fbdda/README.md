@@ -506,11 +506,13 @@ with its inputs held at VCM and the supply nets' resistors merged, a
 200 ns transient took 22876 iterations for 243 time points with KLU and
 818 iterations for 410 points with Sparse 1.3.
 
-The project adds two rows of
-its own, the least saturation margin (at least 50 mV) and
-`startup_error_mv` (at most 50 mV) at every corner. The locked pending
-list can't carry an own row before the layout exists, so each is printed
-as a stretch row and a goal holds its worst figure over the corners. A
+The project adds three rows of its own: the least saturation margin
+(at least 50 mV) and `startup_error_mv` (at most 50 mV) at every corner,
+and `output_cm_error`, the output common mode's distance from VCM on
+each of the offset bench's 30 mismatch samples (within 20 mV). The
+locked pending list can't carry an own row on the schematic's run,
+which has no layout, so each is printed as a stretch row and a goal
+holds its worst figure. A
 third goal binds the stretch row `thd` at -60 dB, because the CIM readout
 runs at 1.62 V. Three more own rows are stretch rows with no limit:
 `drive_ratio` from `slew`, and `cm_settle` and `cm_error` from `cmfb`.
@@ -522,8 +524,10 @@ that `make schematic fbdda` carries into the netlist:
 
 | fault | patch | must fail | read |
 |---|---|---|---|
-| `tail_ratio_double` | `tail_ratio` 12 to 24 | supply_current/schematic | 129.5 to 151.6 uA, seven corners over 120 uA |
-| `cc_quarter` | one Cc unit of four | phase_margin/schematic | 16.0 to 26.4 degrees |
+| `tail_ratio_double` | `tail_ratio` 12 to 24 | supply_current/schematic | 129.7 to 151.0 uA, seven corners over 120 uA |
+| `cc_quarter` | one Cc unit of four | phase_margin/schematic | 14.4 to 26.3 degrees |
+
+The fault readings come from the schematic's run at 2ec4f07.
 
 signoff judges no fault on a stretch row, so the planted stuck case of
 `startup` (`tests/faults/startup_stuck.patch`, which ties the gates of
