@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizing corners.tcl]
+source [file join $here sizing ngspice.tcl]
 
 namespace eval okaweave::fbdda::variance {
     # device groups in table order
@@ -267,24 +268,16 @@ proc okaweave::fbdda::variance::run {netlist levels folder} {
         dict set sigmas $device [finger_sigma $figures [dict get $entry model] [dict get $entry w] [dict get $entry l]]
     }
 
-    # one ngspice run
+    # one ngspice run, through the sizing's deck runner
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
     set cards [okaweave::fbdda::corner_models [file join $kit sky130.lib.spice] tt typ typ]
-    set channel [open [file join $folder variance.sp] w]
+    set path [file join $folder variance.sp]
+    set channel [open $path w]
     puts -nonewline $channel [deck [stepped_subcircuit [dict get $parsed text] $devices] $cards \
         [file normalize $levels] $devices $sigmas]
     close $channel
     puts "variance: ngspice on [dict size $devices] devices, two steps each"
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b variance.sp" 2>@1} log]
-    set channel [open [file join $folder run.log] w]
-    puts $channel $log
-    close $channel
-    if {[regexp -line {^.*(?:Error|error:|failed!|aborted).*$} $log line]} {
-        error "variance: ngspice failed in $folder: $line"
-    }
+    set log [okaweave::fbdda::run_deck $folder $path {}]
     set shares [shares $log $devices]
     return [dict create devices $devices sigmas $sigmas shares $shares table [group_table $shares]]
 }
