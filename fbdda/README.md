@@ -564,7 +564,12 @@ against 15 mV, and over the same samples the output common mode sits
 | fs_hot_high | 63.6 | 15.22 | 48.7 | 79.2 | 103.5 | 17.0 | 102 |
 | limit | 60 | 5 | 55 | | 120 | | 50 |
 
-Every binding row but the phase margin is met after extraction. At
+Every binding row but the phase margin is met after extraction. The
+phase margin also fails after extraction at three conditions outside
+the seven corners, which no bench of the project runs yet
+(`okaweave:crossings`): ss at 1.62 V and -40 C with res and cap low,
+ff at 1.98 V and 125 C with res and cap high, and fs at 1.8 V and
+125 C with res and cap typical. At
 fs_hot_high the phase margin reads 48.71 degrees against 55, where the
 schematic with its pre-layout loads reads 58.26 at the same commit.
 Before the common-mode repair the two read 51.25 and 62.8, so the
